@@ -1,0 +1,262 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {coeva_bias: reference mirror and bias diodes} 160 -880 0 0 0.5 0.5 {}
+T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 160 -815 0 0 0.2 0.2 {layer=4}
+T {estimated wire load} 655 -345 0 0 0.22 0.22 {layer=4}
+T {reference diode,
+20 uA from the testbench} 150 -265 0 1 0.22 0.22 {}
+T {copies 20 uA into
+the pfet diode} 610 -265 0 0 0.22 0.22 {}
+T {pfet mirror diode} 445 -565 0 1 0.22 0.22 {}
+T {20 uA into the
+gm tail diode} 1050 -625 0 0 0.22 0.22 {}
+T {1/15 of a gm tail,
+300 uA per tail} 1050 -265 0 0 0.22 0.22 {}
+T {20 uA into the
+control tail diode} 1450 -625 0 0 0.22 0.22 {}
+T {one finger of the
+control tail, 160 uA} 1450 -265 0 0 0.22 0.22 {}
+T {20 uA into the
+buffer sink diode} 1850 -625 0 0 0.22 0.22 {}
+T {1/50 of a buffer
+sink, 1 mA} 1850 -265 0 0 0.22 0.22 {}
+T {Mirror ratios follow the power budget (core 0.6 mA, control 0.15 mA, buffers 2 x 1 mA, bias 0.1 mA).
+Every diode has the L of the sinks it feeds, so the ratio is set by W alone.} 160 -30 0 0 0.25 0.25 {}
+N 320 -240 400 -240 {}
+N 400 -240 460 -240 {}
+N 400 -240 400 -320 {}
+N 400 -320 280 -320 {}
+N 280 -270 280 -320 {}
+N 160 -320 280 -320 {}
+N 280 -240 240 -240 {}
+N 240 -240 240 -180 {}
+N 240 -180 280 -180 {}
+N 280 -210 280 -180 {}
+N 500 -240 540 -240 {}
+N 540 -240 540 -180 {}
+N 540 -180 500 -180 {}
+N 500 -210 500 -180 {}
+N 540 -600 580 -600 {}
+N 580 -600 580 -500 {}
+N 580 -500 500 -500 {}
+N 500 -570 500 -500 {}
+N 500 -500 500 -420 {}
+N 500 -420 500 -270 {}
+N 500 -600 460 -600 {}
+N 460 -600 460 -660 {}
+N 460 -660 500 -660 {}
+N 500 -630 500 -660 {}
+N 500 -420 640 -420 {}
+N 640 -360 640 -340 {}
+N 880 -600 860 -600 {}
+N 920 -600 960 -600 {}
+N 960 -600 960 -660 {}
+N 960 -660 920 -660 {}
+N 920 -630 920 -660 {}
+N 920 -570 920 -440 {}
+N 920 -440 920 -340 {}
+N 920 -340 920 -270 {}
+N 880 -240 840 -240 {}
+N 840 -240 840 -340 {}
+N 840 -340 920 -340 {}
+N 920 -440 1020 -440 {}
+N 920 -240 960 -240 {}
+N 960 -240 960 -180 {}
+N 960 -180 920 -180 {}
+N 920 -210 920 -180 {}
+N 1280 -600 1260 -600 {}
+N 1320 -600 1360 -600 {}
+N 1360 -600 1360 -660 {}
+N 1360 -660 1320 -660 {}
+N 1320 -630 1320 -660 {}
+N 1320 -570 1320 -440 {}
+N 1320 -440 1320 -340 {}
+N 1320 -340 1320 -270 {}
+N 1280 -240 1240 -240 {}
+N 1240 -240 1240 -340 {}
+N 1240 -340 1320 -340 {}
+N 1320 -440 1420 -440 {}
+N 1320 -240 1360 -240 {}
+N 1360 -240 1360 -180 {}
+N 1360 -180 1320 -180 {}
+N 1320 -210 1320 -180 {}
+N 1680 -600 1660 -600 {}
+N 1720 -600 1760 -600 {}
+N 1760 -600 1760 -660 {}
+N 1760 -660 1720 -660 {}
+N 1720 -630 1720 -660 {}
+N 1720 -570 1720 -440 {}
+N 1720 -440 1720 -340 {}
+N 1720 -340 1720 -270 {}
+N 1680 -240 1640 -240 {}
+N 1640 -240 1640 -340 {}
+N 1640 -340 1720 -340 {}
+N 1720 -440 1820 -440 {}
+N 1720 -240 1760 -240 {}
+N 1760 -240 1760 -180 {}
+N 1760 -180 1720 -180 {}
+N 1720 -210 1720 -180 {}
+N 160 -720 500 -720 {}
+N 500 -720 920 -720 {}
+N 920 -720 1320 -720 {}
+N 1320 -720 1720 -720 {}
+N 500 -660 500 -720 {}
+N 920 -660 920 -720 {}
+N 1320 -660 1320 -720 {}
+N 1720 -660 1720 -720 {}
+N 160 -80 280 -80 {}
+N 280 -80 500 -80 {}
+N 500 -80 920 -80 {}
+N 920 -80 1320 -80 {}
+N 1320 -80 1720 -80 {}
+N 280 -180 280 -80 {}
+N 500 -180 500 -80 {}
+N 920 -180 920 -80 {}
+N 1320 -180 1320 -80 {}
+N 1720 -180 1720 -80 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 1 {name=D0
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -240 0 0 {name=M0
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -600 0 1 {name=P0
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/ipin.sym} 160 -320 0 0 {name=p1 lab=iref}
+C {devices/lab_pin.sym} 500 -420 0 0 {name=l2 sig_type=std_logic lab=pmir}
+C {devices/capa.sym} 640 -390 0 0 {name=C1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 640 -340 3 0 {name=l3 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=P1
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -240 0 0 {name=DG
+L=1.5
+W=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -600 0 0 {name=l4 sig_type=std_logic lab=pmir}
+C {devices/opin.sym} 1020 -440 0 0 {name=p5 lab=bias_gm}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=P2
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -240 0 0 {name=DC
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 -600 0 0 {name=l6 sig_type=std_logic lab=pmir}
+C {devices/opin.sym} 1420 -440 0 0 {name=p7 lab=bias_control}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=P3
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -240 0 0 {name=DB
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1660 -600 0 0 {name=l8 sig_type=std_logic lab=pmir}
+C {devices/opin.sym} 1820 -440 0 0 {name=p9 lab=bias_buffer}
+C {devices/iopin.sym} 160 -720 0 1 {name=p10 lab=vdd}
+C {devices/iopin.sym} 160 -80 0 1 {name=p11 lab=vss}

@@ -1,0 +1,182 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {coeva_control: control pair and drive loads} 380 -940 0 0 0.5 0.5 {}
+T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 380 -875 0 0 0.2 0.2 {layer=4}
+T {estimated wire loads} 1540 -420 0 0 0.22 0.22 {layer=4}
+T {5.2 kohm load, common-mode
+drop D of about 0.38 V} 660 -690 0 0 0.22 0.22 {}
+T {5.2 kohm load, matches RC1} 1040 -690 0 1 0.22 0.22 {}
+T {5.4 kohm shunt, full-scale drive
+2A near 0.27 V, D - A about 0.25 V} 880 -520 0 0 0.22 0.22 {}
+T {lvt, switches at the 0.9 V
+control common mode
+120 um2 for a small offset
+at the null} 650 -470 0 0 0.22 0.22 {}
+T {matched to M7} 1040 -440 0 1 0.22 0.22 {}
+T {1.0 kohm degeneration} 640 -290 0 0 0.22 0.22 {}
+T {1.0 kohm degeneration} 1060 -290 0 1 0.22 0.22 {}
+T {one common 150 uA tail, lvt and wide
+for a low Vdsat (near 0.15 V at the null
+at ss_cold)} 1000 -150 0 0 0.22 0.22 {}
+N 520 -690 520 -780 {}
+N 1180 -690 1180 -780 {}
+N 520 -630 520 -560 {}
+N 520 -560 520 -450 {}
+N 1180 -630 1180 -560 {}
+N 1180 -560 1180 -450 {}
+N 520 -560 820 -560 {}
+N 880 -560 1180 -560 {}
+N 500 -660 480 -660 {}
+N 1200 -660 1220 -660 {}
+N 850 -540 850 -520 {}
+N 520 -560 380 -560 {}
+N 1180 -560 1320 -560 {}
+N 380 -420 480 -420 {}
+N 1320 -420 1220 -420 {}
+N 520 -420 560 -420 {}
+N 1180 -420 1140 -420 {}
+N 520 -390 520 -340 {}
+N 520 -340 520 -300 {}
+N 1180 -390 1180 -340 {}
+N 1180 -340 1180 -300 {}
+N 500 -270 480 -270 {}
+N 1200 -270 1220 -270 {}
+N 520 -240 520 -200 {}
+N 520 -200 850 -200 {}
+N 850 -200 1180 -200 {}
+N 1180 -200 1180 -240 {}
+N 850 -200 850 -160 {}
+N 380 -130 810 -130 {}
+N 850 -130 890 -130 {}
+N 890 -130 890 -70 {}
+N 890 -70 850 -70 {}
+N 850 -100 850 -70 {}
+N 380 -780 520 -780 {}
+N 520 -780 1180 -780 {}
+N 380 -40 850 -40 {}
+N 850 -70 850 -40 {}
+N 1560 -330 1560 -350 {}
+N 1560 -270 1560 -250 {}
+N 1700 -330 1700 -350 {}
+N 1700 -270 1700 -250 {}
+N 1840 -330 1840 -350 {}
+N 1840 -270 1840 -250 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -420 0 0 {name=M7
+L=2
+W=60
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -420 0 1 {name=M8
+L=2
+W=60
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 520 -660 0 0 {name=RC1
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1180 -660 0 1 {name=RC2
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 850 -560 1 1 {name=RS
+W=2.85
+L=47.2
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 520 -270 0 0 {name=RE1
+W=2.85
+L=7.8
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1180 -270 0 1 {name=RE2
+W=2.85
+L=7.8
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 830 -130 0 0 {name=MT
+L=1
+W=80
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -660 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -660 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 850 -520 3 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 380 -560 0 1 {name=p4 lab=drive_n}
+C {devices/opin.sym} 1320 -560 0 0 {name=p5 lab=drive_p}
+C {devices/ipin.sym} 380 -420 0 0 {name=p6 lab=control_p}
+C {devices/ipin.sym} 1320 -420 0 1 {name=p7 lab=control_n}
+C {devices/lab_pin.sym} 560 -420 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -340 0 0 {name=l10 sig_type=std_logic lab=e_p}
+C {devices/lab_pin.sym} 1180 -340 0 1 {name=l11 sig_type=std_logic lab=e_n}
+C {devices/lab_pin.sym} 480 -270 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 850 -200 1 0 {name=l14 sig_type=std_logic lab=tail}
+C {devices/ipin.sym} 380 -130 0 0 {name=p15 lab=bias_control}
+C {devices/iopin.sym} 380 -780 0 1 {name=p16 lab=vdd}
+C {devices/iopin.sym} 380 -40 0 1 {name=p17 lab=vss}
+C {devices/capa.sym} 1560 -300 0 0 {name=C1
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1560 -350 1 0 {name=l18 sig_type=std_logic lab=e_p}
+C {devices/lab_pin.sym} 1560 -250 3 0 {name=l19 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1700 -300 0 0 {name=C2
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 -350 1 0 {name=l20 sig_type=std_logic lab=e_n}
+C {devices/lab_pin.sym} 1700 -250 3 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1840 -300 0 0 {name=C3
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1840 -350 1 0 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1840 -250 3 0 {name=l23 sig_type=std_logic lab=vss}

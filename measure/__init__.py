@@ -1,0 +1,1 @@
+"""COEVA testbench measurements"""

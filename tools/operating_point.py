@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Operating point of the stacked devices"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path("/opt/pdk/sky130A/libs.tech/combined")
+CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
+CORNERS = ["ss_cold", "tt", "ss_hot", "ff_hot"]
+INPUT_PEAK = 0.2
+
+# stacked devices, top of each stack first
+DEVICES = [
+    ("follower p", "xbuffer.xf1", "nfet_01v8"),
+    ("sink p", "xbuffer.xs1", "nfet_01v8"),
+    ("quad M3", "xcore.x2.xm3", "nfet_01v8_lvt"),
+    ("quad M4", "xcore.x2.xm4", "nfet_01v8_lvt"),
+    ("quad M5", "xcore.x2.xm5", "nfet_01v8_lvt"),
+    ("quad M6", "xcore.x2.xm6", "nfet_01v8_lvt"),
+    ("gm pair M1", "xcore.x1.xm1", "nfet_01v8"),
+    ("gm pair M2", "xcore.x1.xm2", "nfet_01v8"),
+    ("gm tail T1", "xcore.x1.xt1", "nfet_01v8"),
+    ("gm tail T2", "xcore.x1.xt2", "nfet_01v8"),
+    ("control M7", "xcontrol.xm7", "nfet_01v8_lvt"),
+    ("control M8", "xcontrol.xm8", "nfet_01v8_lvt"),
+    ("control tail", "xcontrol.xmt", "nfet_01v8_lvt"),
+]
+LOADS = [("load RL1", "load_p"), ("load RL2", "load_n")]
+RESISTANCE = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corner_table():
+    limits = tomllib.loads((ROOT / "signoff/coeva.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner):
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {MODELS}/continuous/parameters_fet_{process}.spice",
+              f".include {MODELS}/continuous/parameters_res_{res}.spice",
+              f".include {MODELS}/continuous/parameters_cap_{cap}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {MODELS}/continuous/models_{part}.spice")
+    pair = f"res_{RESISTANCE[res]}__cap_{RESISTANCE[cap]}"
+    lines += [f".include {MODELS}/corners/{process}.spice",
+              f".include {MODELS}/corners/{process}/specialized_cells.spice",
+              f".include {MODELS}/rescap/{pair}.spice",
+              f".include {MODELS}/rescap/{pair}__lin.spice",
+              f".temp {corner['temp']}"]
+    return "\n".join(lines)
+
+
+def deck(corner, control):
+    netlists = "\n".join(f".include {ROOT}/build/xschem/plain/{cell}.spice" for cell in CELLS)
+    prints = []
+    for _label, path, model in DEVICES:
+        for quantity in ("vgs", "vth", "vds", "vdsat", "id"):
+            prints.append(f"print @m.xdut.{path}.msky130_fd_pr__{model}[{quantity}]")
+    for _label, net in LOADS:
+        prints.append(f"print v(xdut.{net})")
+    return f"""* operating point at {corner['name']}
+{header(corner)}
+{netlists}
+.include {ROOT}/cells/coeva.spice
+vdd vdd 0 {corner['vdd']}
+iref vdd iref 20u
+vemfp emf_p 0 {1.0 + INPUT_PEAK / 2}
+vemfn emf_n 0 {1.0 - INPUT_PEAK / 2}
+rsp emf_p in_p 100
+rsn emf_n in_n 100
+vctlp control_p 0 {0.9 + control / 2}
+vctln control_n 0 {0.9 - control / 2}
+clp out_p 0 0.5p
+cln out_n 0 0.5p
+xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva
+.control
+set num_threads=1
+op
+{chr(10).join(prints)}
+.endc
+.end
+"""
+
+
+def simulate(text, folder):
+    path = Path(folder) / "operating_point.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"\s*(\S+)\s+=\s+(\S+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if result.returncode != 0 or "error" in result.stderr.lower() and not values:
+        raise RuntimeError(f"ngspice failed on {path}:\n{result.stderr[-2000:]}")
+    return values
+
+
+def report(corner, control, values):
+    rows = [f"{corner['name']}, {corner['vdd']} V, {corner['temp']} C, control {control} V, "
+            f"input +{INPUT_PEAK * 1e3:.0f} mV peak"]
+    rows.append(f"  {'device':14s} {'Id uA':>8s} {'Vgs-Vth':>8s} {'Vds-Vdsat':>10s}")
+    worst = []
+    for label, path, model in DEVICES:
+        key = f"@m.xdut.{path}.msky130_fd_pr__{model}".lower()
+        try:
+            vgs, vth, vds, vdsat, current = (values[f"{key}[{q}]"] for q in ("vgs", "vth", "vds", "vdsat", "id"))
+        except KeyError as missing:
+            raise RuntimeError(f"no value printed for {missing}") from None
+        margin = vds - vdsat
+        note = ""
+        # flag a conducting device out of saturation; an off quad or control device has no margin to keep
+        if margin < 0 and current > 1e-6:
+            note = "  out of saturation"
+            worst.append(f"{label} by {-margin * 1e3:.0f} mV")
+        rows.append(f"  {label:14s} {current * 1e6:8.1f} {vgs - vth:8.3f} {margin:10.3f}{note}")
+    for label, net in LOADS:
+        drop = corner["vdd"] - values[f"v(xdut.{net})"]
+        rows.append(f"  {label:14s} drop {drop:.3f} V")
+    return rows, worst
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print Vds - Vdsat and Vgs - Vth of each stacked device.")
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--output", type=Path)
+    arguments = parser.parse_args()
+
+    table = corner_table()
+    lines = ["# Operating point of the stacked devices",
+             "# Made by `make operating-point` (tools/operating_point.py) on the schematic netlists.", ""]
+    summary = []
+    with tempfile.TemporaryDirectory() as folder:
+        for name in arguments.corners:
+            corner = table[name]
+            for control in (0.0, 0.6):
+                print(f"operating point: {name}, control {control} V", file=sys.stderr, flush=True)
+                rows, worst = report(corner, control, simulate(deck(corner, control), folder))
+                lines += rows + [""]
+                summary += [f"{name} control {control} V: {item}" for item in worst]
+    lines.append("Devices out of saturation: " + ("; ".join(summary) if summary else "none"))
+    text = "\n".join(lines) + "\n"
+    if arguments.output:
+        arguments.output.write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
