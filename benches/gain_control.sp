@@ -30,6 +30,7 @@ save out_p out_n
 * sweep control from null to full in 25 mV steps
 let steps = 25
 let gains = vector(steps)
+let controls = vector(steps)
 let k = 0
 while k < steps
   let vc = 0.6 * k / (steps - 1)
@@ -37,6 +38,7 @@ while k < steps
   alter vctln dc = 0.9 - vc / 2
   ac lin 1 100e6 100e6
   let gains[k] = db(abs(v(out_p) - v(out_n)))
+  let controls[k] = vc
   destroy
   let k = k + 1
 end
@@ -63,6 +65,11 @@ while k < steps
 end
 let gain_full_db = full
 print gain_full_db gain_range_db gain_step_min_db
-print gains
+
+* write the curve for plots, against control
+setscale controls
+set wr_singlescale
+set wr_vecnames
+wrdata gain_control.txt gains
 .endc
 .end

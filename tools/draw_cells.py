@@ -547,7 +547,8 @@ def write_symbol(cell, path):
     half, points = symbol_geometry(cell)
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
-             "V {}", "S {}", "E {}"]
+             "V {}", "S {}", "E {}",
+             f"T {{{GENERATED}}} -100 {-half - 60} 0 0 0.1 0.1 {{layer=4}}"]
     for x1, y1, x2, y2 in ((-100, -half, 100, -half), (100, -half, 100, half),
                            (100, half, -100, half), (-100, half, -100, -half)):
         lines.append(f"L 4 {x1} {y1} {x2} {y2} {{}}")

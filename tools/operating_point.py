@@ -65,7 +65,7 @@ def deck(corner, control):
     for _label, path, model in DEVICES:
         for quantity in ("vgs", "vth", "vds", "vdsat", "id"):
             prints.append(f"print @m.xdut.{path}.msky130_fd_pr__{model}[{quantity}]")
-    for _label, net in LOADS:
+    for net in ["load_p", "load_n", "drive_p", "drive_n"]:
         prints.append(f"print v(xdut.{net})")
     return f"""* operating point at {corner['name']}
 {header(corner)}
@@ -126,6 +126,8 @@ def report(corner, control, values):
     for label, net in LOADS:
         drop = corner["vdd"] - values[f"v(xdut.{net})"]
         rows.append(f"  {label:14s} drop {drop:.3f} V")
+    drive = values["v(xdut.drive_p)"] - values["v(xdut.drive_n)"]
+    rows.append(f"  {'drive':14s} {drive:.3f} V, drive_p {values['v(xdut.drive_p)']:.3f} V")
     return rows, worst
 
 
