@@ -38,9 +38,10 @@ def read_columns(path, names):
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot be read ({error})") from None
 
-    # Find the header line
+    # Find the header line, after any leading comment lines
     lines = text.splitlines()
-    header_line = next((number for number, line in enumerate(lines, 1) if line.strip()), None)
+    header_line = next((number for number, line in enumerate(lines, 1)
+                        if line.strip() and not line.lstrip().startswith("*")), None)
     if header_line is None:
         raise MeasureError(f"{path}: file is empty")
     header = lines[header_line - 1].split()

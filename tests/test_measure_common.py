@@ -1,10 +1,6 @@
 """Shared measurement tests"""
 
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,7 +8,6 @@ import pytest
 from measure import common, gain
 from measure.common import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 100e6
 PERIOD = 1 / FREQUENCY
 OMEGA = 2 * np.pi * FREQUENCY
@@ -138,10 +133,8 @@ def test_post_needs_a_folder(monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("post", ["function", "gain", "compression"])
-def test_module_exits_non_zero_on_missing_file(tmp_path, post):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", f"measure.{post}"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+def test_module_exits_non_zero_on_missing_file(tmp_path, post, run_post):
+    result = run_post(post, tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert f"{post}.txt: no such file" in result.stderr

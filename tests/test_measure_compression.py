@@ -1,17 +1,11 @@
 """Input 1 dB compression tests"""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import compression
 from measure.common import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 10e-9
 OMEGA = 2 * np.pi / PERIOD
 AMPLITUDES_MV = [10, 20, 50, 100, 200, 300]
@@ -92,11 +86,9 @@ def test_single_level_fails(tmp_path):
         measure(tmp_path, [12], amplitudes_mv=[10], periods=10)
 
 
-def test_module_prints_figures(tmp_path):
+def test_module_prints_figures(tmp_path, run_post):
     write_staircase(tmp_path / "compression.txt", [12, 12, 11.9, 11.5, 10.5, 9])
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.compression"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post("compression", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(figures) == {"gain_small_db", "p1db_in_mv"}

@@ -1,17 +1,11 @@
 """Gain span tests"""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import function
 from measure.common import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 10e-9
 OMEGA = 2 * np.pi / PERIOD
 STOP = 100e-9
@@ -87,11 +81,9 @@ def test_missing_control_column_fails(tmp_path):
         function.measure(path, 1 / PERIOD)
 
 
-def test_module_prints_figures(tmp_path):
+def test_module_prints_figures(tmp_path, run_post):
     write_function(tmp_path / "function.txt", null_factor=0.0)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.function"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post("function", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["gain_span_db"]) == 120

@@ -1,16 +1,13 @@
 """Full gain and phase tests"""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure import gain
+from measure.common import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 100e6
 PERIOD = 1 / FREQUENCY
 
@@ -61,13 +58,38 @@ def test_frequency_option(tmp_path, capsys):
     assert float(lines[1].split("=")[1]) == pytest.approx(-36, abs=0.01)
 
 
-def test_module_prints_figures(tmp_path):
+def test_module_prints_figures(tmp_path, run_post):
     write_gain(tmp_path / "gain.txt", factor=-2.0)
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.gain"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
+    result = run_post("gain", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert set(figures) == {"gain_full_db", "gain_phase_deg"}
     assert float(figures["gain_full_db"]) == pytest.approx(6.0206, abs=0.001)
     assert abs(float(figures["gain_phase_deg"])) == pytest.approx(180, abs=0.01)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("case, phase", [("gain_in_phase.txt", 0.0), ("gain_inverted.txt", 180.0)])
+def test_committed_cases(case, phase):
+    figures = gain.measure(CASES / case, FREQUENCY)
+    assert figures["gain_full_db"] == pytest.approx(6.0206, abs=0.001)
+    assert abs(figures["gain_phase_deg"]) == pytest.approx(phase, abs=0.01)
+
+
+def test_committed_garbled_case_fails(run_post, tmp_path):
+    (tmp_path / "gain.txt").write_text((CASES / "gain_garbled.txt").read_text())
+    result = run_post("gain", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot parse" in result.stderr
+
+
+def test_leading_comment_is_skipped_but_not_inside(tmp_path):
+    path = tmp_path / "gain.txt"
+    text = (CASES / "gain_in_phase.txt").read_text().splitlines()
+    text.insert(50, "* a comment inside the data")
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError, match="line 51"):
+        gain.measure(path, FREQUENCY)
