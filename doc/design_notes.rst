@@ -11,7 +11,7 @@ The first sizing (gm pair 33/0.6, tails 160/1) put the gm sources at 0.17 V at t
 Gain reached full at half control
 ---------------------------------
 
-With a full-scale drive of 0.35 V the gain was within 0.15 dB of full from 0.35 V of control upward (prototype), so most of the control range did nothing and the last steps rose by 0.001 dB. The cause is a drive far above the 1.41 Vov_q times the square root of 1.5 that the quad needs. The fix lowers the full-scale drive to about 0.27 V with a 5.4 kohm shunt and 5.2 kohm loads, keeping D minus A near 0.25 V. The smallest step is now 0.0054 dB at tt and 0.0016 dB at ss_cold (sign-off run). The rise over the last steps comes only from the control pair's weak-inversion tail, so this row stays close to its limit.
+With a full-scale drive of 0.35 V the gain was within 0.15 dB of full from 0.35 V of control upward (prototype), so most of the control range did nothing and the last steps rose by 0.001 dB. The cause is a drive far above the 1.41 Vov_q times the square root of 1.5 that the quad needs. The fix lowers the full-scale drive to about 0.27 V with a 5.4 kohm shunt and 5.2 kohm loads, keeping D minus A near 0.25 V. The smallest step is now 0.0054 dB at tt and 0.0016 dB at ss_cold (sign-off run). The drive still reaches full switching before 0.6 V of control (near 0.35 V at ss_cold, where the last steps rise by 0.002 dB each), so the plan's aim of full switching at 0.6 V is not met. The degenerated control pair cannot stay linear to 0.6 V at the 0.9 V control common mode (see the next note), and a control input shifted up in level is the lever for that. The residual rise comes from the control pair's weak-inversion tail and falls smoothly along the curve, so the row is met by a small margin that is not rounding noise.
 
 Control tail in triode at ss_cold
 ---------------------------------
@@ -26,7 +26,7 @@ With a quad of 40/1 the bandwidth at 20 dB below full was 14.6 % higher than at 
 Offset change with a short quad
 -------------------------------
 
-A quad of 24/0.5, chosen for bandwidth, gave an offset change of 17.3 mV in the worst of 30 samples (prototype), against 15 mV. At the null the quad pairs' threshold mismatch splits the load current, and at a fixed current the DC sensitivity falls with L alone. A control pair four times larger left the worst sample at 14.6 mV, while a quad four times larger brought it to 8.7 mV, so the quad dominates. The quad of 36/0.7 gives 14.5 mV (sign-off run), which is the tightest row of the first cut.
+A quad of 24/0.5, chosen for bandwidth, gave an offset change of 17.3 mV in the worst of 30 samples (prototype), against 15 mV. At the null the quad pairs' threshold mismatch splits the load current, and at a fixed current the DC sensitivity falls with L alone. A control pair four times larger left the worst sample at 14.6 mV, while a quad four times larger brought it to 8.7 mV, so the quad dominates. The quad of 36/0.7 gives 14.5 mV (sign-off run), which is the tightest row of the first cut. Its 25 um2 is below the 40 um2 of the matching budget, because the 40/1 quad of the budget widened the bandwidth spread to 14.6 %. The gm pair (60 um2) and the tails (450 um2) are larger than their budgets, so the offset row is still met. Trials on the schematic with the quad at 41/0.8 and 46/0.9 gave 13.0 mV and 11.7 mV, with a spread of 14.2 % and 15.2 % at ss_hot, so the two rows trade against each other through the quad's length.
 
 Transient gain error from the well junction diode
 -------------------------------------------------

@@ -15,7 +15,7 @@ The plan of COEVA was reviewed before any circuit was drawn, by working concrete
    * - R1
      - offset_shift at tt, worst of 30 samples, near 17 mV, because the offset budget took half the quad's DC slope.
      - serious
-     - The quad term is budgeted with the full DC slope. The quad, gm pair and tails were enlarged (quad 36/0.7, gm pair 100/0.6, tails 300/1.5). A quad of 24/0.5 gave 17.3 mV and was rejected.
+     - The quad term is budgeted with the full DC slope. The gm pair (100/0.6) and tails (300/1.5) are larger than their budgets. The quad (36/0.7, 25 um2) is smaller than its 40 um2, because bandwidth_match binds it, and a quad of 24/0.5 gave 17.3 mV and was rejected.
      - offset_shift row, 30 fixed-seed samples at tt, in CI (14.5 mV)
    * - R2
      - gain_range_mismatch at tt near 22 to 25 dB, because split control tails put their mismatch into the drive.
@@ -40,7 +40,7 @@ The plan of COEVA was reviewed before any circuit was drawn, by working concrete
    * - R6
      - gain_full at ff_hot loses 2.5 dB when the drive is set from the quad's DC split rather than its small-signal steering.
      - serious
-     - The full-scale drive is 0.27 V at tt against about 0.20 V for 1.41 Vov_q times the square root of 1.5. At ff_hot it is 0.244 V, only at that bound, and the off quad device still carries 24 uA at the input peak, so the corner work must raise it there. The gain still rises over the last control step at every corner.
+     - The full-scale drive is 0.27 V at tt against about 0.20 V for 1.41 Vov_q times the square root of 1.5. At ff_hot it is 0.244 V, only at that bound, and the off quad device still carries 24 uA at the input peak, so the corner work must raise it there. The drive reaches full switching before 0.6 V (near 0.35 V at ss_cold), so that part of the fix is not met, although the gain still rises over the last control step at every corner.
      - gain_full and gain_monotonic at every corner, in CI; model_gain once the model exists
    * - R7
      - The gm tail sinks sit near 0.15 V on the low side at ss_cold with 200 mV of input.

@@ -2,6 +2,7 @@
 """Operating point of the stacked devices"""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -10,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path("/opt/pdk/sky130A/libs.tech/combined")
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 CORNERS = ["ss_cold", "tt", "ss_hot", "ff_hot"]
 INPUT_PEAK = 0.2
@@ -100,7 +101,7 @@ def simulate(text, folder):
         match = re.match(r"\s*(\S+)\s+=\s+(\S+)\s*$", line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-    if result.returncode != 0 or "error" in result.stderr.lower() and not values:
+    if result.returncode != 0 or not values:
         raise RuntimeError(f"ngspice failed on {path}:\n{result.stderr[-2000:]}")
     return values
 
