@@ -66,7 +66,7 @@ def deck(corner, control):
     for _label, path, model in DEVICES:
         for quantity in ("vgs", "vth", "vds", "vdsat", "id"):
             prints.append(f"print @m.xdut.{path}.msky130_fd_pr__{model}[{quantity}]")
-    for net in ["load_p", "load_n", "drive_p", "drive_n"]:
+    for net in [net for _label, net in LOADS] + ["drive_p", "drive_n"]:
         prints.append(f"print v(xdut.{net})")
     return f"""* operating point at {corner['name']}
 {header(corner)}
