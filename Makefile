@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics benches $(BENCHES) gain-curve operating-point pytest signoff test clean
+.PHONY: all netlists benches $(BENCHES) gain-curve operating-point pytest signoff test clean
 
 all: netlists
 
@@ -18,10 +18,6 @@ netlists: $(NETLISTS)
 
 $(NETLISTS) &: $(SCHEMATICS) tools/netlist_cells.sh
 	bash tools/netlist_cells.sh build/xschem $(CELLS)
-
-# type the schematics out again after a change to the drawing script
-schematics:
-	$(PYTHON) tools/draw_cells.py
 
 # run one bench, or all of them, at one corner
 $(BENCHES): netlists

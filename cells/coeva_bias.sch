@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_bias: reference mirror and bias diodes} 160 -880 0 0 0.5 0.5 {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 160 -815 0 0 0.2 0.2 {layer=4}
 T {estimated wire load} 655 -345 0 0 0.22 0.22 {layer=4}
 T {reference diode,
 20 uA from the testbench} 150 -265 0 1 0.22 0.22 {}
@@ -163,10 +162,7 @@ spiceprefix=X
 C {devices/ipin.sym} 160 -320 0 0 {name=p1 lab=iref}
 C {devices/lab_pin.sym} 500 -420 0 0 {name=l2 sig_type=std_logic lab=pmir}
 C {devices/capa.sym} 640 -390 0 0 {name=C1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {devices/lab_pin.sym} 640 -340 3 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=P1
 L=1

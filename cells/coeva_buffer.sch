@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_buffer: source followers} 300 -820 0 0 0.5 0.5 {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 300 -755 0 0 0.2 0.2 {layer=4}
 T {own isolated p-well, body at
 the source, 1 mA at Vov 0.15 V
 puts the pole above 3 GHz
@@ -95,10 +94,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/capa.sym} 780 -450 0 0 {name=CJ1
-m=1
-value=125f
-footprint=1206
-device="ceramic capacitor"}
+value=125f}
 C {devices/ipin.sym} 380 -500 0 0 {name=p1 lab=load_p}
 C {devices/opin.sym} 900 -380 0 0 {name=p2 lab=out_p}
 C {devices/ipin.sym} 380 -250 0 0 {name=p3 lab=bias_buffer}
@@ -131,10 +127,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/capa.sym} 1780 -450 0 0 {name=CJ2
-m=1
-value=125f
-footprint=1206
-device="ceramic capacitor"}
+value=125f}
 C {devices/ipin.sym} 1380 -500 0 0 {name=p4 lab=load_n}
 C {devices/opin.sym} 1900 -380 0 0 {name=p5 lab=out_n}
 C {devices/lab_pin.sym} 1460 -250 0 0 {name=l6 sig_type=std_logic lab=bias_buffer}

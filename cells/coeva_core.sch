@@ -5,8 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_core: gm stage and quad} 280 -850 0 0 0.5 0.5 {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 280 -785 0 0 0.2 0.2 {layer=4}
-T {estimated wire loads} 680 -740 0 0 0.22 0.22 {layer=4}
 N 280 -440 380 -440 {}
 N 280 -400 380 -400 {}
 N 280 -360 380 -360 {}
@@ -28,10 +26,6 @@ N 500 -500 500 -520 {}
 N 500 -300 500 -280 {}
 N 1000 -520 1000 -540 {}
 N 1000 -280 1000 -260 {}
-N 700 -670 700 -690 {}
-N 700 -610 700 -590 {}
-N 820 -670 820 -690 {}
-N 820 -610 820 -590 {}
 C {coeva_gm.sym} 500 -400 0 0 {name=X1}
 C {coeva_quad.sym} 1000 -400 0 0 {name=X2}
 C {devices/ipin.sym} 280 -440 0 0 {name=p1 lab=in_p}
@@ -49,17 +43,3 @@ C {devices/lab_pin.sym} 1000 -540 1 0 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 -260 3 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} 280 -620 0 1 {name=p14 lab=vdd}
 C {devices/iopin.sym} 280 -580 0 1 {name=p15 lab=vss}
-C {devices/capa.sym} 700 -640 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 -690 1 0 {name=l16 sig_type=std_logic lab=c_p}
-C {devices/lab_pin.sym} 700 -590 3 0 {name=l17 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 -640 0 0 {name=C2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 -690 1 0 {name=l18 sig_type=std_logic lab=c_n}
-C {devices/lab_pin.sym} 820 -590 3 0 {name=l19 sig_type=std_logic lab=vss}

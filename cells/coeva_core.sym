@@ -7,7 +7,6 @@ template="name=x1"
 V {}
 S {}
 E {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} -100 -180 0 0 0.1 0.1 {layer=4}
 L 4 -100 -120 100 -120 {}
 L 4 100 -120 100 120 {}
 L 4 100 120 -100 120 {}

@@ -5,9 +5,7 @@ V {}
 S {}
 E {}
 T {coeva_gm: degenerated input pair} 380 -820 0 0 0.5 0.5 {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 380 -755 0 0 0.2 0.2 {layer=4}
 T {not used inside, kept for a uniform supply pair} 300 -720 0 0 0.22 0.22 {layer=4}
-T {estimated wire loads} 1540 -500 0 0 0.22 0.22 {layer=4}
 T {wide for a low Vov, so the tails stay
 saturated at ss_cold with the 1.0 V input
 60 um2 for the offset budget} 660 -600 0 0 0.22 0.22 {}
@@ -44,10 +42,6 @@ N 380 -80 520 -80 {}
 N 520 -80 1180 -80 {}
 N 520 -180 520 -80 {}
 N 1180 -180 1180 -80 {}
-N 1560 -410 1560 -430 {}
-N 1560 -350 1560 -330 {}
-N 1700 -410 1700 -430 {}
-N 1700 -350 1700 -330 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -540 0 0 {name=M1
 L=0.6
 W=100
@@ -124,17 +118,3 @@ C {devices/ipin.sym} 380 -240 0 0 {name=p10 lab=bias_gm}
 C {devices/lab_pin.sym} 1240 -240 0 1 {name=l11 sig_type=std_logic lab=bias_gm}
 C {devices/iopin.sym} 380 -80 0 1 {name=p12 lab=vss}
 C {devices/iopin.sym} 380 -760 0 1 {name=p13 lab=vdd}
-C {devices/capa.sym} 1560 -380 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1560 -430 1 0 {name=l14 sig_type=std_logic lab=s_p}
-C {devices/lab_pin.sym} 1560 -330 3 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 -380 0 0 {name=C2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 -430 1 0 {name=l16 sig_type=std_logic lab=s_n}
-C {devices/lab_pin.sym} 1700 -330 3 0 {name=l17 sig_type=std_logic lab=vss}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_quad: current-steering quad and loads} 180 -920 0 0 0.5 0.5 {}
-T {Typed out by tools/draw_cells.py. Edit the script and rerun it, not this file.} 180 -855 0 0 0.2 0.2 {layer=4}
 T {1.48 kohm, 0.4 V drop at 275 uA} 460 -630 0 0 0.22 0.22 {}
 T {matched to RL2} 1060 -630 0 0 0.22 0.22 {}
 T {L=0.7: source pole vs offset

@@ -1,8 +1,6 @@
 """Schematics, symbols and netlists of the leaf cells"""
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -19,16 +17,6 @@ PORTS = {
     "coeva_quad": "c_p c_n drive_p drive_n load_p load_n vdd vss",
 }
 LEAVES = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
-
-
-def test_schematics_match_their_script(tmp_path):
-    print("typing the schematics out again", flush=True)
-    subprocess.run([sys.executable, str(ROOT / "tools/draw_cells.py"), str(tmp_path)], check=True)
-    for drawn in sorted(tmp_path.iterdir()):
-        committed = ROOT / "cells" / drawn.name
-        assert committed.exists(), f"cells/{drawn.name} is missing"
-        assert committed.read_text() == drawn.read_text(), (
-            f"cells/{drawn.name} differs from what tools/draw_cells.py writes")
 
 
 @pytest.mark.parametrize("cell", sorted(PORTS))

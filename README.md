@@ -67,12 +67,11 @@ make test
 | Command | What it does |
 |---|---|
 | `make netlists` | netlists the leaf cells from `cells/*.sch` into `build/xschem/` |
-| `make schematics` | types the schematics out again from `tools/draw_cells.py` after a change to it |
 | `make gain` (or any bench name) | runs one bench at `CORNER=tt` (or another corner) through `signoff sim` |
 | `make operating-point` | records the headroom of every stacked device at ss_cold, tt, ss_hot and ff_hot into `doc/operating_point.txt` |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The leaf schematics are typed out by `tools/draw_cells.py`, so a size is changed there and the schematics are written again. A test fails when the committed schematics differ from what the script writes. `cells/coeva.spice` is the hand-written top level.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level.
 
 | Folder | Contents |
 |---|---|
@@ -81,5 +80,5 @@ The leaf schematics are typed out by `tools/draw_cells.py`, so a size is changed
 | `measure/` | measurements that the transient benches run as their post |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | netlisting, the schematic script, the operating-point record and plots |
+| `tools/` | netlisting, the operating-point record and plots |
 | `doc/` | design review, design notes, operating-point record and plots |
