@@ -13,17 +13,17 @@ the pfet diode} 610 -265 0 0 0.22 0.22 {}
 T {pfet mirror diode} 445 -565 0 1 0.22 0.22 {}
 T {20 uA into the
 gm tail diode} 1050 -625 0 0 0.22 0.22 {}
-T {1/15 of a gm tail,
-300 uA per tail} 1050 -265 0 0 0.22 0.22 {}
+T {1/30 of a gm tail,
+600 uA per tail} 1050 -265 0 0 0.22 0.22 {}
 T {20 uA into the
 control tail diode} 1450 -625 0 0 0.22 0.22 {}
 T {one finger of the
 control tail, 160 uA} 1450 -265 0 0 0.22 0.22 {}
 T {20 uA into the
 buffer sink diode} 1850 -625 0 0 0.22 0.22 {}
-T {1/50 of a buffer
-sink, 1 mA} 1850 -265 0 0 0.22 0.22 {}
-T {Mirror ratios follow the power budget (core 0.6 mA, control 0.15 mA, buffers 2 x 1 mA, bias 0.1 mA).
+T {2/25 of a buffer
+sink, 250 uA} 1850 -265 0 0 0.22 0.22 {}
+T {Mirror ratios follow the power budget (core 1.2 mA, control 0.15 mA, buffers 2 x 0.25 mA, bias 0.1 mA).
 Every diode has the L of the sinks it feeds, so the ratio is set by W alone.} 160 -30 0 0 0.25 0.25 {}
 N 320 -240 400 -240 {}
 N 400 -240 460 -240 {}

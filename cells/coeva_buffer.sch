@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {coeva_buffer: source followers} 300 -820 0 0 0.5 0.5 {}
-T {own isolated p-well, body at
-the source, 1 mA at Vov 0.15 V
-puts the pole above 3 GHz
-into 0.5 pF} 650 -560 0 0 0.2 0.2 {}
+T {own isolated p-well, body at the
+source, 250 uA puts the output pole
+near 1 GHz into 0.5 pF, below the
+load and quad source poles} 650 -560 0 0 0.2 0.2 {}
 T {estimated p-well to
 deep n-well junction,
 deep n-well at vdd} 795 -355 0 0 0.2 0.2 {}
-T {1 mA sink} 650 -270 0 0 0.22 0.22 {}
-T {own isolated p-well, body at
-the source, 1 mA at Vov 0.15 V
-puts the pole above 3 GHz
-into 0.5 pF} 1650 -560 0 0 0.2 0.2 {}
+T {250 uA sink} 650 -270 0 0 0.22 0.22 {}
+T {own isolated p-well, body at the
+source, 250 uA puts the output pole
+near 1 GHz into 0.5 pF, below the
+load and quad source poles} 1650 -560 0 0 0.2 0.2 {}
 T {estimated p-well to
 deep n-well junction,
 deep n-well at vdd} 1795 -355 0 0 0.2 0.2 {}
-T {1 mA sink} 1650 -270 0 0 0.22 0.22 {}
+T {250 uA sink} 1650 -270 0 0 0.22 0.22 {}
 N 380 -500 480 -500 {}
 N 520 -530 520 -660 {}
 N 520 -500 560 -500 {}
@@ -67,8 +67,8 @@ N 520 -190 520 -100 {}
 N 1520 -190 1520 -100 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -500 0 0 {name=F1
 L=0.18
-W=40
-nf=4
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,8 +81,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=S1
 L=0.5
-W=200
-nf=8
+W=50
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,8 +100,8 @@ C {devices/opin.sym} 900 -380 0 0 {name=p2 lab=out_p}
 C {devices/ipin.sym} 380 -250 0 0 {name=p3 lab=bias_buffer}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 0 0 {name=F2
 L=0.18
-W=40
-nf=4
+W=20
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,8 +114,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=S2
 L=0.5
-W=200
-nf=8
+W=50
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

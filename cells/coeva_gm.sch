@@ -6,13 +6,13 @@ S {}
 E {}
 T {coeva_gm: degenerated input pair} 380 -820 0 0 0.5 0.5 {}
 T {not used inside, kept for a uniform supply pair} 300 -720 0 0 0.22 0.22 {layer=4}
-T {wide for a low Vov, so the tails stay
-saturated at ss_cold with the 1.0 V input
-60 um2 for the offset budget} 660 -600 0 0 0.22 0.22 {}
+T {600 uA at Vov near 0.12 V, so the tails
+stay saturated at ss_cold with the 1.0 V input,
+120 um2 for the offset budget} 660 -600 0 0 0.22 0.22 {}
 T {matched to M1} 1040 -575 0 1 0.22 0.22 {}
-T {about 580 ohm, with 2/gm it gives
+T {about 300 ohm, with 2/gm it gives
 50 % of a tail at 200 mV peak} 720 -320 0 0 0.22 0.22 {}
-T {300 uA tail, 450 um2 for the offset
+T {600 uA tail, 900 um2 for the offset
 budget, Vov near 0.07 V for headroom} 670 -260 0 0 0.22 0.22 {}
 T {matched to T1} 1040 -290 0 1 0.22 0.22 {}
 N 520 -570 520 -660 {}
@@ -44,8 +44,8 @@ N 520 -180 520 -80 {}
 N 1180 -180 1180 -80 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -540 0 0 {name=M1
 L=0.6
-W=100
-nf=10
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -58,8 +58,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -540 0 1 {name=M2
 L=0.6
-W=100
-nf=10
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,15 +72,15 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 850 -400 3 0 {name=RD
 W=2.85
-L=4
+L=2
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -240 0 0 {name=T1
 L=1.5
-W=300
-nf=30
+W=600
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,8 +93,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -240 0 1 {name=T2
 L=1.5
-W=300
-nf=30
+W=600
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -5,16 +5,21 @@ V {}
 S {}
 E {}
 T {coeva_quad: current-steering quad and loads} 180 -920 0 0 0.5 0.5 {}
-T {1.48 kohm, 0.4 V drop at 275 uA} 460 -630 0 0 0.22 0.22 {}
+T {0.7 kohm, 0.4 V drop at 550 uA,
+low against the quad's output resistance} 460 -630 0 0 0.22 0.22 {}
 T {matched to RL2} 1060 -630 0 0 0.22 0.22 {}
-T {L=0.7: source pole vs offset
-W/L 51: Vov 0.3 V at ss_hot} 340 -470 0 0 0.2 0.2 {}
-T {L=0.7: source pole vs offset
-W/L 51: Vov 0.3 V at ss_hot} 740 -470 0 0 0.2 0.2 {}
-T {L=0.7: source pole vs offset
-W/L 51: Vov 0.3 V at ss_hot} 1140 -470 0 0 0.2 0.2 {}
-T {L=0.7: source pole vs offset
-W/L 51: Vov 0.3 V at ss_hot} 1540 -470 0 0 0.2 0.2 {}
+T {L=0.7 sets the source pole,
+2 x 550 uA for the offset,
+W/L 103: Vov 0.3 V at ss_hot} 340 -470 0 0 0.2 0.2 {}
+T {L=0.7 sets the source pole,
+2 x 550 uA for the offset,
+W/L 103: Vov 0.3 V at ss_hot} 740 -470 0 0 0.2 0.2 {}
+T {L=0.7 sets the source pole,
+2 x 550 uA for the offset,
+W/L 103: Vov 0.3 V at ss_hot} 1140 -470 0 0 0.2 0.2 {}
+T {L=0.7 sets the source pole,
+2 x 550 uA for the offset,
+W/L 103: Vov 0.3 V at ss_hot} 1540 -470 0 0 0.2 0.2 {}
 T {Drains are cross-coupled: load_n takes M3 and M6, load_p takes M4 and M5.} 180 -60 0 0 0.25 0.25 {}
 N 180 -400 280 -400 {}
 N 680 -400 660 -400 {}
@@ -53,8 +58,8 @@ N 180 -760 320 -760 {}
 N 320 -760 920 -760 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=M3
 L=0.7
-W=36
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,8 +72,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M4
 L=0.7
-W=36
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,8 +86,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=M5
 L=0.7
-W=36
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -95,8 +100,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -400 0 0 {name=M6
 L=0.7
-W=36
-nf=6
+W=72
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -119,14 +124,14 @@ C {devices/ipin.sym} 520 -220 3 0 {name=p9 lab=c_p}
 C {devices/ipin.sym} 1320 -220 3 0 {name=p10 lab=c_n}
 C {sky130_fd_pr/res_high_po.sym} 920 -600 0 0 {name=RL1
 W=2.85
-L=12.1
+L=5.5
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 320 -600 0 0 {name=RL2
 W=2.85
-L=12.1
+L=5.5
 model=res_high_po
 spiceprefix=X
 mult=1
