@@ -1,7 +1,10 @@
 # COEVA build, benches and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNER ?= tt
 CELLS := coeva_bias coeva_control coeva_core coeva_buffer
 BENCHES := function gain gain_control bandwidth output_cm compression offset power
@@ -9,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists benches $(BENCHES) gain-curve operating-point pytest signoff test clean
+.PHONY: all netlists benches $(BENCHES) gain-curve operating-point crossings layout layout-plot pytest signoff test clean
 
 all: netlists
 
@@ -34,11 +37,27 @@ gain-curve: netlists
 operating-point: netlists
 	$(PYTHON) tools/operating_point.py --output doc/operating_point.txt
 
+# run every bench once at the crossings that the five corners leave out
+crossings: netlists layout
+	$(PYTHON) tools/crossings.py --output doc/crossings.txt
+
+# draw the core into build/layout/coeva_core.gds
+# The recipe checks for a fresh GDS because Magic exits 0 even when the
+# script stops on an error.
+layout:
+	rm -rf build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/coeva_core.tcl </dev/null
+	@test -s build/layout/coeva_core.gds || { echo "layout: no build/layout/coeva_core.gds was written" >&2; exit 1; }
+
+# plot the drawn core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/coeva_core.gds doc/coeva_core_layout.png
+
 pytest: netlists
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, then show what is still open
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

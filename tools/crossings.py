@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Crossings outside the corners"""
+
+import argparse
+import csv
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ["coeva", "coeva_core"]
+
+# process, supply, temperature and passives that the ranges allow and the five corners leave out
+CROSSINGS = [
+    ("ss_cold_fastpass", "ss", 1.71, -40, "low"),
+    ("ff_hot_slowpass", "ff", 1.71, 85, "high"),
+    ("ff_hot_hv", "ff", 1.89, 85, "low"),
+    ("ss_hot_hv", "ss", 1.89, 85, "high"),
+    ("sf_cold", "sf", 1.71, -40, "nom"),
+    ("sf_hot", "sf", 1.71, 85, "nom"),
+    ("fs_cold", "fs", 1.71, -40, "nom"),
+    ("fs_hot", "fs", 1.71, 85, "nom"),
+]
+
+
+def corner_block(name, process, vdd, temp, passives):
+    lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd:.2f}", f"temp = {temp}"]
+    if passives != "nom":
+        lines += [f'res = "{passives}"', f'cap = "{passives}"']
+    return "\n".join(lines) + "\n"
+
+
+def write_config(name, folder):
+    source = ROOT / "signoff" / f"{name}.toml"
+    text = source.read_text()
+
+    # point the include at the locked limits in signoff/
+    text = text.replace('include = "signoff/', f'include = "{ROOT}/signoff/')
+    text += "".join(corner_block(*crossing) for crossing in CROSSINGS)
+    target = folder / f"{name}_crossings.toml"
+    target.write_text(text)
+    return target
+
+
+def report(name):
+    folder = ROOT / "build" / "signoff" / f"{name}_crossings"
+    values, verdicts = folder / "spec" / "values.csv", folder / "report.json"
+    for path in (values, verdicts):
+        if not path.exists():
+            raise SystemExit(f"error: {path} was not written")
+
+    # list each figure at the crossings as signoff measured it
+    extra = {crossing[0] for crossing in CROSSINGS}
+    lines, seen = [], set()
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            if entry["where"] not in extra:
+                continue
+            seen.add(entry["where"])
+            shown = f"{float(entry['value']):.4g}" if entry["value"] else "none"
+            lines.append(f"  {entry['row']:24s} {entry['where']:18s} {shown:>10s} {entry['unit']:4s} on the {entry['netlist']}")
+    missing = extra - seen
+    if missing:
+        raise SystemExit(f"error: no figure at {', '.join(sorted(missing))} in {values}")
+
+    # take each row's verdict over all corners from signoff's own report
+    items = json.loads(verdicts.read_text())["checks"]["spec"]["items"]
+    lines.append("")
+    lines += [f"  {item['status']:5s} {item['name']}: {item['text']}" for item in items]
+    failed = [item["name"] for item in items if item["status"] != "pass"]
+    return lines, failed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run every bench once at the crossings outside the five corners.")
+    parser.add_argument("--configs", nargs="+", default=CONFIGS)
+    parser.add_argument("--output", type=Path)
+    arguments = parser.parse_args()
+
+    folder = ROOT / "build" / "crossings"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = ["# Crossings outside the five corners",
+            "# Made by `make crossings` (tools/crossings.py): `signoff run` on each configuration of signoff/,",
+            "# written into build/crossings/ with these corners added. Not part of CI.",
+            "# The netlist column is signoff's: in coeva, coeva_core is its extracted layout and the other",
+            "# cells are schematics. The pending list does not apply to these configurations' names.", ""]
+    for crossing in CROSSINGS:
+        name, process, vdd, temp, passives = crossing
+        text.append(f"# {name}: {process}, {vdd} V, {temp} C, passives {passives}")
+    text.append("")
+
+    all_failed = []
+    for name in arguments.configs:
+        config = write_config(name, folder)
+        print(f"crossings: signoff run {config.relative_to(ROOT)}", file=sys.stderr, flush=True)
+        run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT))], cwd=ROOT,
+                             capture_output=True, text=True)
+        last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else "(no output)"
+        print(f"crossings: {last}", file=sys.stderr, flush=True)
+        lines, failed = report(name)
+        text += [f"{name}: row, crossing, value, unit, netlist", *lines, f"{name}: signoff printed: {last}", ""]
+        all_failed += [f"{name}:{row}" for row in failed]
+    text.append("Rows that signoff did not pass over the five corners and the crossings: "
+                + (", ".join(all_failed) if all_failed else "none"))
+
+    output = "\n".join(text) + "\n"
+    if arguments.output:
+        arguments.output.write_text(output)
+    print(output, end="")
+
+
+if __name__ == "__main__":
+    main()
