@@ -21,12 +21,22 @@ An attempt to keep the control pair linear to 0.6 V with 1.5 kohm of degeneratio
 Bandwidth spread between full and reduced gain
 ----------------------------------------------
 
-With a quad of 40/1 the bandwidth at 20 dB below full was 14.6 % higher than at full gain (prototype), against the 15 % limit. The quad source pole moves up by about the square root of 2 from full switching to balance, because two devices at half current have more transconductance than one at full current, and the gm stage has a zero from the capacitance at its sources that this pole partly cancels at full gain. A quad of 18/0.35 still gave 9.7 %, and removing the tails' junction capacitance did not help, so the spread is in the structure. The quad of 36/0.7 gives 12.1 % at tt and 13.3 % at ss_hot (sign-off run). Lowering the load pole until it dominates would narrow the spread, at the cost of bandwidth, and is the next lever.
+With a quad of 40/1 the bandwidth at 20 dB below full was 14.6 % higher than at full gain (prototype), against the 15 % limit. The spread has two parts. The quad source pole moves up by about the square root of 2 from full switching to balance, because two devices at half current have more transconductance than one at full current. The quad's output resistance also changes with state: the fully-on device is cascoded by the gm pair, while at balance each load sees two conducting devices whose common source is held still by symmetry. A quad of 18/0.35 still gave 9.7 %, and removing the tails' junction capacitance did not help, so the spread is in the structure. The first cut's quad of 36/0.7 gave 12.1 % at tt and 13.3 % at ss_hot.
+
+The following attempts were scratch runs on the schematic with 10 fF estimated wire loads at the gm drains and sources, at the five corners and in the 30 samples:
+
+- A 100 fF capacitor on each load node, so that the load pole dominates, left the spread at 10.1 to 12.1 %, because the output-resistance part does not depend on which pole dominates.
+- A quad of 36/1.4 or 72/1.4 brought the offset change down to 7 to 7.8 mV but raised the spread to 13 to 15 %, because the source pole scales with Vov over L squared.
+- Twice the core current (1.2 mA) with the quad and loads scaled gave an offset change of 11.5 mV but a spread of 13.2 to 14.2 %.
+- A follower sink of 250 uA, which puts the output pole near 1 GHz and makes it the dominant pole, gave a spread of 7.6 to 8.8 % with a full-gain bandwidth of at least 743 MHz, but left the offset change at 14.6 mV.
+- The same follower with a quad of 26/0.5 gave a spread of at most 7.8 % and an offset change of 19.5 mV.
+
+The fix combines the last three levers. The quad's offset at a fixed source pole improves with current, because its DC sensitivity falls with 1/L and with the square root of the current, while its source pole depends on Vov over L squared. So the core current is doubled to 1.2 mA (gm pair 200/0.6, tails 600/1.5, degeneration 300 ohm), the quad is 72/0.7 at twice the current, the loads are 0.7 kohm (L = 5.5 um, which also keeps the load drop near 0.4 V), and the followers run at 250 uA with a 20/0.18 follower and a 50/0.5 sink, so that the output pole dominates and hides most of the quad's movement. On the schematic this gives a spread of 8.8 % at ss_cold, a full-gain bandwidth of at least 676 MHz (ff_hot), an offset change of 10.75 mV in the worst of 30 samples and 3.40 mW at tt (sign-off run, schematic netlists without the wire estimates inside the core). Each of the four design aims for the schematic (spread at most 10 %, offset change at most 12 mV, full-gain bandwidth at least 600 MHz, power at most 8 mW) is met there. The output pole near 1 GHz departs on purpose from the buffer-pole budget of at least 2 GHz in the COEVA architecture (section Gain, linearity and bandwidth budgets), and the core current departs from its 0.6 mA power budget, with the supply power still at a quarter of its limit.
 
 Offset change with a short quad
 -------------------------------
 
-A quad of 24/0.5, chosen for bandwidth, gave an offset change of 17.3 mV in the worst of 30 samples (prototype), against 15 mV. At the null the quad pairs' threshold mismatch splits the load current, and at a fixed current the DC sensitivity falls with L alone. A control pair four times larger left the worst sample at 14.6 mV, while a quad four times larger brought it to 8.7 mV, so the quad dominates. The quad of 36/0.7 gives 14.5 mV (sign-off run), which is the tightest row of the first cut. Its 25 um2 is below the 40 um2 of the matching budget (COEVA architecture, section Matching budgets), because the 40/1 quad of the budget widened the bandwidth spread to 14.6 %. The gm pair (60 um2) and the tails (450 um2) are larger than their budgets, so the offset row is still met. Trials on the schematic with the quad at 41/0.8 and 46/0.9 gave 13.0 mV and 11.7 mV, with a spread of 14.2 % and 15.2 % at ss_hot, so the two rows trade against each other through the quad's length.
+A quad of 24/0.5, chosen for bandwidth, gave an offset change of 17.3 mV in the worst of 30 samples (prototype), against 15 mV. At the null the quad pairs' threshold mismatch splits the load current, and at a fixed current the DC sensitivity falls with L alone. A control pair four times larger left the worst sample at 14.6 mV, while a quad four times larger brought it to 8.7 mV, so the quad dominates. The first cut's quad of 36/0.7 gave 14.5 mV, and trials with the quad at 41/0.8 and 46/0.9 gave 13.0 mV and 11.7 mV with a spread of 14.2 % and 15.2 % at ss_hot, so at 600 uA the two rows trade against each other through the quad's length. The note above gives the way out of that trade through the core current.
 
 Transient gain error from the well junction diode
 -------------------------------------------------
@@ -51,4 +61,23 @@ The first drawing named the well-junction capacitors W1 and W2, which ngspice re
 Operating point at the corners
 ------------------------------
 
-``make operating-point`` was run once, ss_cold first, and its output is ``doc/operating_point.txt``. It gives every stacked device at ss_cold, tt, ss_hot and ff_hot, at the null and at full control, with the input held at its 200 mV peak. No conducting device leaves saturation at any of the four corners. The smallest margins are the gm pair's high side at ss_hot at the null (59 mV), the control tail at ss_hot at the null (58 mV) and the low-side gm tail at ss_cold (72 mV). The peak Vov of the fully-on quad device is 0.27 V at ss_hot, inside the 0.31 V that review item R4 sets. At ff_hot the full-scale drive is 0.244 V, only at the bound of 1.41 Vov_q times the square root of 1.5, and the off quad device (M4) still carries 24 uA at the input peak. No first-cut fix is made for these, because every row is met at every corner on the schematic. The corner work should start at ss_hot for the gm pair and at ff_hot for the drive.
+``make operating-point`` was run ss_cold first, on the schematic netlists of the 1.2 mA core, and its output is ``doc/operating_point.txt``. It gives every stacked device at ss_cold, tt, ss_hot and ff_hot, at the null and at full control, with the input held at its 200 mV peak. No conducting device leaves saturation at any of the four corners, and each is at least 50 mV from triode. The smallest margins are the control tail at ss_hot at the null (58 mV), the gm pair's high side at ss_hot at the null (62 mV) and the low-side gm tail at ss_cold (66 mV). The peak Vov of the fully-on quad device is 0.26 V at ss_hot, inside the 0.31 V that review item R4 sets. At ff_hot the full-scale drive is 0.244 V, and the off quad device (M4) still carries 43 uA of the 858 uA at the input peak. That leak lowers the full-gain figure at ff_hot only, where gain_full is 4.69 dB against 3 dB.
+
+Drawn core
+----------
+
+The drawn core (``layout/coeva_core.tcl``, run by ``make layout``) adds 611 fF of wiring capacitance in all. Its extraction puts about 62 fF on each quad source node (c_p, c_n), 33 fF on each load node and 158 fF on each gm source node. About 17 fF of each load node's figure is coupling inside the kit's devices. With the extracted core in every row, the spread grows from 8.8 % to 10.3 % at ss_cold and the full-gain bandwidth falls from 676 MHz to 654 MHz at ff_hot, the null falls from the schematic's rounding noise to 91 dB below full gain, and the offset change is 10.8 mV in the worst of 30 samples (sign-off run with the extracted core). The core's own row, its load-node bandwidth at full drive, is 1578 MHz at ff_hot against the 1200 MHz that the quad source-pole budget sets, and 1741 MHz at tt against 2069 MHz on the schematic.
+
+Failures met while the core was drawn:
+
+- Magic loaded a ``coeva_core.mag`` left by an earlier run and placed the new cell over it ("Can't place a cell on an exact copy of itself"). The script now writes only the GDS, and ``make layout`` empties ``build/layout`` first.
+- ``writeall force`` tried to save Magic's unnamed start-up cell. It is not called.
+- Magic exits 0 when the script stops on a Tcl error, so a broken script looked like a good build. The make recipe now fails unless it finds a fresh GDS.
+- Source and drain tracks as wide as the devices gave 86 fF on c_p and c_n, 47 fF on the loads and 267 fF on the gm sources. Tracks of 0.5 um, which still carry 1.4 mA against a peak of 0.8 mA, gave 62, 33 and 158 fF.
+- The first quad source risers were unequal in length and ran over load_p drain columns, which gave 63.0 and 61.2 fF on c_p and c_n and 34.4 and 32.9 fF on the loads. Equal risers in the gaps between the inner and outer quad units gave 62.1 and 62.2 fF and 32.9 and 32.1 fF.
+- The load-pin labels were wider than the risers under them. Each pin now takes its riser's width.
+
+Quad schematic fault no longer reaches the rows
+-----------------------------------------------
+
+The planted fault that labels M6's drain load_p in the quad schematic was caught by function_typical while the core was simulated from its schematic. Once the rows ran on the extracted core, the patched schematic no longer reached them, and the fault run reported that no item went from pass to fail. The schematic is now only the reference that LVS holds the layout to, so the same patch is also planted in the core's own configuration, where LVS refuses it, and the same slip drawn in the layout script fails function_typical. The schematic fault stays in the whole VGA's configuration as a listed miss in ``signoff/pending``.

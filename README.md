@@ -46,7 +46,7 @@ The curve above was made by `make gain-curve` on the schematic at tt.
 
 ## Getting started
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png`:
 
@@ -69,16 +69,20 @@ make test
 | `make netlists` | netlists the leaf cells from `cells/*.sch` into `build/xschem/` |
 | `make gain` (or any bench name) | runs one bench at `CORNER=tt` (or another corner) through `signoff sim` |
 | `make operating-point` | records the headroom of every stacked device at ss_cold, tt, ss_hot and ff_hot into `doc/operating_point.txt` |
+| `make layout` | draws the core with Magic from `layout/coeva_core.tcl` into `build/layout/coeva_core.gds` |
+| `make layout-plot` | draws that GDS into `doc/coeva_core_layout.png` with the klayout module of `$PYTHON_EXE` |
+| `make crossings` | runs every bench once at the crossings that the five corners leave out, on the extracted core, into `doc/crossings.txt` (not part of CI) |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. The core (gm pair, tails, degeneration, quad and loads) is also drawn, by `layout/coeva_core.tcl`, and LVS in `signoff/coeva_core.toml` holds that layout to the schematics, so a size changed in one must be changed in the other.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf schematics and symbols, the top level |
+| `layout/` | the Magic script that draws the core |
 | `benches/` | one ngspice testbench for each bench |
 | `measure/` | measurements that the transient benches run as their post |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | netlisting, the operating-point record and plots |
-| `doc/` | design review, design notes, operating-point record and plots |
+| `tools/` | netlisting, the operating-point and crossings records, and plots |
+| `doc/` | design review, design notes, the operating-point and crossings records, and plots |
