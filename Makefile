@@ -23,13 +23,13 @@ $(NETLISTS) &: $(SCHEMATICS) tools/netlist_cells.sh
 	bash tools/netlist_cells.sh build/xschem $(CELLS)
 
 # run one bench, or all of them, at one corner
-$(BENCHES): netlists
+$(BENCHES): netlists layout
 	$(SIGNOFF) sim signoff/coeva.toml $@ --corner $(CORNER)
 
 benches: $(BENCHES)
 
 # run the whole VGA at typical and plot its gain against control
-gain-curve: netlists
+gain-curve: netlists layout
 	$(SIGNOFF) sim signoff/coeva.toml gain_control --corner tt
 	$(PYTHON) tools/plot_gain_control.py build/signoff/coeva.sim.gain_control/spec/gain_control/tt/gain_control.txt doc/gain_control.png
 
@@ -53,7 +53,7 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/coeva_core.gds doc/coeva_core_layout.png
 
-pytest: netlists
+pytest: netlists layout
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, then show what is still open

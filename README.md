@@ -54,7 +54,7 @@ Install the Python packages and run the whole VGA at typical, which prints and p
 python3 -m pip install -r requirements.txt && make gain-curve
 ```
 
-Run the tests, which build the netlists from the schematics, run pytest and then `signoff run` on each configuration in `signoff/`:
+Run the tests, which build the netlists from the schematics, draw the core, run pytest and then `signoff run` on each configuration in `signoff/`:
 
 ```
 make test
