@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first circuit was designed, with its cause and the fix now in the design. Figures named "prototype" come from plain ngspice runs of a hand-written SPICE prototype that preceded the schematics. Figures named "sign-off run" come from ``signoff run signoff/coeva.toml`` of 2026-12-24 on the schematic netlists. The prototype decks were scratch work and are not kept.
+Each note records a failure met while the circuit was designed and its core drawn, with its cause and the fix now in the design. Figures named "prototype" come from plain ngspice runs of a hand-written SPICE prototype that preceded the schematics. Figures named "sign-off run" come from ``signoff run signoff/coeva.toml`` of 2026-12-24 on the schematic netlists, and figures named "CI run" from ``bash .ci/run`` on a fresh clone of 2026-12-24 with the extracted core. The prototype decks were scratch work and are not kept.
 
 Gm tails close to triode
 ------------------------
@@ -66,7 +66,7 @@ Operating point at the corners
 Drawn core
 ----------
 
-The drawn core (``layout/coeva_core.tcl``, run by ``make layout``) adds 611 fF of wiring capacitance in all. Its extraction puts about 62 fF on each quad source node (c_p, c_n), 33 fF on each load node and 158 fF on each gm source node. About 17 fF of each load node's figure is coupling inside the kit's devices. With the extracted core in every row, the spread grows from 8.8 % to 10.3 % at ss_cold and the full-gain bandwidth falls from 676 MHz to 654 MHz at ff_hot, the null falls from the schematic's rounding noise to 91 dB below full gain, and the offset change is 10.8 mV in the worst of 30 samples (sign-off run with the extracted core). The core's own row, its load-node bandwidth at full drive, is 1578 MHz at ff_hot against the 1200 MHz that the quad source-pole budget sets, and 1741 MHz at tt against 2069 MHz on the schematic.
+The drawn core (``layout/coeva_core.tcl``, run by ``make layout``) adds 611 fF of wiring capacitance in all. Its extraction puts about 62 fF on each quad source node (c_p, c_n), 33 fF on each load node and 158 fF on each gm source node. About 17 fF of each load node's figure is coupling inside the kit's devices. With the extracted core in every row, the spread grows from 8.8 % to 10.3 % at ss_cold and the full-gain bandwidth falls from 676 MHz to 654 MHz at ff_hot, the null falls from the schematic's rounding noise to 91 dB below full gain, and the offset change is 10.8 mV in the worst of 30 samples (CI run of 2026-12-24 on a fresh clone, with the extracted core). The core's own row, its load-node bandwidth at full drive, is 1578 MHz at ff_hot against the 1200 MHz that the quad source-pole budget sets, and 1741 MHz at tt against 2069 MHz on the schematic.
 
 Failures met while the core was drawn:
 

@@ -17,32 +17,39 @@ COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/coeva.toml` (2026-12-24, the run that CI repeats), on the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is extracted. The tt column is the typical corner (1.8 V, 27 C); the worst column is the worst of the five corners, or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from one CI run, `bash .ci/run` on a fresh clone on 2026-12-24, which ran `signoff run signoff/coeva.toml` and `signoff run signoff/coeva_core.toml`. Every row of the whole VGA runs with the core (gm pair, tails, degeneration, quad and loads) as its drawn layout, extracted with capacitance, and with the bias, control and buffer cells as schematics. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners, or of 30 fixed-seed mismatch samples at tt where the row says so.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| function_typical, full-gain over null output | at least 30 dB | 120 dB | 120 dB | tt | met |
-| function, every corner | at least 30 dB | 120 dB | 120 dB | all | met |
-| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 7.34 dB | 5.64 dB | ff_hot | met |
-| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.0054 dB | 0.0016 dB | ss_cold | met |
-| gain_range, full over zero control | at least 30 dB | 120 dB | 120 dB | all | met |
-| gain_range_mismatch, worst of 30 samples | at least 26 dB | 38.8 dB | 38.8 dB | tt sample 21 | met |
-| bandwidth_full | at least 300 MHz | 1277 MHz | 1107 MHz | ss_hot | met |
-| bandwidth_reduced, 20 dB below full | at least 300 MHz | 1432 MHz | 1253 MHz | ss_hot | met |
-| bandwidth_match | at most 15 % | 12.1 % | 13.3 % | ss_hot | met |
-| bandwidth_full_stretch | at least 500 MHz | 1277 MHz | 1107 MHz | ss_hot | met (stretch) |
-| output_cm_shift | at most 20 mV | 0.042 mV | 0.093 mV | ss_hot | met |
-| input_p1db, 100 MHz | at least 200 mV | 335 mV | 289 mV | ff_cold | met |
-| offset_shift, worst of 30 samples | at most 15 mV | 14.5 mV | 14.5 mV | tt sample 26 | met |
-| power, tt only | at most 14 mW | 5.22 mW | 5.22 mW | tt | met |
-| model_gain | at most 0.5 dB | none | none | | open, no model yet |
-| im3_stretch, on the model | at most -40 dBc | none | none | | open, no model yet |
+| Row | Limit | tt | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_typical, full-gain over null output | at least 30 dB | 92.5 dB | 92.5 dB | tt | extracted core | met |
+| function, every corner | at least 30 dB | 92.5 dB | 91.4 dB | ff_hot | extracted core | met |
+| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.35 dB | 4.72 dB | ff_hot | extracted core | met |
+| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.0053 dB | 0.0016 dB | ss_cold | extracted core | met |
+| gain_range, full over zero control | at least 30 dB | 92.5 dB | 91.4 dB | ff_hot | extracted core | met |
+| gain_range_mismatch, worst of 30 samples | at least 26 dB | 41.6 dB | 41.6 dB | tt sample 3 | extracted core | met |
+| bandwidth_full | at least 300 MHz | 779 MHz | 654 MHz | ff_hot | extracted core | met |
+| bandwidth_reduced, 20 dB below full | at least 300 MHz | 849 MHz | 696 MHz | ff_hot | extracted core | met |
+| bandwidth_match | at most 15 % | 9.0 % | 10.3 % | ss_cold | extracted core | met |
+| bandwidth_full_stretch | at least 500 MHz | 779 MHz | 654 MHz | ff_hot | extracted core | met (stretch) |
+| output_cm_shift | at most 20 mV | 0.043 mV | 0.094 mV | ss_hot | extracted core | met |
+| input_p1db, 100 MHz | at least 200 mV | 391 mV | 342 mV | ff_cold | extracted core | met |
+| offset_shift, worst of 30 samples | at most 15 mV | 10.8 mV | 10.8 mV | tt sample 23 | extracted core | met |
+| power, tt only | at most 14 mW | 3.40 mW | 3.40 mW | tt | extracted core | met |
+| model_gain | at most 0.5 dB | none | none | | | open, no model yet |
+| im3_stretch, on the model | at most -40 dBc | none | none | | | open, no model yet |
+| core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
 
-A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and both of its planted faults are caught. Of the whole VGA's two planted faults, the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `doc/crossings.txt` holds the same rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core. Every row was met there.
+
+A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 ![Gain against control at tt](doc/gain_control.png)
 
-The curve above was made by `make gain-curve` on the schematic at tt.
+The curve above was made by `make gain-curve` at tt, with the extracted core.
+
+![Drawn core](doc/coeva_core_layout.png)
+
+The drawn core above was plotted by `make layout-plot`. From the bottom up it holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies, all inside a ring of substrate taps.
 
 ## Getting started
 
