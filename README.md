@@ -39,7 +39,7 @@ The figures below come from one CI run, `bash .ci/run` on a fresh clone on 2026-
 | im3_stretch, on the model | at most -40 dBc | none | none | | | open, no model yet |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
 
-The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and both of its planted faults are caught. Of the whole VGA's two planted faults, the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `doc/crossings.txt` holds the same rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core. Every row was met there.
+The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and both of its planted faults are caught. Of the whole VGA's two planted faults, the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `doc/crossings.txt` holds the same rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core. Every row but model_gain, which has no bench yet, was met there.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
