@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -94,8 +95,13 @@ def main():
     for name in arguments.configs:
         config = write_config(name, folder)
         print(f"crossings: signoff run {config.relative_to(ROOT)}", file=sys.stderr, flush=True)
+
+        # clear the last run's report, so that a run that writes none can't be read as this one
+        shutil.rmtree(ROOT / "build" / "signoff" / f"{name}_crossings", ignore_errors=True)
         run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT))], cwd=ROOT,
                              capture_output=True, text=True)
+        if run.returncode not in (0, 1):
+            raise SystemExit(f"error: signoff run {config.name} exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
         last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else "(no output)"
         print(f"crossings: {last}", file=sys.stderr, flush=True)
         lines, failed = report(name)
