@@ -12,9 +12,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists benches $(BENCHES) gain-curve operating-point crossings layout layout-plot pytest signoff test clean
+.PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures datasheet-rows layout layout-plot pytest signoff test clean
 
-all: netlists
+all: netlists model
+
+# compile the behavioural model for ngspice
+model: build/model/coeva.osdi
+
+build/model/coeva.osdi: model/coeva.va
+	mkdir -p build/model
+	openvaf model/coeva.va -o $@
+
+# fit the model at one corner and hold it to the whole VGA
+model-bench: netlists layout model
+	$(SIGNOFF) sim signoff/coeva.toml model --corner $(CORNER)
 
 # netlist the leaf cells from their schematics
 netlists: $(NETLISTS)
@@ -41,6 +52,19 @@ operating-point: netlists
 crossings: netlists layout
 	$(PYTHON) tools/crossings.py --output doc/crossings.txt
 
+# fit the model at the five corners and record it against the whole VGA
+model-records: netlists layout model
+	$(PYTHON) tools/model_records.py
+
+# run the noise, swing and offset benches for the datasheet on the extracted core
+datasheet-figures: netlists layout
+	$(PYTHON) tools/datasheet_figures.py
+
+# tabulate every row of the last sign-off run for the datasheet
+RUN ?= the last sign-off run in build/signoff
+datasheet-rows:
+	$(PYTHON) tools/datasheet_rows.py --run "$(RUN)" --output doc/datasheet_rows.rst
+
 # draw the core into build/layout/coeva_core.gds
 # The recipe checks for a fresh GDS because Magic exits 0 even when the
 # script stops on an error.
@@ -53,11 +77,11 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/coeva_core.gds doc/coeva_core_layout.png
 
-pytest: netlists layout
+pytest: netlists layout model
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, then show what is still open
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,0 +1,1 @@
+"""COEVA behavioural model, its fit and its bench"""
