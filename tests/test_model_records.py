@@ -1,0 +1,221 @@
+"""Model records tests"""
+
+import sys
+
+import numpy as np
+import pytest
+
+from model import bench, fit
+from tools import model_records
+from tools.model_records import RecordError
+
+FITTED = {
+    "tail_control": 145e-6, "k_control": 0.62e-3, "r_control_degeneration": 0.0, "r_drive": 1890.0,
+    "tail_gm": 558e-6, "k_gm": 5.95e-3, "r_degeneration": 128.7, "r_load": 769.7,
+    "v_quad": 0.381, "steering_full": 0.954, "c_load": 118e-15,
+    "gain_follower": 0.967, "v_follower": 0.775, "r_follower": 288.4, "c_follower": 174e-15,
+    "r_iref": 39.06e3, "i_quiescent": 771e-6,
+}
+
+
+def parameter_file(folder, lines=None):
+    if lines is None:
+        bench.write_parameters(folder, FITTED)
+    else:
+        (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+    return folder / "model_parameters.txt"
+
+
+def two_tones(times, product):
+    low, high = bench.LOW_TONE, bench.HIGH_TONE
+    return (np.cos(2 * np.pi * low * times) + np.cos(2 * np.pi * high * times)
+            + product * np.cos(2 * np.pi * (2 * high - low) * times))
+
+
+# Fitted parameters
+
+def test_parameters_read_back_as_the_bench_writes_them(tmp_path):
+    print("reading a parameter file written by the model bench")
+    parameters = model_records.read_parameters(parameter_file(tmp_path))
+    assert parameters == pytest.approx(FITTED, rel=1e-8)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(RecordError, match="cannot be read"):
+        model_records.read_parameters(tmp_path / "model_parameters.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[1:], "missing tail_control"),
+    (lambda lines: lines + ["gain_extra = 1"], "unknown gain_extra"),
+    (lambda lines: lines + [lines[0]], "given twice"),
+    (lambda lines: ["tail_control = 1.45e-4.2"] + lines[1:], "line 1"),
+    (lambda lines: ["tail_control 1.45e-4"] + lines[1:], "line 1"),
+    (lambda lines: lines[:3] + ["r_drive = nan"] + lines[4:], "line 4"),
+])
+def test_garbled_parameter_file_fails(tmp_path, change, message):
+    print(f"reading a garbled parameter file, expecting '{message}'")
+    lines = parameter_file(tmp_path).read_text().splitlines()
+    with pytest.raises(RecordError, match=message):
+        model_records.read_parameters(parameter_file(tmp_path, change(lines)))
+
+
+# Gain curves
+
+def test_curve_is_read_from_the_bench_table(tmp_path):
+    print("reading a wrdata gain curve")
+    path = tmp_path / "vga_curve.txt"
+    path.write_text(" controls gains phases\n 0.0 -86.1 -1.8\n 0.01 -23.7 -0.2\n 0.02 -17.6 -0.2\n")
+    controls, gains = model_records.read_curve(path)
+    assert controls == pytest.approx([0.0, 0.01, 0.02])
+    assert gains == pytest.approx([-86.1, -23.7, -17.6])
+
+
+@pytest.mark.parametrize("body", ["", " controls phases\n 0 1\n 0.01 2\n", " controls gains\n 0 1\n 0.01 x\n"])
+def test_garbled_curve_fails(tmp_path, body):
+    path = tmp_path / "vga_curve.txt"
+    path.write_text(body)
+    with pytest.raises(RecordError):
+        model_records.read_curve(path)
+
+
+def test_missing_curve_fails(tmp_path):
+    with pytest.raises(RecordError, match="no such file"):
+        model_records.read_curve(tmp_path / "model_curve.txt")
+
+
+def test_difference_is_model_minus_transistors():
+    print("checking the sign and size of the model's gain difference")
+    controls = [0.0, 0.1, 0.2, 0.3]
+    difference = model_records.gain_difference(controls, [-86.0, -3.0, 2.0, 6.0], controls, [-180.0, -2.5, 1.2, 6.0])
+    assert difference == pytest.approx([-94.0, 0.5, -0.8, 0.0])
+
+
+@pytest.mark.parametrize("transistor_controls, model_controls, model_gains, message", [
+    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.21], [1.0, 2.0, 3.0], "same controls"),
+    ([0.0, 0.1, 0.2], [0.0, 0.1], [1.0, 2.0], "do not match"),
+    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [1.0, np.nan, 3.0], "not finite"),
+    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [1.0, "x", 3.0], "not numbers"),
+])
+def test_mismatched_curves_fail(transistor_controls, model_controls, model_gains, message):
+    with pytest.raises(RecordError, match=message):
+        model_records.gain_difference(transistor_controls, [1.0, 2.0, 3.0], model_controls, model_gains)
+
+
+def test_control_grid_is_ten_millivolt_steps():
+    print("checking the 61-point control grid")
+    grid = np.arange(61) * 0.01
+    assert model_records.check_grid(grid) == pytest.approx(grid)
+
+
+@pytest.mark.parametrize("grid", [np.linspace(0, 0.6, 25), np.linspace(0, 1.2, 61), np.linspace(0.01, 0.6, 61)])
+def test_other_control_grid_fails(grid):
+    with pytest.raises(RecordError, match="not 61 from 0 to 0.6 V"):
+        model_records.check_grid(grid)
+
+
+def test_largest_difference_leaves_the_null_out():
+    print("finding the largest difference above the null")
+    controls = [0.0, 0.01, 0.02, 0.03, 0.04]
+    difference = [-93.9, 0.7, -0.86, 0.4, 0.85]
+    assert model_records.largest_difference(controls, difference) == pytest.approx((0.02, -0.86))
+    assert model_records.largest_difference(controls, difference, above=-1) == pytest.approx((0.0, -93.9))
+
+
+def test_largest_difference_without_points_fails():
+    with pytest.raises(RecordError, match="no control above"):
+        model_records.largest_difference([0.0, 0.0], [1.0, 2.0])
+
+
+# Two-tone window
+
+def test_window_holds_whole_periods_of_every_tone():
+    print("keeping the last 200 ns of a 400 ns two-tone record")
+    times = np.arange(40001) * 10e-12
+    span = 1 / bench.TONE_GRID
+    kept_times, kept = model_records.last_window(times, two_tones(times, 0.01), span)
+    assert len(kept_times) == 20000
+    assert kept_times[0] == pytest.approx(200.01e-9)
+    assert fit.two_tone_im3(kept_times, kept, bench.LOW_TONE, bench.HIGH_TONE) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_short_record_fails():
+    times = np.arange(10001) * 10e-12
+    with pytest.raises(RecordError, match="shorter"):
+        model_records.last_window(times, two_tones(times, 0.01), 1 / bench.TONE_GRID)
+
+
+def test_falling_time_fails():
+    times = np.arange(40001) * 10e-12
+    times[100] = times[99]
+    with pytest.raises(RecordError, match="does not rise"):
+        model_records.last_window(times, two_tones(times, 0.01), 1 / bench.TONE_GRID)
+
+
+# Sign-off run
+
+def test_failed_signoff_run_fails(tmp_path):
+    print("checking that a non-zero exit of the sign-off run stops the records")
+    command = [sys.executable, "-c", "import sys; print('row model_gain'); sys.exit(3)"]
+    with pytest.raises(RecordError, match="exited 3"):
+        model_records.run_signoff(command, tmp_path / "records", tmp_path / "records" / "model", ["tt"])
+    assert "row model_gain" in (tmp_path / "records" / "signoff_sim.log").read_text()
+
+
+def test_corner_without_fit_fails(tmp_path):
+    print("checking that a corner without model_parameters.txt stops the records")
+    run_folder = tmp_path / "records" / "model"
+    command = [sys.executable, "-c", "import pathlib, sys; folder = pathlib.Path(sys.argv[1]); "
+               "folder.mkdir(parents=True); (folder / 'model_parameters.txt').write_text('x = 1')",
+               str(model_records.corner_folder(run_folder, "tt"))]
+    with pytest.raises(RecordError, match="ss_cold"):
+        model_records.run_signoff(command, tmp_path / "records", run_folder, ["tt", "ss_cold"])
+
+
+# Records
+
+def test_failed_figure_and_corner_are_written(tmp_path):
+    print("writing records with a failed corner and a figure that was not made")
+    figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: "no corner was rerun"}
+    text = model_records.records_text([], ["tt: ngspice failed"], figures, "2026-12-24", 10)
+    assert "model_im3.png (model IM3 against tone level): not made, no corner was rerun" in text
+    assert "tt: ngspice failed" in text
+    assert "make model-records" in text and "2026-12-24" in text
+
+
+def test_figure_without_corners_is_not_made(tmp_path):
+    path = tmp_path / "figure.png"
+    path.write_bytes(b"stale")
+    assert model_records.make_figure(model_records.plot_im3, [], path) == "no corner was rerun"
+    assert not path.exists()
+
+
+def test_records_name_the_source_of_every_curve():
+    print("writing records for one corner and reading its tables back")
+    controls = np.array([0.0, 0.3, 0.6])
+    transistor_gains, model_gains = np.array([-86.0, 5.0, 6.3]), np.array([-180.0, 4.2, 6.3])
+    difference = model_records.gain_difference(controls, transistor_gains, controls, model_gains)
+    record = {"corner": "tt", "parameters": FITTED, "control_point": 0.0972, "transistor_gain": -3.6516,
+              "model_gain": -3.4387, "phase_difference": 3.06, "controls": controls,
+              "transistor_gains": transistor_gains, "model_gains": model_gains, "difference": difference,
+              "largest": model_records.largest_difference(controls, difference),
+              "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85.5, -73.4, -57.4, -45.0, -37.3, -31.2]))}
+    figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: None}
+    text = model_records.records_text([record], [], figures, "2026-12-24", 10)
+    lines = text.splitlines()
+    assert "transistors (dB)" in text and "model (dB)" in text and "IM3 of the model" in text
+    assert any(line.split()[:6] == ["tt", "0.0972", "-3.6516", "-3.4387", "+0.2129", "0.2129"] for line in lines)
+    assert any(line.split()[:3] == ["tt", "-0.8000", "0.30"] for line in lines)
+    assert any(line.split() == ["0.60", "6.3000", "6.3000", "+0.0000"] for line in lines)
+    assert any(line.split()[:2] == ["50", "-57.40"] for line in lines)
+    assert "made without ss_cold, ss_hot, ff_hot, ff_cold" in text
+
+
+def test_figure_is_small_and_640_px_wide(tmp_path):
+    print("drawing the IM3 figure from one made-up corner")
+    from PIL import Image
+    record = {"corner": "tt", "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85, -73, -57, -45, -37, -31]))}
+    path = tmp_path / "im3.png"
+    assert model_records.make_figure(model_records.plot_im3, [record], path) is None
+    assert path.stat().st_size < 100_000
+    assert Image.open(path).size[0] == 640

@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""Model records over the corners"""
+
+import datetime
+import math
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
+from matplotlib.patches import Patch
+from matplotlib.ticker import NullFormatter
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import MeasureError, progress, read_columns
+from model import bench, fit
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+CORES = 5
+RECORDS = ROOT / "build" / "records"
+RUN = RECORDS / "model"
+GAIN_FIGURE = ROOT / "doc" / "model_gain_control.png"
+IM3_FIGURE = ROOT / "doc" / "model_im3.png"
+RECORDS_TEXT = ROOT / "doc" / "model_records.txt"
+COMMAND = "make model-records"
+
+CONTROL_POINTS = 61
+TONE_LEVELS_MV = [10, 20, 50, 100, 150, 200]
+GAIN_BAND_DB = 0.5
+IM3_LINE_DBC = -40
+IM3_MARK_MV = 50
+GAIN_FLOOR_DB = -40
+CONTROL_TOLERANCE = 1e-6
+
+TRANSISTORS = ("the whole VGA on transistors, with coeva_core as its drawn and extracted layout "
+               "and the bias, control and buffer cells as schematics")
+MODEL = "the behavioural model (model/coeva.va) with the parameters fitted at the same corner"
+
+
+class RecordError(Exception):
+    """A run or a file that the records cannot be made from."""
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def signoff_command(run_folder, corners=CORNERS):
+    return ["signoff", "sim", "signoff/coeva.toml", "model", "--corner", ",".join(corners),
+            "-j", str(CORES), "--out", shown(run_folder)]
+
+
+def corner_folder(run_folder, corner):
+    return Path(run_folder) / "spec" / "model" / corner
+
+
+def run_signoff(command, records_folder, run_folder, corners):
+    """Run the model bench at every corner and check that each corner left its fit."""
+    shutil.rmtree(records_folder, ignore_errors=True)
+    Path(records_folder).mkdir(parents=True)
+    progress(f"records: {' '.join(command)}")
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (Path(records_folder) / "signoff_sim.log").write_text(run.stdout + run.stderr)
+    for line in run.stdout.strip().splitlines()[-len(corners) * 2 - 1:]:
+        progress(f"records: {line}")
+    if run.returncode != 0:
+        tail = (run.stdout + run.stderr).strip()[-1500:]
+        raise RecordError(f"{' '.join(command[:4])} exited {run.returncode}:\n{tail}")
+
+    # refuse a corner that ran without writing its fit
+    missing = [corner for corner in corners
+               if not (corner_folder(run_folder, corner) / "model_parameters.txt").is_file()]
+    if missing:
+        raise RecordError(f"no model_parameters.txt in the run folder of {', '.join(missing)}")
+
+
+def read_parameters(path):
+    """Fitted parameters as the model bench writes them, every one of the model's and no other."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from None
+    parameters = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            parsed = float(value)
+        except ValueError:
+            parsed = math.nan
+        if not equals or not name.isidentifier() or not math.isfinite(parsed):
+            raise RecordError(f"{path}, line {number}: '{line.strip()[:60]}' is not 'name = number'")
+        if name in parameters:
+            raise RecordError(f"{path}, line {number}: {name} is given twice")
+        parameters[name] = parsed
+
+    # hold the names to the model's own list
+    missing = [name for name in bench.PRINTED_UNITS if name not in parameters]
+    unknown = [name for name in parameters if name not in bench.PRINTED_UNITS]
+    if missing or unknown:
+        raise RecordError(f"{path}: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
+    return parameters
+
+
+def read_curve(path):
+    try:
+        columns = read_columns(path, ["controls", "gains"])
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
+    return columns["controls"], columns["gains"]
+
+
+def checked_arrays(*values, name):
+    try:
+        arrays = [np.asarray(value, dtype=float) for value in values]
+    except (TypeError, ValueError):
+        raise RecordError(f"{name}: values are not numbers") from None
+    if any(array.ndim != 1 for array in arrays) or len({len(array) for array in arrays}) != 1:
+        raise RecordError(f"{name}: curves of {[array.shape for array in arrays]} points do not match")
+    if len(arrays[0]) < 2:
+        raise RecordError(f"{name}: {len(arrays[0])} points, at least 2 are needed")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise RecordError(f"{name}: a value is not finite")
+    return arrays
+
+
+def gain_difference(transistor_controls, transistor_gains, model_controls, model_gains):
+    """Model gain minus transistor gain in dB, point by point over the same controls."""
+    transistor_controls, transistor_gains, model_controls, model_gains = checked_arrays(
+        transistor_controls, transistor_gains, model_controls, model_gains, name="gain curves")
+    if np.max(np.abs(transistor_controls - model_controls)) > CONTROL_TOLERANCE:
+        raise RecordError("gain curves: the model and the transistors were not run at the same controls")
+    return model_gains - transistor_gains
+
+
+def check_grid(controls, points=CONTROL_POINTS, top=0.6):
+    """Refuse a curve that is not the even control grid from 0 V to the top."""
+    (controls,) = checked_arrays(controls, name="control grid")
+    if len(controls) != points or np.max(np.abs(controls - np.linspace(0, top, points))) > CONTROL_TOLERANCE:
+        raise RecordError(f"control grid: {len(controls)} points from {controls[0]:.4g} to {controls[-1]:.4g} V, "
+                          f"not {points} from 0 to {top} V")
+    return controls
+
+
+def largest_difference(controls, difference, above=0.0):
+    """Control and signed value of the largest difference at controls above the given one."""
+    controls, difference = checked_arrays(controls, difference, name="difference curve")
+    used = np.flatnonzero(controls > above)
+    if len(used) == 0:
+        raise RecordError(f"difference curve: no control above {above} V")
+    index = used[np.argmax(np.abs(difference[used]))]
+    return float(controls[index]), float(difference[index])
+
+
+def last_window(times, values, span):
+    """Samples of the last span of a record, without the one at its start."""
+    times, values = checked_arrays(times, values, name="two-tone record")
+    if np.any(np.diff(times) <= 0):
+        raise RecordError("two-tone record: time does not rise")
+    if times[-1] - times[0] < span:
+        raise RecordError(f"two-tone record: {(times[-1] - times[0]) * 1e9:.4g} ns is shorter "
+                          f"than the {span * 1e9:.4g} ns window")
+
+    # drop the first point of the window, so that it holds whole periods exactly
+    kept = times > times[-1] - span + 1e-13
+    return times[kept], values[kept]
+
+
+def model_im3(folder, settings, parameters, control_point, tone_mv):
+    bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, tone_mv / 1000)
+    tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
+    times, output = last_window(tones["time"], tones["output"], 1 / bench.TONE_GRID)
+    return fit.two_tone_im3(times, output, bench.LOW_TONE, bench.HIGH_TONE)
+
+
+def rerun_corner(corner, run_folder=RUN):
+    """Rerun the whole VGA and the model at the finer control grid, then the model's two tones."""
+    folder = corner_folder(run_folder, corner).resolve()
+    header, cells = folder / "header.spice", folder / "cells.spice"
+    for path in (header, cells):
+        if not path.is_file():
+            raise RecordError(f"{shown(path)} is missing")
+    settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
+                "SIGNOFF_CORNER": corner}
+    parameters = read_parameters(folder / "model_parameters.txt")
+
+    # Give the reruns the simulator settings of the signoff run (ngbehavior=hsa among them),
+    # because ngspice reads .spiceinit from its working folder.
+    spiceinit = Path(run_folder) / "spice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise RecordError(f"{shown(spiceinit)} is missing")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+
+    # sweep the transistors and find the control point
+    progress(f"records: {corner}: whole VGA at {CONTROL_POINTS} control points")
+    printed = bench.run_deck("model_vga", folder, [header, cells, bench.TOP_LEVEL],
+                             {"control_points": CONTROL_POINTS, "below_full_db": bench.BELOW_FULL_DB})
+    control_point = bench.scalar(printed, "control_point", "model_vga")
+    transistor_gain = bench.scalar(printed, "gain_point", "model_vga")
+    transistor_phase = bench.scalar(printed, "phase_point", "model_vga")
+    transistor_curve = read_curve(folder / "vga_curve.txt")
+
+    # sweep the model at the same points
+    progress(f"records: {corner}: model at {CONTROL_POINTS} control points")
+    printed = bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS)
+    model_gain = bench.scalar(printed, "gain_point", "model_behaviour")
+    model_phase = bench.scalar(printed, "phase_point", "model_behaviour")
+    model_curve = read_curve(folder / "model_curve.txt")
+    check_grid(transistor_curve[0])
+    difference = gain_difference(*transistor_curve, *model_curve)
+
+    # run two tones at full control at each level
+    im3 = {}
+    for level in TONE_LEVELS_MV:
+        progress(f"records: {corner}: model two-tone IM3 at {level} mV per tone")
+        im3[level] = model_im3(folder, settings, parameters, control_point, level)
+
+    return {"corner": corner, "parameters": parameters, "control_point": control_point,
+            "transistor_gain": transistor_gain, "model_gain": model_gain,
+            "phase_difference": float(bench.wrapped_degrees(model_phase - transistor_phase)),
+            "controls": transistor_curve[0], "transistor_gains": transistor_curve[1],
+            "model_gains": model_curve[1], "difference": difference,
+            "largest": largest_difference(transistor_curve[0], difference), "im3": im3}
+
+
+def rerun_safely(corner):
+    try:
+        return rerun_corner(corner)
+    except (RecordError, bench.BenchError, fit.FitError, OSError) as error:
+        progress(f"records: {corner}: error: {error}")
+        return {"corner": corner, "error": str(error)}
+
+
+def save_small(figure, path):
+    """Save a figure as a 64-colour PNG, about a third of the size of matplotlib's own."""
+    figure.canvas.draw()
+    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
+    image.quantize(colors=64).save(path, optimize=True)
+    plt.close(figure)
+
+
+def colour(corner):
+    return f"C{CORNERS.index(corner)}"
+
+
+def plot_gain(records, path):
+    figure, (gain_axes, difference_axes) = plt.subplots(
+        2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    top, largest = GAIN_FLOOR_DB, GAIN_BAND_DB
+
+    # draw each corner, the model dashed over the transistors
+    for record in records:
+        shade = colour(record["corner"])
+        controls, difference = record["controls"], record["difference"]
+        above_null = controls > 0
+        error = record["model_gain"] - record["transistor_gain"]
+        gain_axes.plot(controls, record["transistor_gains"], color=shade, linestyle="-", linewidth=1.2)
+        gain_axes.plot(controls, record["model_gains"], color=shade, linestyle="--", linewidth=1.2)
+        difference_axes.plot(controls[above_null], difference[above_null], color=shade, linewidth=1.2)
+        for axes in (gain_axes, difference_axes):
+            axes.axvline(record["control_point"], color=shade, linestyle=":", linewidth=0.8)
+        difference_axes.plot(record["control_point"], error, marker="o", markersize=4, color=shade)
+        top = max(top, np.max(record["transistor_gains"]), np.max(record["model_gains"]))
+        largest = max(largest, np.max(np.abs(difference[above_null])), abs(error))
+
+    # label the corners and line styles once
+    handles = [Line2D([], [], color=colour(record["corner"]), label=record["corner"]) for record in records]
+    handles += [Line2D([], [], color="black", linestyle="-", label="transistors"),
+                Line2D([], [], color="black", linestyle="--", label="model"),
+                Line2D([], [], color="black", linestyle=":", marker="o", markersize=4,
+                       label=f"{bench.BELOW_FULL_DB} dB below full")]
+    gain_axes.legend(handles=handles, loc="lower right", fontsize=7, ncol=2)
+    gain_axes.set_ylim(GAIN_FLOOR_DB, top + 3)
+    gain_axes.set_ylabel("gain at 100 MHz (dB)")
+    gain_axes.set_title("COEVA gain against control, transistors (extracted core) and model", fontsize=9)
+    gain_axes.grid(True, alpha=0.4)
+
+    # shade the allowed band around zero error
+    difference_axes.axhspan(-GAIN_BAND_DB, GAIN_BAND_DB, color="0.88", zorder=0)
+    difference_axes.legend(handles=[Patch(color="0.88", label=f"±{GAIN_BAND_DB} dB band")], loc="lower right", fontsize=7)
+    difference_axes.text(0.99, 0.96, "0 V null left out", transform=difference_axes.transAxes,
+                         ha="right", va="top", fontsize=7)
+    difference_axes.set_ylim(-1.15 * largest, 1.15 * largest)
+    difference_axes.set_xlim(0, 0.6)
+    difference_axes.set_xlabel("control_p - control_n (V)")
+    difference_axes.set_ylabel("model - transistors (dB)")
+    difference_axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    save_small(figure, path)
+
+
+def plot_im3(records, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for record in records:
+        axes.plot(TONE_LEVELS_MV, [record["im3"][level] for level in TONE_LEVELS_MV], color=colour(record["corner"]),
+                  marker="o", markersize=3, linewidth=1.2, label=record["corner"])
+    axes.axhline(IM3_LINE_DBC, color="black", linestyle="--", linewidth=0.8, label=f"{IM3_LINE_DBC} dBc")
+    axes.axvline(IM3_MARK_MV, color="0.4", linestyle=":", linewidth=0.8, label=f"{IM3_MARK_MV} mV per tone")
+    axes.set_xscale("log")
+    axes.set_xticks(TONE_LEVELS_MV)
+    axes.set_xticklabels([str(level) for level in TONE_LEVELS_MV])
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("tone level, peak differential per tone (mV)")
+    axes.set_ylabel("IM3 at the output (dBc)")
+    axes.set_title("COEVA model two-tone IM3 at full control, 95 and 105 MHz", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    save_small(figure, path)
+
+
+def make_figure(plotter, records, path):
+    """Draw one figure and return None, or the reason it could not be made."""
+    path.unlink(missing_ok=True)
+    if not records:
+        return "no corner was rerun"
+
+    # Record any plotting failure as the figure's reason, so that the records still get written.
+    try:
+        plotter(records, path)
+    except Exception as error:
+        plt.close("all")
+        path.unlink(missing_ok=True)
+        return f"{type(error).__name__}: {error}"
+    if not path.is_file() or path.stat().st_size == 0:
+        return "nothing was written"
+    progress(f"records: wrote {shown(path)}")
+    return None
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    return ["  " + "  ".join([str(line[0]).ljust(widths[0])] + [str(cell).rjust(width) for cell, width
+                                                                  in zip(line[1:], widths[1:])])
+            for line in [header, *rows]]
+
+
+def records_text(records, failures, figures, date, seconds):
+    done = {record["corner"]: record for record in records}
+    failed = [corner for corner in CORNERS if corner not in done]
+    text = ["COEVA behavioural model against the transistors", "",
+            f"Made by `{COMMAND}` (tools/model_records.py) on {date}, in {seconds:.0f} s.", "",
+            "The model bench of signoff/coeva.toml fits the behavioural model from the block runs at each corner "
+            f"and holds it to the whole VGA at the control setting {bench.BELOW_FULL_DB} dB below full gain. "
+            "This record repeats that comparison over the whole control range. `signoff sim` ran the model bench "
+            f"at {', '.join(CORNERS)} into {shown(RUN)}/. In each corner's run folder, "
+            f"benches/model_vga.sp and benches/model_behaviour.sp were then run again at {CONTROL_POINTS} control "
+            "points (0 to 0.6 V in 10 mV steps), with that corner's models, netlists and fitted parameters. "
+            "Gain is taken at 100 MHz from the differential source EMF (100 ohm per side) to the differential "
+            "output across the 0.5 pF loads.", "",
+            f"Transistor figures come from {TRANSISTORS}. Model figures come from {MODEL}. "
+            f"The model_gain row allows at most {GAIN_BAND_DB} dB of gain error at the control point, and the "
+            f"im3_stretch row at most {IM3_LINE_DBC} dBc with {IM3_MARK_MV} mV per tone.", "",
+            "The model's null is exact and is floored at -180 dB, while the transistors' null is set by the small "
+            "asymmetry of the extracted core. The 0 V point is therefore left out of the largest difference and of "
+            "the lower panel of the gain figure, and is listed on its own.", ""]
+    text.append("Every corner was rerun and both figures were made." if not failures
+                else "Some steps failed. They are listed under Failures.")
+    text.append("")
+
+    # summary at the control point
+    text += [f"Gain at the control point {bench.BELOW_FULL_DB} dB below full", ""]
+    rows = []
+    for corner in CORNERS:
+        if corner in failed:
+            rows.append([corner] + ["failed"] * 6)
+            continue
+        record = done[corner]
+        error = record["model_gain"] - record["transistor_gain"]
+        rows.append([corner, f"{record['control_point']:.4f}", f"{record['transistor_gain']:.4f}",
+                     f"{record['model_gain']:.4f}", f"{error:+.4f}", f"{abs(error):.4f}",
+                     f"{record['phase_difference']:+.2f}"])
+    text += table(["corner", "control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)",
+                   "gain error (dB)", "phase, model - transistors (deg)"], rows)
+    text.append("")
+
+    # largest difference over the curve
+    text += ["Largest model minus transistor gain, 10 mV to 0.6 V, and the null at 0 V", ""]
+    rows = []
+    for corner in CORNERS:
+        if corner in failed:
+            rows.append([corner] + ["failed"] * 4)
+            continue
+        record = done[corner]
+        where, value = record["largest"]
+        rows.append([corner, f"{value:+.4f}", f"{where:.2f}", f"{record['transistor_gains'][0]:.2f}",
+                     f"{record['model_gains'][0]:.2f}"])
+    text += table(["corner", "largest (dB)", "at control (V)", "0 V, transistors (dB)", "0 V, model (dB)"], rows)
+    text.append("")
+
+    # model IM3 against tone level
+    text += ["IM3 of the model at full control, tones at 95 and 105 MHz, in dBc", ""]
+    rows = [[f"{level}"] + [f"{done[corner]['im3'][level]:.2f}" if corner in done else "failed"
+                            for corner in CORNERS] for level in TONE_LEVELS_MV]
+    text += table(["tone level (mV peak differential)", *CORNERS], rows)
+    text.append("")
+
+    # figures and failures
+    text += ["Figures", ""]
+    names = {GAIN_FIGURE: "gain against control", IM3_FIGURE: "model IM3 against tone level"}
+    for path, reason in figures.items():
+        label = f"{shown(path)} ({names[path]})"
+        if reason:
+            text.append(f"  {label}: not made, {reason}")
+        elif failed:
+            text.append(f"  {label}: made without {', '.join(failed)}, which failed")
+        else:
+            text.append(f"  {label}: made with every corner")
+    text += ["", "Failures", ""]
+    text += ["  " + failure.replace("\n", "\n    ") for failure in failures] or ["  None."]
+    text.append("")
+
+    # fitted parameters of every corner
+    text += ["Fitted model parameters, as the model bench wrote them, in the units of their names", ""]
+    rows = [[printed] + [f"{done[corner]['parameters'][name] * scale:.6g}" if corner in done else "failed"
+                         for corner in CORNERS] for name, (printed, scale) in bench.PRINTED_UNITS.items()]
+    text += table(["parameter", *CORNERS], rows)
+    text.append("")
+
+    # gain curves of every corner
+    for corner in CORNERS:
+        if corner in failed:
+            continue
+        record = done[corner]
+        text += [f"Gain at 100 MHz against control, {corner}", ""]
+        rows = [[f"{control:.2f}", f"{transistor:.4f}", f"{model:.4f}", f"{difference:+.4f}"]
+                for control, transistor, model, difference
+                in zip(record["controls"], record["transistor_gains"], record["model_gains"], record["difference"])]
+        text += table(["control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)"], rows)
+        text.append("")
+    return "\n".join(text)
+
+
+def main():
+    started = time.monotonic()
+    date = datetime.date.today().isoformat()
+    failures, records = [], []
+
+    # run the model bench at every corner
+    try:
+        run_signoff(signoff_command(RUN), RECORDS, RUN, CORNERS)
+    except (RecordError, OSError) as error:
+        failures.append(f"signoff sim: {error}")
+    else:
+        with ThreadPoolExecutor(max_workers=CORES) as pool:
+            results = list(pool.map(rerun_safely, CORNERS))
+        records = [result for result in results if "error" not in result]
+        failures += [f"{result['corner']}: {result['error']}" for result in results if "error" in result]
+
+    # draw the figures from the corners that were rerun
+    figures = {GAIN_FIGURE: make_figure(plot_gain, records, GAIN_FIGURE),
+               IM3_FIGURE: make_figure(plot_im3, records, IM3_FIGURE)}
+    failures += [f"{shown(path)}: not made, {reason}" for path, reason in figures.items() if reason]
+
+    # write the records
+    text = records_text(records, failures, figures, date, time.monotonic() - started)
+    RECORDS_TEXT.write_text(text + "\n")
+    progress(f"records: wrote {shown(RECORDS_TEXT)}")
+    if failures:
+        progress("records: failed: " + "; ".join(failure.splitlines()[0] for failure in failures))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
