@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+"""Datasheet figures on transistors"""
+
+import argparse
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import MeasureError, read_columns
+from measure.swing import output_levels, read_levels, swing_point
+
+NAME = "coeva_datasheet"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+SIMULATIONS_AT_ONCE = 4
+OFFSET_SAMPLES = 30
+OFFSET_LIMIT_MV = 15
+SPOT_MHZ = 100
+NOISE_RATIO_RANGE = (0.95, 1.05)
+REDUCED_DB = 20
+DEPTH_TOLERANCE_DB = 0.05
+NETLIST = "extracted core (coeva_core drawn and extracted, bias, control and buffer cells from schematics)"
+SHORT_NETLIST = "extracted core, other cells schematic"
+SNAPSHOT_NETLISTS = ["coeva_bias.spice", "coeva_control.spice", "coeva_core.spice", "coeva_buffer.spice"]
+
+BENCHES = """
+# benches for the datasheet records, kept out of the rows
+[[bench]]
+name = "noise"
+deck = "benches/noise.sp"
+post = "python3 -m measure.noise"
+
+[[bench]]
+name = "swing"
+deck = "benches/swing.sp"
+post = "python3 -m measure.swing"
+
+[[bench]]
+name = "resistor_noise"
+deck = "benches/resistor_noise.sp"
+post = "python3 -m measure.resistor_noise"
+"""
+
+# bench, corner, files it must write, figures it must print
+JOBS = (
+    [("swing", corner, ["swing.txt"], ["cm_null_v", "cm_full_v", "gain_small_db", "p1db_in_mv", "swing_mv"])
+     for corner in CORNERS]
+    + [("noise", corner,
+        ["noise_full.txt", "noise_reduced.txt", "response_full.txt", "response_reduced.txt"],
+        ["control_reduced_v", "depth_db", "noise_full_nv", "noise_full_band_nv", "nf_full_db",
+         "noise_reduced_nv", "noise_reduced_band_nv", "nf_reduced_db"])
+       for corner in CORNERS]
+    + [("offset", "tt", [], ["offset_shift_mv", "offset_null_mv", "offset_full_mv"])]
+    + [("resistor_noise", corner, ["resistor_schematic.txt", "resistor_extracted.txt"],
+        [f"{form}_{figure}" for form in ("schematic", "extracted")
+         for figure in ("ohm", "noise_nv", "thermal_nv", "noise_ratio")])
+       for corner in CORNERS]
+)
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class RunFailed(Exception):
+    """A run that did not give every output it must."""
+
+
+def layout_records(path):
+    """GDS records with the library and cell timestamps left out, since Magic writes new ones each time."""
+    data, records, position = path.read_bytes(), [], 0
+    while position + 4 <= len(data):
+        length, kind = int.from_bytes(data[position:position + 2], "big"), data[position + 2]
+        if length < 4:
+            break
+        records.append(data[position:position + 4] if kind in (0x01, 0x05) else data[position:position + length])
+        position += length
+    return records
+
+
+def take_snapshot():
+    """Copy the netlists and the drawn core into build/datasheet, where no other run rebuilds them."""
+    folder = ROOT / "build" / "datasheet"
+    shutil.rmtree(folder / "xschem", ignore_errors=True)
+    shutil.rmtree(folder / "layout", ignore_errors=True)
+    (folder / "xschem").mkdir(parents=True)
+    (folder / "layout").mkdir(parents=True)
+    for netlist in SNAPSHOT_NETLISTS:
+        source = ROOT / "build" / "xschem" / netlist
+        if not source.exists():
+            raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make netlists first")
+        shutil.copy2(source, folder / "xschem" / netlist)
+    source = ROOT / "build" / "layout" / "coeva_core.gds"
+    if not source.exists():
+        raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make layout first")
+    shutil.copy2(source, folder / "layout" / "coeva_core.gds")
+
+
+def snapshot_changes():
+    """Name each netlist or layout that no longer matches its snapshot."""
+    folder = ROOT / "build" / "datasheet"
+    changed = []
+    for netlist in SNAPSHOT_NETLISTS:
+        current = ROOT / "build" / "xschem" / netlist
+        if not current.exists() or current.read_bytes() != (folder / "xschem" / netlist).read_bytes():
+            changed.append(f"build/xschem/{netlist}")
+    current = ROOT / "build" / "layout" / "coeva_core.gds"
+    if not current.exists() or layout_records(current) != layout_records(folder / "layout" / "coeva_core.gds"):
+        changed.append("build/layout/coeva_core.gds")
+    return changed
+
+
+def write_config():
+    folder = ROOT / "build" / "datasheet"
+    text = (ROOT / "signoff" / "coeva.toml").read_text()
+
+    # point the include at the locked limits in signoff/, and the cells at the snapshot
+    replacements = [('include = "signoff/', f'include = "{ROOT}/signoff/'),
+                    ('schematic = "build/xschem/{cell}.spice"', 'schematic = "build/datasheet/xschem/{cell}.spice"'),
+                    ('layout = "build/layout/coeva_core.gds"', 'layout = "build/datasheet/layout/coeva_core.gds"')]
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise SystemExit(f"error: signoff/coeva.toml holds '{old}' {text.count(old)} times where 1 is expected")
+        text = text.replace(old, new)
+    target = folder / f"{NAME}.toml"
+    target.write_text(text + BENCHES)
+    return target
+
+
+def out_folder(bench, corner):
+    return ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}.{corner}"
+
+
+def run_folder(bench, corner, sample=None):
+    where = corner if sample is None else f"{corner}_sample_{sample}"
+    return out_folder(bench, corner) / "spec" / bench / where
+
+
+def printed_figures(folder):
+    figures = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.exists():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def netlist_of(folder):
+    cells = folder / "cells.spice"
+    if not cells.exists():
+        raise RunFailed(f"{cells} was not written")
+    text = cells.read_text()
+    if ".subckt coeva_core" not in text:
+        return "kit resistors alone"
+    if "* coeva_core, extracted" in text:
+        return NETLIST
+    return "schematic core"
+
+
+def checked_run(folder, files, names):
+    if not folder.is_dir():
+        raise RunFailed(f"{folder} was not written")
+    missing = [name for name in files if not (folder / name).exists()]
+    if missing:
+        raise RunFailed(f"{', '.join(missing)} missing in {folder}")
+    figures = printed_figures(folder)
+    absent = [name for name in names if name not in figures]
+    if absent:
+        raise RunFailed(f"{', '.join(absent)} not printed in {folder}")
+    return {"folder": folder, "figures": figures, "netlist": netlist_of(folder)}
+
+
+def simulate(config, job):
+    bench, corner, files, names = job
+    out = out_folder(bench, corner)
+    log = ROOT / "build" / "datasheet" / "logs" / f"{bench}.{corner}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+
+    # clear the last run, so that a run that writes nothing can't be read as this one
+    shutil.rmtree(out, ignore_errors=True)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
+               "--out", str(out.relative_to(ROOT))]
+    print(f"datasheet_figures: {' '.join(command)}", file=sys.stderr, flush=True)
+    started = time.monotonic()
+    with log.open("w") as handle:
+        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+    seconds = time.monotonic() - started
+    if status != 0:
+        raise RunFailed(f"signoff sim {bench} --corner {corner} exited {status}, see {log.relative_to(ROOT)}")
+
+    # check what the run wrote, in each sample where the bench has them
+    if bench == "offset":
+        samples = [checked_run(run_folder(bench, corner, sample), files, names)
+                   for sample in range(1, OFFSET_SAMPLES + 1)]
+        result = {"samples": samples, "netlist": samples[0]["netlist"]}
+    else:
+        result = checked_run(run_folder(bench, corner), files, names)
+
+    # refuse a control search that missed, since ngspice keeps a failed measure's old value
+    if bench == "noise" and abs(result["figures"]["depth_db"] - REDUCED_DB) > DEPTH_TOLERANCE_DB:
+        raise RunFailed(f"the control search at {corner} gave {result['figures']['depth_db']:.3f} dB below full "
+                        f"gain where {REDUCED_DB} dB is wanted")
+    print(f"datasheet_figures: {bench} {corner} done in {seconds:.0f} s", file=sys.stderr, flush=True)
+    return result
+
+
+def run_all(config):
+    results, failures = {}, {}
+    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+        futures = {(job[0], job[1]): pool.submit(simulate, config, job) for job in JOBS}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except RunFailed as error:
+                failures[key] = str(error)
+                print(f"datasheet_figures: error: {error}", file=sys.stderr, flush=True)
+    return results, failures
+
+
+# Plots
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"datasheet_figures: wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)",
+          file=sys.stderr, flush=True)
+
+
+def plot_frequency_response(results, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    colours = dict(zip(CORNERS, ["black", "tab:blue", "tab:red", "tab:orange", "tab:green"]))
+    plotted = 0
+    for corner in CORNERS:
+        result = results.get(("noise", corner))
+        if result is None:
+            continue
+        for state, style in (("full", "-"), ("reduced", "--")):
+            table = result["folder"] / f"response_{state}.txt"
+            columns = read_columns(table, ("frequency", "response"))
+            gain = [20 * math.log10(value) for value in columns["response"]]
+            label = f"{corner}, {'full gain' if state == 'full' else '20 dB below'}"
+            axes.semilogx(columns["frequency"], gain, style, color=colours[corner],
+                          linewidth=2.2 if corner == "tt" else 0.9, label=label)
+            plotted += 1
+    if plotted == 0:
+        plt.close(figure)
+        raise MeasureError("no noise run gave a response")
+    axes.set_xlim(1e6, 10e9)
+    axes.set_ylim(-40, 15)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain, EMF to differential output (dB)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    axes.set_title(f"COEVA frequency response at five corners, {SHORT_NETLIST}", fontsize=10)
+    save(figure, path)
+
+
+def plot_compression(results, path):
+    corners = [corner for corner in CORNERS if ("swing", corner) in results]
+    if "tt" not in corners:
+        raise MeasureError("the swing run at tt failed")
+    worst = min(corners, key=lambda corner: results[("swing", corner)]["figures"]["p1db_in_mv"])
+    shown = ["tt"] if worst == "tt" else ["tt", worst]
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for corner, colour in zip(shown, ["black", "tab:red"]):
+        found = read_levels(results[("swing", corner)]["folder"] / "swing.txt", SPOT_MHZ * 1e6)
+        small, point, swing = swing_point(found)
+        inputs, outputs = zip(*output_levels(found))
+        inputs_mv = [1e3 * value for value in inputs]
+        outputs_mv = [1e3 * value for value in outputs]
+        linear = [value * 10 ** (small / 20) for value in inputs_mv]
+        axes.plot(inputs_mv, outputs_mv, "o-", color=colour, markersize=3, label=f"{corner}, simulated")
+        axes.plot(inputs_mv, linear, ":", color=colour, linewidth=0.9, label=f"{corner}, small-signal gain")
+        axes.plot([1e3 * point], [1e3 * swing], "D", color=colour, markersize=7,
+                  label=f"{corner}, 1 dB point: {1e3 * point:.0f} mV in, {1e3 * swing:.0f} mV out")
+    axes.set_xlabel("input EMF amplitude, peak differential (mV)")
+    axes.set_ylabel("output amplitude, peak differential (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title(f"COEVA compression at 100 MHz, full gain, {SHORT_NETLIST}", fontsize=10)
+    save(figure, path)
+    return worst
+
+
+def plot_offset(results, path):
+    result = results.get(("offset", "tt"))
+    if result is None:
+        raise MeasureError("the offset run at tt failed")
+    shifts = [sample["figures"]["offset_shift_mv"] for sample in result["samples"]]
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    axes.hist(shifts, bins=[0.5 * step for step in range(0, 2 * OFFSET_LIMIT_MV + 5)], color="tab:blue",
+              edgecolor="white", label=f"{len(shifts)} mismatch samples at tt")
+    axes.axvline(OFFSET_LIMIT_MV, color="tab:red", linewidth=1.5, label=f"limit {OFFSET_LIMIT_MV} mV")
+    axes.set_xlabel("output offset change over control 0 to 0.6 V, largest minus smallest (mV)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    axes.set_title(f"COEVA untrimmed offset change, {SHORT_NETLIST}", fontsize=10)
+    save(figure, path)
+
+
+# Record
+
+def cell(results, key, name, digits):
+    result = results.get(key)
+    if result is None:
+        return "failed"
+    return f"{result['figures'][name]:.{digits}f}"
+
+
+def table(header, rows):
+    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
+    lines = ["  " + "  ".join(str(field).rjust(width) for field, width in zip(header, widths))]
+    lines += ["  " + "  ".join(str(field).rjust(width) for field, width in zip(row, widths)) for row in rows]
+    return lines
+
+
+def netlists_used(results, benches):
+    seen = sorted({result["netlist"] for key, result in results.items() if key[0] in benches})
+    return ", ".join(seen) if seen else "none, every run failed"
+
+
+def resistor_section(results, failures):
+    lines = ["Resistor noise",
+             "",
+             "One res_high_po of the load size (W = 2.85 um, L = 5.5 um) in each form that the rows simulate",
+             "(sky130_fd_pr__res_high_po in the schematics, sky130_fd_pr__res_high_po_2p85 in the extracted",
+             "core) is fed from a noiseless current source. Its .noise output density at 100 MHz is compared",
+             "with 4kTR at the corner temperature, where R is the real part of its impedance.",
+             ""]
+    rows, silent = [], []
+    for corner in CORNERS:
+        key = ("resistor_noise", corner)
+        for form in ("schematic", "extracted"):
+            if key not in results:
+                rows.append([corner, form, "failed", "failed", "failed", "failed"])
+                continue
+            figures = results[key]["figures"]
+            ratio = figures[f"{form}_noise_ratio"]
+            if not NOISE_RATIO_RANGE[0] <= ratio <= NOISE_RATIO_RANGE[1]:
+                silent.append(f"{form} at {corner}")
+            rows.append([corner, form, f"{figures[f'{form}_ohm']:.2f}", f"{figures[f'{form}_noise_nv']:.4f}",
+                         f"{figures[f'{form}_thermal_nv']:.4f}", f"{ratio:.4f}"])
+    lines += table(["corner", "form", "R (ohm)", ".noise (nV/sqrt(Hz))", "4kTR (nV/sqrt(Hz))", "ratio"], rows)
+    lines.append("")
+    made = [corner for corner in CORNERS if ("resistor_noise", corner) in results]
+    if silent:
+        lines.append("The kit's resistors do not make their thermal noise in ngspice ("
+                     + ", ".join(silent) + "), so the noise figures below are not valid.")
+    elif made:
+        lines.append("The kit's res_high_po makes its thermal noise in ngspice in both forms at "
+                     + ", ".join(made) + ".")
+    for corner in CORNERS:
+        if ("resistor_noise", corner) in failures:
+            lines.append(f"The resistor run at {corner} failed: {failures[('resistor_noise', corner)]}")
+    noise_valid = bool(made) and not silent
+    return lines + [""], noise_valid
+
+
+def noise_section(results, failures, noise_valid):
+    lines = ["Noise, an estimate from ngspice .noise",
+             "",
+             "The density is the VGA's own output noise divided by the gain from the differential source EMF,",
+             "with the 200 ohm source (100 ohm per side) held noiseless. The band figure is the RMS density",
+             "from 1 to 300 MHz. The noise figure is taken at 100 MHz from a 200 ohm differential source at 290 K.",
+             "The control setting 20 dB below full gain is found at 10 MHz, as in the bandwidth bench.",
+             f"Netlist: {netlists_used(results, {'noise'})}.",
+             ""]
+    if not noise_valid:
+        lines += ["The noise figures are not reported, because the resistor check above did not show the",
+                  "kit's resistors making their thermal noise.", ""]
+        return lines
+    rows = []
+    for corner in CORNERS:
+        key = ("noise", corner)
+        rows.append([corner, cell(results, key, "noise_full_nv", 2), cell(results, key, "noise_full_band_nv", 2),
+                     cell(results, key, "nf_full_db", 2), cell(results, key, "control_reduced_v", 4),
+                     cell(results, key, "noise_reduced_nv", 1), cell(results, key, "noise_reduced_band_nv", 1),
+                     cell(results, key, "nf_reduced_db", 2)])
+    lines += ["Density in nV/sqrt(Hz), noise figure in dB, control in V:", ""]
+    lines += table(["corner", "full 100 MHz", "full band", "full NF", "control -20 dB",
+                    "-20 dB 100 MHz", "-20 dB band", "-20 dB NF"], rows)
+    for corner in CORNERS:
+        if ("noise", corner) in failures:
+            lines.append(f"The noise run at {corner} failed: {failures[('noise', corner)]}")
+    return lines + [""]
+
+
+def swing_section(results, failures):
+    lines = ["Output common mode and swing",
+             "",
+             "The common mode is the DC mean of out_p and out_n with the input at rest. The swing is the peak",
+             "differential output at 100 MHz and full gain where the gain has fallen 1 dB below its value at",
+             "20 mV, with the input stepped from 20 to 600 mV peak differential.",
+             f"Netlist: {netlists_used(results, {'swing'})}.",
+             ""]
+    rows = []
+    for corner in CORNERS:
+        key = ("swing", corner)
+        rows.append([corner, cell(results, key, "cm_null_v", 4), cell(results, key, "cm_full_v", 4),
+                     cell(results, key, "gain_small_db", 3), cell(results, key, "p1db_in_mv", 1),
+                     cell(results, key, "swing_mv", 1)])
+    lines += table(["corner", "CM null (V)", "CM full (V)", "gain (dB)", "input 1 dB (mV)", "swing (mV)"], rows)
+    for corner in CORNERS:
+        if ("swing", corner) in failures:
+            lines.append(f"The swing run at {corner} failed: {failures[('swing', corner)]}")
+    return lines + [""]
+
+
+def offset_section(results, failures):
+    lines = ["Offset change in the mismatch samples", ""]
+    result = results.get(("offset", "tt"))
+    if result is None:
+        return lines + [f"The offset run at tt failed: {failures.get(('offset', 'tt'))}", ""]
+    shifts = sorted(sample["figures"]["offset_shift_mv"] for sample in result["samples"])
+    over = sum(1 for shift in shifts if shift > OFFSET_LIMIT_MV)
+    worst = max(range(len(result["samples"])),
+                key=lambda index: result["samples"][index]["figures"]["offset_shift_mv"])
+    lines += [f"The offset bench ran in {len(shifts)} fixed-seed mismatch samples at tt, on the {result['netlist']}.",
+              "The change of untrimmed differential output offset over the control sweep from 0 to 0.6 V",
+              f"(largest minus smallest, in 25 mV steps) is {shifts[0]:.2f} to {shifts[-1]:.2f} mV. The worst is",
+              f"sample {worst + 1}, and {over} samples are over the {OFFSET_LIMIT_MV} mV limit.",
+              ""]
+    rows = [[index, f"{sample['figures']['offset_null_mv']:.3f}", f"{sample['figures']['offset_full_mv']:.3f}",
+             f"{sample['figures']['offset_shift_mv']:.3f}"]
+            for index, sample in enumerate(result["samples"], 1)]
+    lines += ["The table gives the offset at the null and at full control, and the change:", ""]
+    lines += table(["sample", "null (mV)", "full (mV)", "change (mV)"], rows)
+    return lines + [""]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the datasheet benches and write their records and plots.")
+    parser.add_argument("--record", type=Path, default=ROOT / "doc" / "datasheet_figures.txt")
+    arguments = parser.parse_args()
+    started = time.monotonic()
+    date = datetime.date.today().isoformat()
+
+    # run on a snapshot, because a fault run elsewhere in the tree rebuilds the netlists and the core in place
+    take_snapshot()
+    config = write_config()
+    print(f"datasheet_figures: wrote {config.relative_to(ROOT)} on a snapshot of the netlists and the drawn core",
+          file=sys.stderr, flush=True)
+    results, failures = run_all(config)
+    changed = snapshot_changes()
+    if changed:
+        failures[("snapshot", "changed")] = (
+            f"{', '.join(changed)} changed while the benches ran, so the snapshot may hold another run's fault "
+            "and no figure here is valid")
+
+    # draw the plots, removing any left from an earlier run first
+    plots = [("frequency_response.png", lambda path: plot_frequency_response(results, path)),
+             ("compression.png", lambda path: plot_compression(results, path)),
+             ("offset_samples.png", lambda path: plot_offset(results, path))]
+    plot_lines, worst = [], None
+    for name, draw in plots:
+        path = ROOT / "doc" / name
+        path.unlink(missing_ok=True)
+        try:
+            made = draw(path)
+            if name == "compression.png":
+                worst = made
+            plot_lines.append(f"  doc/{name}: written")
+        except (MeasureError, KeyError, ValueError) as error:
+            failures[("plot", name)] = str(error)
+            plot_lines.append(f"  doc/{name}: not made, {error}")
+
+    # write the record
+    minutes = (time.monotonic() - started) / 60
+    text = ["# COEVA datasheet figures on transistors",
+            f"# Made by `make datasheet-figures` (tools/datasheet_figures.py) on {date} in {minutes:.0f} minutes,",
+            f"# with one `signoff sim` call on build/datasheet/{NAME}.toml for each bench and corner. Every run of",
+            "# the whole VGA simulates coeva_core as its drawn and extracted layout and the bias, control and",
+            "# buffer cells as schematics, all copied from build/xschem and build/layout when the run began.",
+            "# These benches are not rows and are not part of CI.",
+            ""]
+    if changed:
+        text += [f"# NOT VALID: {failures[('snapshot', 'changed')]}.", ""]
+    resistor_lines, noise_valid = resistor_section(results, failures)
+    text += resistor_lines
+    text += noise_section(results, failures, noise_valid)
+    text += swing_section(results, failures)
+    text += offset_section(results, failures)
+    text += ["Plots", ""] + plot_lines
+    if worst:
+        text.append(f"  The compression plot shows tt and {worst}, the corner with the lowest input 1 dB point.")
+    text += ["", "Failures", ""]
+    text += [f"  {key[0]} {key[1]}: {reason}" for key, reason in failures.items()] or ["  none"]
+    arguments.record.write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    print(f"datasheet_figures: wrote {arguments.record.relative_to(ROOT)} in {minutes:.1f} min, "
+          f"{len(failures)} failures", file=sys.stderr, flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
