@@ -81,3 +81,24 @@ Quad schematic fault no longer reaches the rows
 -----------------------------------------------
 
 The planted fault that labels M6's drain load_p in the quad schematic was caught by function_typical while the core was simulated from its schematic. Once the rows ran on the extracted core, the patched schematic no longer reached them, and the fault run reported that no item went from pass to fail. The schematic is now only the reference that LVS holds the layout to, so the same patch is also planted in the core's own configuration, where LVS refuses it, and the same slip drawn in the layout script fails function_typical. The schematic fault stays in the whole VGA's configuration as a listed miss in ``signoff/pending``.
+
+Behavioural model
+-----------------
+
+The model bench fits the model from block runs of the control interface, the core and the buffers, and holds it to the whole VGA at the control setting 10 dB below full gain. Figures named "model run" come from ``signoff sim signoff/coeva.toml model`` on 2026-12-24 with the extracted core, and the scratch fits below were made in Python on that run's block data.
+
+A plain tanh of the drive does not follow the small-signal steering of the MOS quad. At ss_cold the steering rises slightly faster than linearly at small drive and then switches more sharply than a tanh, so arctanh of the steering grows from 4.6 to 16 per volt of drive. Three ways of fitting the characteristic voltage were tried:
+
+- A tanh fitted in dB to the whole steering curve missed the transistors by 0.75 to 1.45 dB at the 10 dB-below point, depending on how far down the curve the fit reached (scratch fits, ss_cold).
+- A tanh fitted in dB between 30 dB and 6 dB below full steering met the row, with at most 0.19 dB at the five corners, but read 1.0 to 1.8 dB low at full gain and up to 2.0 dB low in between (model run), because the tanh never reached full steering at the full-scale drive.
+- A tanh scaled to the steering that the block run measures at the control interface's full-scale drive, and fitted in dB over the drive range up to it, is the model now. It is within 0.35 dB at the 10 dB-below point at every corner, within 0.03 dB at full gain, and at worst 1.0 dB low near 0.2 V of control and 0.9 dB high within 20 mV of the null (``make model-records``).
+
+At ff_hot the fit prefers a straight line, so the characteristic voltage stops at its 10 V bound and the bench says so. The control pair's fitted degeneration goes to zero at every corner, because its nfet_01v8_lvt devices run near weak inversion, where a weaker square law without degeneration follows their curve to within 3.8 mV of drive. Likewise the fitted gm degeneration (28 to 196 ohm) is not the drawn 300 ohm, since it absorbs the pair's departure from the square law. The fits describe the curves, not the devices.
+
+Other failures met while the model bench was built:
+
+- The equation check of the compiled model against the Python equations differed by 0.13 %. The pair angles are internal nodes, which ngspice solves only to its default reltol of 1e-3. The model decks now set reltol to 1e-7, which took the difference below 1e-5 and left the figures unchanged.
+- The core's block deck lost its steering sweep because its vectors were made after an analysis had been deleted, so they did not live in the constant plot. They are now made before the first analysis.
+- ``wrdata`` refuses single values under ``wr_singlescale``, so the block decks print their operating points and the bench reads the printed values.
+- A trial of the planted control fault patched the schematic in the working tree, and other runs started in that tree at the time simulated the patched control interface. Fault trials now run in a copy, and the datasheet records script copies the netlists and the layout before it starts.
+- ``signoff sim`` empties a bench's whole run folder at each call, so one corner's run removed the last one's. The records scripts give each bench and corner a folder of its own with ``--out``.

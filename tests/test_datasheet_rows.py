@@ -1,0 +1,52 @@
+"""Datasheet row table tests"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import datasheet_rows  # noqa: E402
+
+SPECS = [{"name": "gain_full", "min": 3, "unit": "dB"},
+         {"name": "offset_shift", "max": 15, "unit": "mV", "samples": 30}]
+
+
+def write_values(path, entries):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},dB,schematic" for row, where, value in entries]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_typical_greatest_in_either_order(tmp_path, order):
+    print(f"summarising corners given in {'rising' if order > 0 else 'falling'} order")
+    entries = [("gain_full", "ss_cold", 7.2), ("gain_full", "tt", 6.3), ("gain_full", "ff_hot", 4.7)][::order]
+    entries += [("offset_shift", f"tt sample {number}", value) for number, value in enumerate([0.2, 10.8, 3.0], 1)]
+    values = datasheet_rows.read_values(write_values(tmp_path / "values.csv", entries))
+    lines = datasheet_rows.table([(SPECS, values)])
+    gain = lines[lines.index("   * - gain_full"):][:8]
+    assert gain[2:5] == ["     - 4.7", "     - 6.3", "     - 7.2"]
+    offset = lines[lines.index("   * - offset_shift"):][:8]
+    assert offset[2:5] == ["     - 0.2", "     - 3", "     - 10.8"]
+    assert offset[6] == "     - 3 samples at tt"
+
+
+def test_row_without_figure_fails(tmp_path):
+    print("refusing a run that lacks a row")
+    values = datasheet_rows.read_values(write_values(tmp_path / "values.csv", [("gain_full", "tt", 6.3)]))
+    with pytest.raises(datasheet_rows.RowsError, match="offset_shift"):
+        datasheet_rows.table([(SPECS, values)])
+
+
+@pytest.mark.parametrize("value", ["six", "nan", ""])
+def test_garbled_value_fails(tmp_path, value):
+    print(f"refusing a value of {value!r}")
+    with pytest.raises(datasheet_rows.RowsError, match="line 2"):
+        datasheet_rows.read_values(write_values(tmp_path / "values.csv", [("gain_full", "tt", value)]))
+
+
+def test_missing_file_fails(tmp_path):
+    print("refusing a run folder with no values")
+    with pytest.raises(datasheet_rows.RowsError, match="no such file"):
+        datasheet_rows.read_values(tmp_path / "values.csv")

@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Datasheet table of the rows"""
+
+import argparse
+import csv
+import math
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# where each row's figure comes from, in the datasheet's words
+SOURCES = {
+    "model_gain": "model against the whole VGA, extracted core",
+    "im3_stretch": "model",
+    "core_bandwidth": "core alone, extracted",
+}
+WHOLE_VGA = "whole VGA, extracted core"
+
+
+class RowsError(Exception):
+    """A row table that cannot be made from the data given."""
+
+
+def read_specs(path):
+    """Rows of a configuration or limits file, in their order, with their limits and units."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RowsError(f"{path}: cannot be read ({error})") from None
+    specs = data.get("spec", [])
+    if not specs:
+        raise RowsError(f"{path}: no [[spec]] rows")
+    return specs
+
+
+def read_values(path):
+    """Each row's figures from signoff's values.csv, as (where, value) pairs."""
+    values = {}
+    try:
+        with Path(path).open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise RowsError(f"{path}: no row, where and value columns")
+            for number, entry in enumerate(reader, 2):
+                try:
+                    value = float(entry["value"])
+                except (TypeError, ValueError):
+                    raise RowsError(f"{path}, line {number}: value {entry['value']!r} is not a number") from None
+                if not math.isfinite(value):
+                    raise RowsError(f"{path}, line {number}: value {entry['value']} is not finite")
+                values.setdefault(entry["row"], []).append((entry["where"], value))
+    except FileNotFoundError:
+        raise RowsError(f"{path}: no such file") from None
+    return values
+
+
+def summary(figures):
+    """Least, typical and greatest figure; typical is tt, or the median of the samples."""
+    if not figures:
+        raise RowsError("a row has no figure")
+    numbers = [value for _, value in figures]
+    typical = [value for where, value in figures if where == "tt"]
+    middle = typical[0] if typical else statistics.median(numbers)
+    return min(numbers), middle, max(numbers)
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " and ".join(parts)
+
+
+def where_text(spec, figures):
+    if spec.get("samples"):
+        return f"{len(figures)} samples at tt"
+    corners = [where for where, _ in figures]
+    return "tt" if corners == ["tt"] else f"{len(corners)} corners"
+
+
+def table(configurations):
+    """RST list-table lines for every row of the configurations, each (specs, values) in turn."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Over", "     - Source"]
+    for specs, values in configurations:
+        for spec in specs:
+            name = spec["name"]
+            if name not in values:
+                raise RowsError(f"row {name} has no figure in the run")
+            figures = values[name]
+            least, middle, greatest = summary(figures)
+            label = f"{name} (stretch)" if spec.get("stretch") else name
+            lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {least:.4g}",
+                      f"     - {middle:.4g}", f"     - {greatest:.4g}", f"     - {spec.get('unit', '')}",
+                      f"     - {where_text(spec, figures)}", f"     - {SOURCES.get(name, WHOLE_VGA)}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's table of rows from a sign-off run.")
+    parser.add_argument("--run", required=True, help="the run that made the figures, in words")
+    parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--vga-values", type=Path, default=ROOT / "build/signoff/coeva/spec/values.csv")
+    parser.add_argument("--core-values", type=Path, default=ROOT / "build/signoff/coeva_core/spec/values.csv")
+    arguments = parser.parse_args(argv)
+
+    try:
+        print(f"datasheet rows: reading {arguments.vga_values} and {arguments.core_values}", file=sys.stderr)
+        configurations = [
+            (read_specs(ROOT / "signoff/coeva.limits.toml"), read_values(arguments.vga_values)),
+            (read_specs(ROOT / "signoff/coeva_core.toml"), read_values(arguments.core_values)),
+        ]
+        rows = table(configurations)
+    except RowsError as error:
+        print(f"datasheet rows: error: {error}", file=sys.stderr)
+        return 1
+
+    header = [f".. Generated by tools/datasheet_rows.py from {arguments.run}.",
+              "   Rerun it after a sign-off run rather than editing this file.", ""]
+    arguments.output.write_text("\n".join(header + rows) + "\n")
+    print(f"datasheet rows: wrote {arguments.output}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,7 +17,7 @@ COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on
 
 ## Results
 
-The figures below come from one CI run, `bash .ci/run` on a fresh clone on 2026-12-24, which ran `signoff run signoff/coeva.toml` and `signoff run signoff/coeva_core.toml`. Every row of the whole VGA runs with the core (gm pair, tails, degeneration, quad and loads) as its drawn layout, extracted with capacitance, and with the bias, control and buffer cells as schematics. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners, or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from `signoff run signoff/coeva.toml` and `signoff run signoff/coeva_core.toml`, run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with the core (gm pair, tails, degeneration, quad and loads) as its drawn layout, extracted with capacitance, and with the bias, control and buffer cells as schematics. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners, or of 30 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -35,17 +35,17 @@ The figures below come from one CI run, `bash .ci/run` on a fresh clone on 2026-
 | input_p1db, 100 MHz | at least 200 mV | 391 mV | 342 mV | ff_cold | extracted core | met |
 | offset_shift, worst of 30 samples | at most 15 mV | 10.8 mV | 10.8 mV | tt sample 23 | extracted core | met |
 | power, tt only | at most 14 mW | 3.40 mW | 3.40 mW | tt | extracted core | met |
-| model_gain | at most 0.5 dB | none | none | | | open, no model yet |
-| im3_stretch, on the model | at most -40 dBc | none | none | | | open, no model yet |
+| model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.213 dB | 0.348 dB | ss_cold | model against extracted core | met |
+| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -57.4 dBc | -54.5 dBc | ff_cold | model | met (stretch) |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
 
-The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and both of its planted faults are caught. Of the whole VGA's two planted faults, the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `doc/crossings.txt` holds the same rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core. Every row but model_gain, which has no bench yet, was met there.
+The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, the one drawn in the layout and the control interface's degeneration slip, which the model bench catches, are caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic, so `signoff run signoff/coeva.toml` ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds the rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core before the model existed. Every row was met there, and model_gain was not run.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
-![Gain against control at tt](doc/gain_control.png)
+![Gain against control, transistors and model](doc/model_gain_control.png)
 
-The curve above was made by `make gain-curve` at tt, with the extracted core.
+The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with the extracted core and the dashed lines the behavioural model. The model meets the model_gain row 10 dB below full gain, but its tanh steering reads up to 1.0 dB low between about 0.18 and 0.32 V of control, because the MOS quad switches more sharply than a tanh.
 
 ![Drawn core](doc/coeva_core_layout.png)
 
@@ -53,9 +53,9 @@ The drawn core above was plotted by `make layout-plot`. From the bottom up it ho
 
 ## Getting started
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png`:
+Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png` (transistors, extracted core, tt):
 
 ```
 python3 -m pip install -r requirements.txt && make gain-curve
@@ -79,6 +79,11 @@ make test
 | `make layout` | draws the core with Magic from `layout/coeva_core.tcl` into `build/layout/coeva_core.gds` |
 | `make layout-plot` | draws that GDS into `doc/coeva_core_layout.png` with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | runs every bench once at the crossings that the five corners leave out, on the extracted core, into `doc/crossings.txt` (not part of CI) |
+| `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
+| `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
+| `make model-records` | fits the model at the five corners and records its gain against control and its two-tone IM3 against the transistors' into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI) |
+| `make datasheet-figures` | runs the noise, swing, frequency-response, compression and offset records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
+| `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
 The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. The core (gm pair, tails, degeneration, quad and loads) is also drawn, by `layout/coeva_core.tcl`, and LVS in `signoff/coeva_core.toml` holds that layout to the schematics, so a size changed in one must be changed in the other.
@@ -87,9 +92,18 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 |---|---|
 | `cells/` | leaf schematics and symbols, the top level |
 | `layout/` | the Magic script that draws the core |
-| `benches/` | one ngspice testbench for each bench |
-| `measure/` | measurements that the transient benches run as their post |
+| `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`) and the datasheet's records |
+| `model/` | the Verilog-A model, its fit and the model bench |
+| `measure/` | measurements that the transient benches and the datasheet's records run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `tools/` | netlisting, the operating-point and crossings records, and plots |
-| `doc/` | design review, design notes, the operating-point and crossings records, and plots |
+| `tools/` | netlisting, the operating-point, crossings, model and datasheet records, and plots |
+| `doc/` | the datasheet, design review, design notes, the records and plots |
+
+## Behavioural model
+
+`model/coeva.va` models the whole VGA in Verilog-A, with the degenerated-pair law for the gm pair and the control interface, tanh steering for the quad, the loads with their pole and the followers into your load. The `model` bench (`python3 -m model.bench`, run by signoff at every corner) simulates the control interface, the core and the buffers alone through the same netlists as the rows, fits every parameter from those runs, and holds the model to the whole VGA at the control setting 10 dB below full gain. It prints each fitted parameter with the two figures. `doc/datasheet.rst` says how to use the model and where it departs from the transistors.
+
+## Logic
+
+COEVA has no logic in this release, so no logic bench, reset test or digital flow is built. A digitally stepped AGC loop around the cell is left to a later release.
