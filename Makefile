@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures datasheet-rows layout layout-plot pytest signoff test clean
 
-all: netlists model
+all: netlists layout model
 
 # compile the behavioural model for ngspice
 model: build/model/coeva.osdi

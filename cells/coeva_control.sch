@@ -11,16 +11,18 @@ drop D of about 0.38 V} 660 -690 0 0 0.22 0.22 {}
 T {5.2 kohm load, matches RC1} 1040 -690 0 1 0.22 0.22 {}
 T {5.4 kohm shunt, full-scale drive
 2A near 0.27 V, D - A about 0.25 V} 880 -520 0 0 0.22 0.22 {}
-T {lvt, switches at the 0.9 V
-control common mode
-120 um2 for a small offset
-at the null} 650 -470 0 0 0.22 0.22 {}
+T {lvt, wide and short for a low
+Vgs at the 0.9 V control common
+mode, which leaves room for RE;
+240 um2 for a small null offset} 650 -470 0 0 0.22 0.22 {}
 T {matched to M7} 1040 -440 0 1 0.22 0.22 {}
-T {1.0 kohm degeneration} 640 -290 0 0 0.22 0.22 {}
-T {1.0 kohm degeneration} 1060 -290 0 1 0.22 0.22 {}
-T {one common 150 uA tail, lvt and wide
-for a low Vdsat (near 0.15 V at the null
-at ss_cold)} 1000 -150 0 0 0.22 0.22 {}
+T {2.7 kohm degeneration, so the pair
+is not fully switched at 0.6 V
+and the drive still rises there} 640 -300 0 0 0.22 0.22 {}
+T {matches RE1} 1060 -290 0 1 0.22 0.22 {}
+T {one common tail, 8 times the bias
+branch's tracking current (110 to 170 uA
+over the corners), lvt and wide for a low Vdsat} 1000 -150 0 0 0.22 0.22 {}
 N 520 -690 520 -780 {}
 N 1180 -690 1180 -780 {}
 N 520 -630 520 -560 {}
@@ -65,9 +67,9 @@ N 1700 -270 1700 -250 {}
 N 1840 -330 1840 -350 {}
 N 1840 -270 1840 -250 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -420 0 0 {name=M7
-L=2
-W=60
-nf=6
+L=1
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -79,9 +81,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -420 0 1 {name=M8
-L=2
-W=60
-nf=6
+L=1
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,22 +117,22 @@ mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 520 -270 0 0 {name=RE1
 W=2.85
-L=7.8
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 1180 -270 0 1 {name=RE2
 W=2.85
-L=7.8
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 830 -130 0 0 {name=MT
 L=1
-W=80
-nf=8
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

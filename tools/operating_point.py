@@ -31,6 +31,12 @@ DEVICES = [
     ("control M7", "xcontrol.xm7", "nfet_01v8_lvt"),
     ("control M8", "xcontrol.xm8", "nfet_01v8_lvt"),
     ("control tail", "xcontrol.xmt", "nfet_01v8_lvt"),
+    ("bias P2", "xbias.xp2", "pfet_01v8"),
+    ("replica MR", "xbias.xmr", "nfet_01v8_lvt"),
+    ("tracking MX", "xbias.xmx", "nfet_01v8_lvt"),
+    ("bias PT", "xbias.xpt", "pfet_01v8"),
+    ("bias PC", "xbias.xpc", "pfet_01v8"),
+    ("control DC", "xbias.xdc", "nfet_01v8_lvt"),
 ]
 LOADS = [("load RL1", "load_p"), ("load RL2", "load_n")]
 RESISTANCE = {"nom": "typical", "high": "high", "low": "low"}
@@ -111,25 +117,30 @@ def report(corner, control, values):
             f"input +{INPUT_PEAK * 1e3:.0f} mV peak"]
     rows.append(f"  {'device':14s} {'Id uA':>8s} {'Vgs-Vth':>8s} {'Vds-Vdsat':>10s}")
     worst = []
+    margins = []
     for label, path, model in DEVICES:
         key = f"@m.xdut.{path}.msky130_fd_pr__{model}".lower()
         try:
             vgs, vth, vds, vdsat, current = (values[f"{key}[{q}]"] for q in ("vgs", "vth", "vds", "vdsat", "id"))
         except KeyError as missing:
             raise RuntimeError(f"no value printed for {missing}") from None
-        margin = vds - vdsat
+        # pfets report Vds and Vdsat below zero
+        margin = abs(vds) - abs(vdsat)
+        overdrive = abs(vgs) - abs(vth)
         note = ""
+        if abs(current) > 1e-6:
+            margins.append((margin, label))
         # flag a conducting device out of saturation; an off quad or control device has no margin to keep
-        if margin < 0 and current > 1e-6:
+        if margin < 0 and abs(current) > 1e-6:
             note = "  out of saturation"
             worst.append(f"{label} by {-margin * 1e3:.0f} mV")
-        rows.append(f"  {label:14s} {current * 1e6:8.1f} {vgs - vth:8.3f} {margin:10.3f}{note}")
+        rows.append(f"  {label:14s} {abs(current) * 1e6:8.1f} {overdrive:8.3f} {margin:10.3f}{note}")
     for label, net in LOADS:
         drop = corner["vdd"] - values[f"v(xdut.{net})"]
         rows.append(f"  {label:14s} drop {drop:.3f} V")
     drive = values["v(xdut.drive_p)"] - values["v(xdut.drive_n)"]
     rows.append(f"  {'drive':14s} {drive:.3f} V, drive_p {values['v(xdut.drive_p)']:.3f} V")
-    return rows, worst
+    return rows, worst, min(margins)
 
 
 def main():
@@ -142,15 +153,19 @@ def main():
     lines = ["# Operating point of the stacked devices",
              "# Made by `make operating-point` (tools/operating_point.py) on the schematic netlists.", ""]
     summary = []
+    smallest = []
     with tempfile.TemporaryDirectory() as folder:
         for name in arguments.corners:
             corner = table[name]
             for control in (0.0, 0.6):
                 print(f"operating point: {name}, control {control} V", file=sys.stderr, flush=True)
-                rows, worst = report(corner, control, simulate(deck(corner, control), folder))
+                rows, worst, (margin, label) = report(corner, control, simulate(deck(corner, control), folder))
                 lines += rows + [""]
+                smallest.append((margin, f"{label} at {name}, control {control} V"))
                 summary += [f"{name} control {control} V: {item}" for item in worst]
     lines.append("Devices out of saturation: " + ("; ".join(summary) if summary else "none"))
+    margin, where = min(smallest)
+    lines.append(f"Smallest Vds - Vdsat of a conducting device: {margin * 1e3:.0f} mV ({where})")
     text = "\n".join(lines) + "\n"
     if arguments.output:
         arguments.output.write_text(text)
