@@ -1,9 +1,9 @@
 COEVA datasheet
 ===============
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver, built on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the differential input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, and nfet source followers drive the outputs. The quad is steered by a degenerated control pair, so the gain follows the quad's steering and passes through a null at zero control. Because the current in each load does not depend on gain, the bandwidth, the output common mode and the load drop stay put while the gain moves over more than 30 dB.
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver, built on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the differential input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, and nfet source followers drive the outputs. The quad is steered by a degenerated control pair, so the gain follows the quad's steering and passes through a null at zero control. Because the current in each load does not depend on gain, the load drop and the output common mode stay put while the gain moves over more than 30 dB. The impedance of the load nodes does move, because the quad's output resistance changes with its state. From full gain to the null it falls by 4 to 7 % and its pole rises by 9 to 13 %. This movement, with that of the quad source pole, puts the bandwidth at 20 dB below full gain up to 10.3 % above the bandwidth at full gain (section Frequency response).
 
-At typical conditions you get 6.3 dB of differential gain at full control, a -3 dB bandwidth near 800 MHz at full gain and at 20 dB below it, and a null more than 80 dB below full gain, for 3.4 mW from 1.8 V.
+At typical conditions you get 6.3 dB of differential gain at full control, a -3 dB bandwidth of 779 MHz at full gain and 849 MHz at 20 dB below it, and a null more than 80 dB below full gain, for 3.4 mW from 1.8 V.
 
 Every figure in this datasheet comes from a simulation that is named beside it. "Extracted core" means the whole VGA with the core (gm pair, tails, degeneration, quad and loads) as its drawn layout, extracted with capacitance, and with the bias, control and buffer cells as schematics. "Model" means the Verilog-A behavioural model, with its parameters fitted at the same corner.
 
@@ -138,7 +138,57 @@ The table gives every row of the specification with its limit and its least, typ
 Frequency response
 ------------------
 
-The output pole of the followers into 0.5 pF, near 1 GHz, dominates the response, and the load and quad source poles lie above 1.5 GHz. The response is the same shape at full gain and at 20 dB below, which is what keeps the two bandwidths within 10.3 % of each other at every corner.
+The output pole of the followers into 0.5 pF, near 1 GHz, dominates the response. The next poles are those of the load nodes and the quad sources, and both move with gain. At full gain each load sees one fully-on quad device, cascoded by the gm pair, while at the null it sees two devices at half current, whose output resistance is lower. The load-node impedance therefore falls and its pole rises as the gain is turned down. The bandwidth at 20 dB below full gain is the higher of the two at every corner, by 9.0 % at tt and by at most 10.3 % at ss_cold (bandwidth_match in the table above). Run alone at the five corners on the same netlists (``signoff sim build/datasheet/coeva_datasheet.toml bandwidth`` on 2026-12-24, extracted core), the bandwidth bench gives the same figures and orders the corners by this spread as the rise of the load-node pole orders them.
+
+The table gives the differential impedance of the load nodes at 1 MHz and its -3 dB pole, from an AC test current between load_p and load_n with the input at rest. It was made by ``python3 tools/datasheet_figures.py --simulations 3`` on 2026-12-24 on the extracted core, and ``doc/datasheet_figures.txt`` also gives the control setting 20 dB below full gain, whose figures are within 0.2 % of the null's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full gain (ohm)
+     - Null (ohm)
+     - Change (%)
+     - Pole at full gain (MHz)
+     - Pole at the null (MHz)
+     - Change (%)
+   * - tt
+     - 1533
+     - 1443
+     - -5.9
+     - 1501
+     - 1663
+     - +10.8
+   * - ss_cold
+     - 1698
+     - 1574
+     - -7.3
+     - 1346
+     - 1515
+     - +12.6
+   * - ss_hot
+     - 1785
+     - 1675
+     - -6.2
+     - 1240
+     - 1388
+     - +11.9
+   * - ff_hot
+     - 1345
+     - 1287
+     - -4.3
+     - 1716
+     - 1863
+     - +8.6
+   * - ff_cold
+     - 1284
+     - 1211
+     - -5.7
+     - 1857
+     - 2046
+     - +10.2
+
+At ss_hot the load-node pole at full gain is 1.24 GHz, not far above the output pole. The behavioural model holds one load pole that does not move with gain, so use the transistors for the bandwidth at reduced gain.
 
 .. figure:: frequency_response.png
 

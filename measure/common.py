@@ -169,7 +169,7 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def run_post(post, file_name, measure, argv=None):
+def run_post(post, file_name, measure, argv=None, frequency=DEFAULT_FREQUENCY):
     """Command-line entry shared by the posts. Returns the exit status."""
     parser = argparse.ArgumentParser(
         prog=f"python3 -m measure.{post}",
@@ -177,8 +177,8 @@ def run_post(post, file_name, measure, argv=None):
     parser.add_argument(
         "--data", type=Path, help=f"wrdata table to read in place of $SIGNOFF_DIR/{file_name}")
     parser.add_argument(
-        "--frequency", type=float, default=DEFAULT_FREQUENCY,
-        help="test frequency in Hz (default 100e6)")
+        "--frequency", type=float, default=frequency,
+        help=f"test frequency in Hz (default {frequency:g})")
     arguments = parser.parse_args(argv)
 
     try:

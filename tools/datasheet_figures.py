@@ -51,6 +51,11 @@ post = "python3 -m measure.swing"
 name = "resistor_noise"
 deck = "benches/resistor_noise.sp"
 post = "python3 -m measure.resistor_noise"
+
+[[bench]]
+name = "load_node"
+deck = "benches/load_node.sp"
+post = "python3 -m measure.load_node"
 """
 
 # bench, corner, files it must write, figures it must print
@@ -67,7 +72,14 @@ JOBS = (
         [f"{form}_{figure}" for form in ("schematic", "extracted")
          for figure in ("ohm", "noise_nv", "thermal_nv", "noise_ratio")])
        for corner in CORNERS]
+    + [("load_node", corner, ["load_full.txt", "load_reduced.txt", "load_null.txt"],
+        ["control_reduced_v", "depth_db"]
+        + [f"{quantity}_{state}_{unit}" for quantity, unit in (("z", "ohm"), ("pole", "mhz"))
+           for state in ("full", "reduced", "null")]
+        + ["z_change_pct", "pole_change_pct", "z_reduced_change_pct", "pole_reduced_change_pct"])
+       for corner in CORNERS]
 )
+SEARCHED_BENCHES = ("noise", "load_node")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -210,16 +222,16 @@ def simulate(config, job):
         result = checked_run(run_folder(bench, corner), files, names)
 
     # refuse a control search that missed, since ngspice keeps a failed measure's old value
-    if bench == "noise" and abs(result["figures"]["depth_db"] - REDUCED_DB) > DEPTH_TOLERANCE_DB:
+    if bench in SEARCHED_BENCHES and abs(result["figures"]["depth_db"] - REDUCED_DB) > DEPTH_TOLERANCE_DB:
         raise RunFailed(f"the control search at {corner} gave {result['figures']['depth_db']:.3f} dB below full "
                         f"gain where {REDUCED_DB} dB is wanted")
     print(f"datasheet_figures: {bench} {corner} done in {seconds:.0f} s", file=sys.stderr, flush=True)
     return result
 
 
-def run_all(config):
+def run_all(config, simulations):
     results, failures = {}, {}
-    with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
+    with ThreadPoolExecutor(max_workers=simulations) as pool:
         futures = {(job[0], job[1]): pool.submit(simulate, config, job) for job in JOBS}
         for key, future in futures.items():
             try:
@@ -443,10 +455,55 @@ def offset_section(results, failures):
     return lines + [""]
 
 
+def load_node_section(results, failures):
+    lines = ["Load-node impedance against gain",
+             "",
+             "A differential AC test current of 1 A, into load_p and out of load_n inside the whole VGA, gives",
+             "the load-node impedance (v(load_p) - v(load_n) over the current) with the input at rest. It is",
+             "read at 1 MHz, and the pole is where it first falls 3 dB below that. The control is 0.6 V (full),",
+             "the setting 20 dB below full gain found at 10 MHz as in the bandwidth bench, and 0 V (null).",
+             "Each change is from full control, negative where the figure falls.",
+             f"Netlist: {netlists_used(results, {'load_node'})}.",
+             ""]
+    impedance_rows, pole_rows = [], []
+    for corner in CORNERS:
+        key = ("load_node", corner)
+        impedance_rows.append([corner, cell(results, key, "control_reduced_v", 4), cell(results, key, "z_full_ohm", 1),
+                               cell(results, key, "z_reduced_ohm", 1), cell(results, key, "z_null_ohm", 1),
+                               cell(results, key, "z_reduced_change_pct", 2), cell(results, key, "z_change_pct", 2)])
+        pole_rows.append([corner, cell(results, key, "pole_full_mhz", 0), cell(results, key, "pole_reduced_mhz", 0),
+                          cell(results, key, "pole_null_mhz", 0), cell(results, key, "pole_reduced_change_pct", 2),
+                          cell(results, key, "pole_change_pct", 2)])
+    lines += ["Impedance at 1 MHz in ohm, control in V, change in %:", ""]
+    lines += table(["corner", "control -20 dB", "full", "-20 dB", "null", "-20 dB change", "null change"],
+                   impedance_rows)
+    lines += ["", "Pole in MHz, change in %:", ""]
+    lines += table(["corner", "full", "-20 dB", "null", "-20 dB change", "null change"], pole_rows)
+    lines.append("")
+
+    # give the span over the corners that ran
+    made = [results[("load_node", corner)]["figures"] for corner in CORNERS if ("load_node", corner) in results]
+    if made:
+        spans = {name: (min(figures[name] for figures in made), max(figures[name] for figures in made))
+                 for name in ("z_change_pct", "pole_change_pct")}
+        lines.append(f"From full control to the null the impedance changes by {spans['z_change_pct'][0]:.1f} to "
+                     f"{spans['z_change_pct'][1]:.1f} % and the pole by {spans['pole_change_pct'][0]:+.1f} to "
+                     f"{spans['pole_change_pct'][1]:+.1f} %, over {len(made)} of {len(CORNERS)} corners.")
+    for corner in CORNERS:
+        if ("load_node", corner) in failures:
+            lines.append(f"The load-node run at {corner} failed: {failures[('load_node', corner)]}")
+    return lines + [""]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run the datasheet benches and write their records and plots.")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "datasheet_figures.txt")
+    parser.add_argument("--simulations", type=int, default=SIMULATIONS_AT_ONCE,
+                        help=f"signoff sim calls at once, each one ngspice (default {SIMULATIONS_AT_ONCE})")
     arguments = parser.parse_args()
+    if arguments.simulations < 1:
+        parser.error("--simulations must be at least 1")
+    command = " ".join(["python3 tools/datasheet_figures.py"] + sys.argv[1:])
     started = time.monotonic()
     date = datetime.date.today().isoformat()
 
@@ -455,7 +512,7 @@ def main():
     config = write_config()
     print(f"datasheet_figures: wrote {config.relative_to(ROOT)} on a snapshot of the netlists and the drawn core",
           file=sys.stderr, flush=True)
-    results, failures = run_all(config)
+    results, failures = run_all(config, arguments.simulations)
     changed = snapshot_changes()
     if changed:
         failures[("snapshot", "changed")] = (
@@ -482,7 +539,8 @@ def main():
     # write the record
     minutes = (time.monotonic() - started) / 60
     text = ["# COEVA datasheet figures on transistors",
-            f"# Made by `make datasheet-figures` (tools/datasheet_figures.py) on {date} in {minutes:.0f} minutes,",
+            f"# Made by `{command}` on {date} in {minutes:.0f} minutes",
+            "# (`make datasheet-figures` runs the same script with no options),",
             f"# with one `signoff sim` call on build/datasheet/{NAME}.toml for each bench and corner. Every run of",
             "# the whole VGA simulates coeva_core as its drawn and extracted layout and the bias, control and",
             "# buffer cells as schematics, all copied from build/xschem and build/layout when the run began.",
@@ -495,6 +553,7 @@ def main():
     text += noise_section(results, failures, noise_valid)
     text += swing_section(results, failures)
     text += offset_section(results, failures)
+    text += load_node_section(results, failures)
     text += ["Plots", ""] + plot_lines
     if worst:
         text.append(f"  The compression plot shows tt and {worst}, the corner with the lowest input 1 dB point.")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the noise, resistor and swing test cases"""
+"""Write the noise, resistor, swing and load-node test cases"""
 
 import math
 from pathlib import Path
@@ -63,3 +63,22 @@ for name, gains in (("swing_compressing.txt", [12, 11.8, 11.5, 10.5, 9]),
     factor = 10 ** (np.repeat(gains, 5 * 32) / 20)
     write(name, ["time", "vout", "vemf"], [time, factor * source, source],
           "gain " + ", ".join(f"{gain:g}" for gain in gains) + " dB at 20, 100, 200, 300 and 400 mV")
+
+# write load-node impedances with one pole each, on the bench's grid of 40 points a decade
+load_grid = 1e6 * 10 ** (np.arange(180) / 40)
+folder = HERE / "load_node"
+folder.mkdir(exist_ok=True)
+for state, resistance, pole in (("full", 1500.0, 1500e6), ("reduced", 1425.0, 1650e6), ("null", 1410.0, 1680e6)):
+    impedance = resistance / np.sqrt(1 + (load_grid / pole) ** 2)
+    write(f"load_node/load_{state}.txt", ["frequency", "impedance"], [load_grid, impedance],
+          f"{state} control, {resistance:g} ohm with one pole at {pole / 1e6:g} MHz")
+
+# write a copy with one line garbled
+folder = HERE / "load_node_garbled"
+folder.mkdir(exist_ok=True)
+for state in ("full", "reduced", "null"):
+    text = (HERE / "load_node" / f"load_{state}.txt").read_text().splitlines()
+    if state == "null":
+        text[50] = " 1.7e+07 1.4l0e+03"
+    (folder / f"load_{state}.txt").write_text("\n".join(text) + "\n")
+    print(f"wrote load_node_garbled/load_{state}.txt")

@@ -1,6 +1,6 @@
 # COEVA
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current, the output pole and the output common mode do not move with gain, and control feedthrough cancels by balance. Source followers in isolated p-wells drive the 0.5 pF outputs.
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.3 to 7.3 % and its pole rises by 8.5 to 12.6 % over the five corners (`python3 tools/datasheet_figures.py --simulations 3` on 2026-12-24, extracted core), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs.
 
 ```
                          iref (20 uA)
@@ -82,7 +82,7 @@ make test
 | `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
 | `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
 | `make model-records` | fits the model at the five corners and records its gain against control and its two-tone IM3 against the transistors' into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI) |
-| `make datasheet-figures` | runs the noise, swing, frequency-response, compression and offset records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
+| `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
