@@ -77,6 +77,22 @@ Failures met while the core was drawn:
 - The first quad source risers were unequal in length and ran over load_p drain columns, which gave 63.0 and 61.2 fF on c_p and c_n and 34.4 and 32.9 fF on the loads. Equal risers in the gaps between the inner and outer quad units gave 62.1 and 62.2 fF and 32.9 and 32.1 fF.
 - The load-pin labels were wider than the risers under them. Each pin now takes its riser's width.
 
+Knee of the gain law across the corners
+---------------------------------------
+
+The control tail was a plain mirror of the 20 uA reference, so the full-scale drive followed the res_high_po corner, while the drive that the quad needs follows its overdrive, which rises with temperature. Block runs of the model bench at the five corners (``signoff sim signoff/coeva.toml model``, 2026-12-24, extracted core) put the drive at 0.6 V of control at 1.19, 1.46, 1.21, 0.96 and 1.19 times the drive that brings the quad's small-signal steering to 1 dB below full (tt, ss_cold, ss_hot, ff_hot, ff_cold). The control pair was also fully switched near 0.45 V, so the drive rose by only 2 to 8 mV over the last 0.1 V of control. The smallest gain rise per 25 mV step was 0.0016 dB at ss_cold, at the top of the range.
+
+The aims for the fix were a smallest step of at least 0.02 dB and a full gain of at least 4.5 dB at ff_hot, with every row still met. The variants below are scratch runs, plain ngspice decks on the netlists with the extracted core at the five corners (not kept), which printed the gain at 100 MHz and the drive at every 25 mV of control:
+
+- A replica branch with the control pair unchanged (1.0 kohm degeneration, 60/2 pair) brought the drive ratios to 0.98 to 1.13, but left the smallest step at 0.007 to 0.012 dB, because the pair still switched fully before 0.6 V.
+- 1.8 kohm of degeneration with the 60/2 pair raised the smallest step to 0.0099 dB at the cold corners and put the control tail 13 mV from triode at ss_hot, because the degeneration's drop at balance comes off the tail's headroom.
+- A replica at twice the quad's current density gave more temperature slope but about a third more tracking current, which put the control tail in triode at every corner.
+- Tying the tracking device's body to its source (an isolated p-well) raised the current by about 10 % and did not improve the tracking, so the branch keeps its body at vss.
+
+The design now takes the control tail from a branch of coeva_bias. A pfet copy of the reference feeds 20 uA into an nfet_01v8_lvt replica diode (MR, 4.8/0.7, the quad device's zero-drive current density). The replica's gate drives a device eight times wider (MX, 38.4/0.7) over a 5.3 kohm res_high_po (RB) of the control loads' width, so the current through RB is the replica's overdrive less MX's, over a resistor that tracks the loads. A pfet diode and a 1:1 copy turn it up into the control tail's diode, and the tail (240/1) runs at eight times it, 111 to 170 uA over the corners. The branch is fed from the reference and holds no loop, so it needs no start-up circuit. The control pair is now 240/1 with 2.7 kohm of degeneration in each source, so it is not fully switched at 0.6 V. The wide, short pair lowers its gate-source voltage and the tail is 240/1, which gives back the headroom that the degeneration takes.
+
+This was the first recorded attempt, and it met both aims. On the schematic with the extracted core (``signoff sim signoff/coeva.toml`` on every bench, 2026-12-24) the smallest step is 0.027 dB (ff_cold) to 0.18 dB (ss_hot), the full gain is 4.77 dB at ff_hot, and every row is met at the five corners and in the 30 samples. The drive at 0.6 V is now 0.97 to 1.16 times the quad's need (scratch run of the same netlists). The cold corners still run about 16 % above it, because the degenerated pair is less switched at 0.6 V at hot corners, where the resistors are higher. The worst bandwidth spread rose from 10.3 to 11.2 % (ss_cold), since the quad is less saturated at full control there, and the worst offset change fell from 10.8 to 7.2 mV. The operating-point record (``make operating-point``, 2026-12-24) gives the control tail 56 mV from triode at ss_hot at the null, its smallest margin, and every other stacked device at least 66 mV.
+
 Quad schematic fault no longer reaches the rows
 -----------------------------------------------
 
