@@ -93,6 +93,8 @@ The design now takes the control tail from a branch of coeva_bias. A pfet copy o
 
 This was the first recorded attempt, and it met both aims. On the schematic with the extracted core (``signoff sim signoff/coeva.toml`` on every bench, 2026-12-24) the smallest step is 0.027 dB (ff_cold) to 0.18 dB (ss_hot), the full gain is 4.77 dB at ff_hot, and every row is met at the five corners and in the 30 samples. The drive at 0.6 V is now 0.97 to 1.16 times the quad's need (scratch run of the same netlists). The cold corners still run about 16 % above it, because the degenerated pair is less switched at 0.6 V at hot corners, where the resistors are higher. The worst bandwidth spread rose from 10.3 to 11.2 % (ss_cold), since the quad is less saturated at full control there, and the worst offset change fell from 10.8 to 7.2 mV. The operating-point record (``make operating-point``, 2026-12-24) gives the control tail 56 mV from triode at ss_hot at the null, its smallest margin, and every other stacked device at least 66 mV.
 
+The review of the change found two misses of the aims' intent, both minor. The drive follows temperature only in part: at -40 C the full-scale drive is 2.7 to 3.0 times the quad's zero-drive Vov and at 85 C 1.8 to 1.9 times, because the tracking device runs near threshold with about 20 mV of body effect, and because the degenerated pair is less switched at 0.6 V when hot. A tracking device 16 times the replica's width (scratch run) gave the same spread of drive against need and was not taken. Under mismatch, 30 samples at ff_cold give a smallest step of 0.0189 dB in sample 11, under the 0.02 dB aim, against 0.027 dB without mismatch (``signoff sim signoff/coeva.toml gain_control --corner ff_cold --samples 30``, 2026-12-24). The locked row holds in every sample, and the design was kept.
+
 Quad schematic fault no longer reaches the rows
 -----------------------------------------------
 
