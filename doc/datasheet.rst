@@ -85,7 +85,7 @@ Controlling the gain
 
 Drive control_p and control_n differentially about 0.9 V. Zero difference is the null and 0.6 V is full gain. A negative difference gives the same gain with the output inverted, so keep the control at or above zero when the output phase matters. The control pins draw no DC current and need no particular source, but they were simulated behind 100 ohm per side.
 
-Near the null the gain in V/V rises in proportion to the control, by about 6.6 per volt at tt, so the gain in dB rises steeply over the first 0.1 V. It then flattens as the quad switches fully, and is within 0.5 dB of full from about 0.35 V at tt. The control pair reaches full switching before 0.6 V (near 0.35 V at ss_cold), so the last part of the range adds little gain. An AGC loop that steps the gain in dB must therefore follow the inverse of this law. The table gives the law on the extracted core at tt, at 100 MHz, from ``make model-records`` on 2026-12-24 (``doc/model_records.txt``).
+Near the null the gain in V/V rises in proportion to the control, so the gain in dB rises steeply over the first 0.1 V. It then flattens as the quad switches, and keeps rising up to 0.6 V at every corner, by at least 0.027 dB over the last 25 mV step (ff_cold) and by 0.11 dB at tt (``signoff run signoff/coeva.toml``, 2026-12-24). The control pair is degenerated enough that it is still steering at 0.6 V, and its tail current comes from a replica branch in the bias cell that tracks the quad's overdrive, so the quad reaches full switching near 0.6 V at every corner instead of near 0.35 V at the cold ones. An AGC loop that steps the gain in dB must therefore follow the inverse of this law. The table gives the law on the extracted core at tt, at 100 MHz, from ``make model-records`` on 2026-12-24 (``doc/model_records.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +260,7 @@ The untrimmed differential output offset is set mainly by the quad's mismatch. I
 Stability and start-up
 ----------------------
 
-COEVA contains no feedback amplifier and no self-biased block. Every bias comes from the 20 uA reference through mirrors, so no stability or start-up row applies. A later change that adds a loop, such as a common-mode feedback or a digitally stepped AGC, must add those rows with it. This release contains no logic.
+COEVA contains no feedback amplifier and no self-biased block. Every bias comes from the 20 uA reference through mirrors. The control tail's branch (a replica of a quad device at its zero-drive density, and a wider device over a res_high_po that turns the difference of their gate-source voltages into current) is fed from that reference and holds no loop, so it has no second operating point and no start-up row applies. A later change that adds a loop, such as a common-mode feedback or a digitally stepped AGC, must add those rows with it. This release contains no logic.
 
 Behavioural model
 -----------------
