@@ -1,7 +1,7 @@
 COEVA datasheet
 ===============
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver, built on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the differential input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, and nfet source followers drive the outputs. The quad is steered by a degenerated control pair, so the gain follows the quad's steering and passes through a null at zero control. Because the current in each load does not depend on gain, the load drop and the output common mode stay put while the gain moves over more than 30 dB. The impedance of the load nodes does move, because the quad's output resistance changes with its state. From full gain to the null it falls by 4 to 7 % and its pole rises by 9 to 13 %. This movement, with that of the quad source pole, puts the bandwidth at 20 dB below full gain up to 10.3 % above the bandwidth at full gain (section Frequency response).
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver, built on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the differential input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, and nfet source followers drive the outputs. The quad is steered by a degenerated control pair, so the gain follows the quad's steering and passes through a null at zero control. Because the current in each load does not depend on gain, the load drop and the output common mode stay put while the gain moves over more than 30 dB. The impedance of the load nodes does move, because the quad's output resistance changes with its state. From full gain to the null it falls by 4 to 7 % and its pole rises by 8 to 12 %. This movement, with that of the quad source pole, puts the bandwidth at 20 dB below full gain up to 11.2 % above the bandwidth at full gain (section Frequency response).
 
 At typical conditions you get 6.3 dB of differential gain at full control, a -3 dB bandwidth of 779 MHz at full gain and 849 MHz at 20 dB below it, and a null more than 80 dB below full gain, for 3.4 mW from 1.8 V.
 
@@ -138,7 +138,7 @@ The table gives every row of the specification with its limit and its least, typ
 Frequency response
 ------------------
 
-The output pole of the followers into 0.5 pF, near 1 GHz, dominates the response. The next poles are those of the load nodes and the quad sources, and both move with gain. At full gain each load sees one fully-on quad device, cascoded by the gm pair, while at the null it sees two devices at half current, whose output resistance is lower. The load-node impedance therefore falls and its pole rises as the gain is turned down. The bandwidth at 20 dB below full gain is the higher of the two at every corner, by 9.0 % at tt and by at most 10.3 % at ss_cold (bandwidth_match in the table above). Run alone at the five corners on the same netlists (``signoff sim build/datasheet/coeva_datasheet.toml bandwidth`` on 2026-12-24, extracted core), the bandwidth bench gives the same figures and orders the corners by this spread as the rise of the load-node pole orders them.
+The output pole of the followers into 0.5 pF, near 1 GHz, dominates the response. The next poles are those of the load nodes and the quad sources, and both move with gain. At full gain each load sees one fully-on quad device, cascoded by the gm pair, while at the null it sees two devices at half current, whose output resistance is lower. The load-node impedance therefore falls and its pole rises as the gain is turned down. The bandwidth at 20 dB below full gain is the higher of the two at every corner, by 8.9 % at tt and by at most 11.2 % at ss_cold (bandwidth_match in the table above), and the corners fall in the same order by this spread as by the rise of the load-node pole.
 
 The table gives the differential impedance of the load nodes at 1 MHz and its -3 dB pole, from an AC test current between load_p and load_n with the input at rest. It was made by ``python3 tools/datasheet_figures.py --simulations 3`` on 2026-12-24 on the extracted core, and ``doc/datasheet_figures.txt`` also gives the control setting 20 dB below full gain, whose figures are within 0.2 % of the null's.
 
@@ -153,42 +153,42 @@ The table gives the differential impedance of the load nodes at 1 MHz and its -3
      - Pole at the null (MHz)
      - Change (%)
    * - tt
-     - 1533
-     - 1443
-     - -5.9
-     - 1501
+     - 1527
+     - 1442
+     - -5.6
+     - 1509
      - 1663
-     - +10.8
+     - +10.2
    * - ss_cold
-     - 1698
-     - 1574
-     - -7.3
-     - 1346
-     - 1515
-     - +12.6
+     - 1690
+     - 1570
+     - -7.1
+     - 1351
+     - 1516
+     - +12.2
    * - ss_hot
-     - 1785
-     - 1675
-     - -6.2
-     - 1240
+     - 1770
+     - 1674
+     - -5.4
+     - 1258
      - 1388
-     - +11.9
+     - +10.4
    * - ff_hot
-     - 1345
-     - 1287
-     - -4.3
-     - 1716
+     - 1346
+     - 1290
+     - -4.2
+     - 1721
      - 1863
-     - +8.6
+     - +8.2
    * - ff_cold
-     - 1284
+     - 1283
      - 1211
      - -5.7
-     - 1857
+     - 1859
      - 2046
-     - +10.2
+     - +10.0
 
-At ss_hot the load-node pole at full gain is 1.24 GHz, not far above the output pole. The behavioural model holds one load pole that does not move with gain, so use the transistors for the bandwidth at reduced gain.
+At ss_hot the load-node pole at full gain is 1.26 GHz, not far above the output pole. The behavioural model holds one load pole that does not move with gain, so use the transistors for the bandwidth at reduced gain.
 
 .. figure:: frequency_response.png
 
@@ -197,7 +197,7 @@ At ss_hot the load-node pole at full gain is 1.24 GHz, not far above the output 
 Linearity
 ---------
 
-The input 1 dB compression point at 100 MHz and full gain is 391 mV peak differential at tt and 342 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 392 mV. On the model, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.5 to 58.8 dB below each tone over the corners, and the products cross -40 dBc between 100 and 150 mV per tone. The model holds the gm pair's large-signal law but treats the followers as linear, so the transistors' IM3 can be somewhat worse than these model figures.
+The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differential at tt and 341 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 385 mV. On the model, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.5 to 58.8 dB below each tone over the corners, and the products cross -40 dBc between 100 and 150 mV per tone. The model holds the gm pair's large-signal law but treats the followers as linear, so the transistors' IM3 can be somewhat worse than these model figures.
 
 .. figure:: compression.png
 
@@ -224,34 +224,34 @@ The rows do not cover the following figures, which a user of an IF VGA needs. Th
      - 0.429 (ss_hot)
      - 0.734 (ff_cold)
    * - Output swing at 1 dB compression, peak differential (mV)
-     - 725
-     - 554 (ff_hot)
-     - 790 (ss_cold)
+     - 687
+     - 561 (ff_hot)
+     - 742 (ss_cold)
    * - Input noise density at 100 MHz, full gain (nV/sqrt(Hz))
-     - 8.1
-     - 6.6 (ff_cold)
-     - 9.5 (ss_hot)
+     - 8.3
+     - 6.7 (ff_cold)
+     - 10.1 (ss_hot)
    * - Noise figure at 100 MHz, full gain, 200 ohm source (dB)
-     - 13.4
+     - 13.6
      - 11.7 (ff_cold)
-     - 14.7 (ss_hot)
+     - 15.2 (ss_hot)
    * - Input noise density at 100 MHz, 20 dB below full (nV/sqrt(Hz))
-     - 81
-     - 66 (ff_cold)
-     - 97 (ff_hot)
+     - 84
+     - 67 (ff_cold)
+     - 104 (ss_hot)
    * - Noise figure at 100 MHz, 20 dB below full (dB)
-     - 33.1
-     - 31.3 (ff_cold)
-     - 34.7 (ff_hot)
+     - 33.4
+     - 31.4 (ff_cold)
+     - 35.3 (ss_hot)
 
-The output common mode does not move with gain (at most 0.094 mV over the control range), but it follows the followers' gate-source voltage from corner to corner, so a following stage should be AC coupled or accept 0.43 to 0.73 V.
+The output common mode does not move with gain (at most 0.065 mV over the control range, sign-off run), but it follows the followers' gate-source voltage from corner to corner, so a following stage should be AC coupled or accept 0.43 to 0.73 V.
 
 The noise figures are an estimate from ngspice ``.noise``, referred to the differential source EMF with the 200 ohm source held noiseless and its own noise at 290 K added for the noise figure. Before these figures were taken, a lone res_high_po of the load size was checked in the same run against 4kTR at every corner, in both the schematic and the extracted form, and agreed to four digits, so the kit's poly resistors do make noise in these simulations. Below full gain the input noise rises about as fast as the gain falls, because the loads and the followers stay the same while less of the signal current reaches them.
 
 Offset
 ------
 
-The untrimmed differential output offset is set mainly by the quad's mismatch. Its change from the null to full control is at most 10.8 mV in 30 fixed-seed mismatch samples at tt, against the limit of 15 mV.
+The untrimmed differential output offset is set mainly by the quad's mismatch. Its change from the null to full control is at most 7.2 mV in 30 fixed-seed mismatch samples at tt, against the limit of 15 mV.
 
 .. figure:: offset_samples.png
 

@@ -1,6 +1,6 @@
 # COEVA
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.3 to 7.3 % and its pole rises by 8.5 to 12.6 % over the five corners (`python3 tools/datasheet_figures.py --simulations 3` on 2026-12-24, extracted core), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.2 to 7.1 % and its pole rises by 8.2 to 12.2 % over the five corners (`python3 tools/datasheet_figures.py --simulations 3` on 2026-12-24, extracted core), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
 ```
                          iref (20 uA)
