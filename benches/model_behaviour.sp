@@ -5,9 +5,11 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 
 * input, two tones on 1.0 V, 100 ohm per side
-vemfp1 emf_p mid_p dc 1.0 ac 0.5 sin(0 {tone / 2} 95e6)
+* The first source of each side carries the 1.0 V in its sine's offset, because a
+* transient takes a sine's offset and not its dc value.
+vemfp1 emf_p mid_p dc 1.0 ac 0.5 sin(1.0 {tone / 2} 95e6)
 vemfp2 mid_p 0 dc 0 sin(0 {tone / 2} 105e6)
-vemfn1 emf_n mid_n dc 1.0 ac 0.5 180 sin(0 {-tone / 2} 95e6)
+vemfn1 emf_n mid_n dc 1.0 ac 0.5 180 sin(1.0 {-tone / 2} 95e6)
 vemfn2 mid_n 0 dc 0 sin(0 {-tone / 2} 105e6)
 rsp emf_p in_p 100
 rsn emf_n in_n 100
@@ -24,13 +26,14 @@ cln out_n 0 0.5p
 
 ndut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva_fitted
 .model coeva_fitted coeva
-+ tail_gm={tail_gm} k_gm={k_gm} r_degeneration={r_degeneration}
-+ tail_control={tail_control} k_control={k_control} r_control_degeneration={r_control_degeneration}
-+ r_drive={r_drive} v_quad={v_quad} steering_full={steering_full} r_load={r_load} c_load={c_load}
++ tail_gm={tail_gm} i_specific_gm={i_specific_gm} v_slope_gm={v_slope_gm} r_degeneration={r_degeneration}
++ tail_control={tail_control} i_specific_control={i_specific_control} v_slope_control={v_slope_control}
++ r_control_degeneration={r_control_degeneration} r_drive={r_drive}
++ v_quad={v_quad} v_cubic={v_cubic} steering_top={steering_top} r_load={r_load} c_load={c_load}
 + gain_follower={gain_follower} v_follower={v_follower} r_follower={r_follower} c_follower={c_follower}
-+ r_iref={r_iref} i_quiescent={i_quiescent}
++ v_output={v_output} i_follower={i_follower} v_knee={v_knee} r_iref={r_iref} i_quiescent={i_quiescent}
 
-* The model's pair angles are internal nodes solved to reltol, so a tight reltol
+* The model's pair shares are internal nodes solved to reltol, so a tight reltol
 * keeps the solver's error far below the smallest intermodulation product.
 .option reltol=1e-7 vntol=1e-10
 

@@ -33,6 +33,13 @@ let i_buffer = -i(vdd_buffer)
 print out_cm i_buffer
 destroy
 
+* one follower's output against its load level
+dc vinput -0.8 0.8 0.005
+let load = v(load_p)
+let output = v(out_p)
+wrdata buffer_dc.txt load output
+destroy
+
 * gain from the buffer's own input, with 0.5 pF and then 1 pF per output
 ac dec 20 1e6 20e9
 let gain = (v(out_p) - v(out_n)) / (v(load_p) - v(load_n))

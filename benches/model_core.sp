@@ -33,6 +33,7 @@ cln out_n 0 0.5p
 
 * sweep settings for the control section
 .csparam drive_top = {drive_top}
+.csparam drive_full = {drive_full}
 .csparam drive_points = {drive_points}
 
 .control
@@ -54,17 +55,25 @@ let i_core = -i(vdd_core)
 print load_cm i_core
 destroy
 
-* large-signal transfer at full drive
+* large-signal transfer at twice the full-scale drive
 dc vinput -0.6 0.6 0.01
 let load = v(load_p) - v(load_n)
 wrdata core_dc.txt load
 destroy
 
-* response at full drive
+* response at twice the full-scale drive
 ac dec 20 1e6 20e9
 let load = v(load_p) - v(load_n)
 wrdata core_ac.txt load
 destroy
+
+* large-signal transfer at the drive of full control, where the quad is not fully switched
+alter vdrive dc = drive_full
+dc vinput -0.6 0.6 0.01
+let load = v(load_p) - v(load_n)
+wrdata core_dc_full.txt load
+destroy
+alter vdrive dc = drive_top
 
 * small-signal steering against drive, at 1 MHz
 while k < count

@@ -197,7 +197,7 @@ At ss_hot the load-node pole at full gain is 1.26 GHz, not far above the output 
 Linearity
 ---------
 
-The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differential at tt and 341 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 385 mV. On the model, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.5 to 58.8 dB below each tone over the corners, and the products cross -40 dBc between 100 and 150 mV per tone. The model holds the gm pair's large-signal law but treats the followers as linear, so the transistors' IM3 can be somewhat worse than these model figures.
+The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differential at tt and 341 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 385 mV. On the extracted core, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.1 to 57.3 dB below each tone over the corners, and the products cross -40 dBc between 100 and 150 mV per tone. The model gives 54.1 to 58.4 dB, within 0.5 dB of the transistors at every corner but ss_cold, where it reads 1.1 dB better (``make model-records`` on 2026-12-24).
 
 .. figure:: compression.png
 
@@ -205,7 +205,7 @@ The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differe
 
 .. figure:: model_im3.png
 
-   IM3 of the model at full gain against the level of each tone, at the five corners. Made by ``make model-records`` on 2026-12-24.
+   IM3 at full gain against the level of each tone, at the five corners, extracted core (solid) and model (dashed). Made by ``make model-records`` on 2026-12-24.
 
 Output level, swing and noise
 -----------------------------
@@ -269,12 +269,13 @@ Behavioural model
 
 The model holds these equations:
 
-- the gm pair and the control pair as degenerated square-law pairs, each clamped at full steering of its tail;
+- the gm pair and the control pair as degenerated pairs of EKV devices, which run from the tanh of weak inversion to the square law;
 - the control interface's drive as its steered current times a drive resistance;
-- the quad's steering as tanh of the drive over a characteristic voltage, scaled to the steering that the block run measures at the control interface's full-scale drive;
-- the fixed loads with one pole, and the followers as a gain, a level shift and an output resistance with its own capacitance, into your load.
+- the quad's small-signal steering as tanh of the drive over one voltage plus the cube of the drive over another;
+- the fixed loads with one pole;
+- the followers as square-law devices above sinks that leave saturation at low output, each carrying its sink current and the current of its output capacitance, into your load.
 
-At the control setting 10 dB below full gain the model is within 0.35 dB of the extracted core at every corner, which is what the model_gain row holds. Over the rest of the range the tanh does not follow the MOS quad, which switches more sharply. The model reads up to 1.0 dB low between about 0.18 and 0.32 V of control, and up to 0.9 dB high within 20 mV of the null. The model has no offset, no mismatch and no noise, treats the followers as linear and gives the inputs no capacitance, so use the transistors for those.
+From 10 mV to 0.6 V of control the model is within 0.075 dB of the extracted core at every corner, and within 0.029 dB at the control setting 10 dB below full gain, which is what the model_gain row holds (``make model-records`` on 2026-12-24). The gm pair's law is fitted at full control, so it carries the quad's own compression there. Below full gain the quad adds more intermodulation than the model shows, so use the transistors for linearity at reduced gain. The model also has no offset, no mismatch and no noise, and gives the inputs no capacitance.
 
 Layout
 ------

@@ -103,19 +103,68 @@ The planted fault that labels M6's drain load_p in the quad schematic was caught
 Behavioural model
 -----------------
 
-The model bench fits the model from block runs of the control interface, the core and the buffers, and holds it to the whole VGA at the control setting 10 dB below full gain. Figures named "model run" come from ``signoff sim signoff/coeva.toml model`` on 2026-12-24 with the extracted core, and the scratch fits below were made in Python on that run's block data.
+The model bench fits the model from block runs of the control interface, the core and the buffers, and holds it to the whole VGA at the control setting 10 dB below full gain. Figures named "model run" come from ``signoff sim signoff/coeva.toml model`` at the five corners on 2026-12-24 with the extracted core, and figures named "records" from ``make model-records`` of the same day (``doc/model_records.txt``). Figures named "scratch" come from plain ngspice runs of modified decks in the run folders of a model run, with that corner's models and netlists, or from Python fits on its block data. The scratch decks are not kept.
 
-A plain tanh of the drive does not follow the small-signal steering of the MOS quad. At ss_cold the steering rises slightly faster than linearly at small drive and then switches more sharply than a tanh, so arctanh of the steering grows from 4.6 to 16 per volt of drive. Three ways of fitting the characteristic voltage were tried:
+The model's blocks are fitted as follows.
 
-- A tanh fitted in dB to the whole steering curve missed the transistors by 0.75 to 1.45 dB at the 10 dB-below point, depending on how far down the curve the fit reached (scratch fits, ss_cold).
-- A tanh fitted in dB between 30 dB and 6 dB below full steering met the row, with at most 0.19 dB at the five corners, but read 1.0 to 1.8 dB low at full gain and up to 2.0 dB low in between (model run), because the tanh never reached full steering at the full-scale drive.
-- A tanh scaled to the steering that the block run measures at the control interface's full-scale drive, and fitted in dB over the drive range up to it, is the model now. It is within 0.35 dB at the 10 dB-below point at every corner, within 0.03 dB at full gain, and at worst 1.0 dB low near 0.2 V of control and 0.9 dB high within 20 mV of the null (``make model-records``).
+==================  ==============================================================  ==============================================================
+Block               Law in ``model/coeva.va``                                       Fitted to
+==================  ==============================================================  ==============================================================
+Control interface   degenerated pair of EKV devices, drive = r_drive times the      drive against control, relative error, 6 mV to 0.6 V
+                    steered tail
+gm pair             degenerated pair of EKV devices                                 core's DC transfer at the drive of full control, below 60 % of
+                                                                                    full steering, scaled to the gain at twice that drive
+Quad                steering_top tanh(D / v_quad + (D / v_cubic)^3)                 small-signal steering against drive D in dB, up to 1.05 times
+                                                                                    the drive of full control
+Loads               resistor with one pole                                          core's load level and its response at twice the full drive
+Followers           square-law follower above a sink that leaves saturation as      output level, poles at 0.5 and 1 pF, DC sweep of one follower
+                    1 - exp(-V / v_knee)
+==================  ==============================================================  ==============================================================
 
-At ff_hot the fit prefers a straight line, so the characteristic voltage stops at its 10 V bound and the bench says so. The control pair's fitted degeneration goes to zero at every corner, because its nfet_01v8_lvt devices run near weak inversion, where a weaker square law without degeneration follows their curve to within 3.8 mV of drive. Likewise the fitted gm degeneration (28 to 196 ohm) is not the drawn 300 ohm, since it absorbs the pair's departure from the square law. The fits describe the curves, not the devices.
+The EKV device law gives an overdrive of 2 v_slope ln(exp(sqrt(I / i_specific)) - 1), so one pair law runs from the tanh pair of weak inversion (Analysis of a Balanced Analog Multiplier for an Arbitrary Number of Signed Inputs, section 3.4) to the square-law pair (section 3.2). The fits describe the curves, not the devices. The control pair fits in weak inversion (i_specific at its 1 A bound) with 2.7 to 4.0 kohm of degeneration, and the gm pair's fitted degeneration (116 to 541 ohm) is not the drawn 300 ohm.
 
-Other failures met while the model bench was built:
+Gain law over the control range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The equation check of the compiled model against the Python equations differed by 0.13 %. The pair angles are internal nodes, which ngspice solves only to its default reltol of 1e-3. The model decks now set reltol to 1e-7, which took the difference below 1e-5 and left the figures unchanged.
+With the quad's steering as tanh of the drive, scaled to the steering at full-scale drive, the model read up to 1.0 dB low between about 0.18 and 0.32 V of control and up to 0.9 dB high within 20 mV of the null (records, before this change). The blocks were separated on the block data of a model run (scratch). The fitted tanh, evaluated at the control interface's own drive, accounts for up to 0.90 dB (ss_cold, 0.225 V of control). The control fit, a degenerated square-law pair whose degeneration went to zero and which clamped near 0.48 V while the real drive kept rising, accounts for at most 0.15 dB (ff_hot).
+
+The quad's steering rises faster than linearly at small drive before it saturates, so arctanh of the steering, over its top, grows from 3.2 to 4.8 per volt at small drive to 5.6 to 9.3 per volt at the full-scale drive, which no tanh of the drive follows. The argument D / v_quad + (D / v_cubic)^3 fits the steering within 0.019 to 0.040 dB at every corner (model run). It is the third-order form of the square-law pair's small-signal steering (the derivative of section 3.2, equation 8, with respect to the tail current), whose arctanh puts v_cubic at 1.06 times v_quad. The fitted ratio is 0.97 to 1.09. The control interface, fitted with EKV devices in relative drive over the control range in use, is within 0.15 to 0.68 % of its drive (model run).
+
+From 10 mV to 0.6 V of control the model is now within 0.075 dB of the transistors at every corner, and within 0.029 dB at the control point 10 dB below full (records).
+
+Two-tone IM3
+~~~~~~~~~~~~
+
+The records run the whole VGA on transistors (``benches/two_tone.sp``, extracted core) and the model with two tones at 95 and 105 MHz at full control. At 50 mV per tone they give:
+
+=========  ================  =====================  ============  ========================
+Corner     Transistors       Transistors, loads     Model         Model - transistors
+=========  ================  =====================  ============  ========================
+tt         -56.23 dBc        -56.82 dBc             -56.65 dBc    -0.42 dB
+ss_cold    -57.27 dBc        -58.21 dBc             -58.39 dBc    -1.12 dB (missed)
+ss_hot     -56.90 dBc        -58.25 dBc             -57.22 dBc    -0.32 dB
+ff_hot     -54.06 dBc        -54.53 dBc             -54.11 dBc    -0.06 dB
+ff_cold    -54.12 dBc        -54.39 dBc             -54.27 dBc    -0.14 dB
+=========  ================  =====================  ============  ========================
+
+The aim of 1 dB is met at four corners and missed by 0.12 dB at ss_cold.
+
+Before this change the model read 0.4 to 1.9 dB better than the transistors at 50 mV per tone (-57.4, -58.0, -58.8, -55.6 and -54.5 dBc at tt, ss_cold, ss_hot, ff_hot and ff_cold). That closeness came partly from two errors of opposite sign (scratch, from the DC transfers). The square-law gm fit overstated the gm pair's own IM3 by 1.9 to 3.0 dB (-57.4 dBc at tt against -59.6 dBc from the core's transfer at twice the full-scale drive), while the model left out the quad, which is not fully switched at full control and adds IM3 there (-57.0 dBc at tt from the whole VGA's DC transfer at the load nodes).
+
+The gm pair is now fitted on the core's transfer at the drive of full control, so its law carries the quad's compression at full gain, where the records are made. Below full gain the quad is further from full switching, so the model's IM3 there will read better than the transistors'. That case is not recorded. With the points up to 90 % of full steering, the gm fit at ss_hot stopped at the weak-inversion bound and missed the static IM3 by 2.6 dB, because the top of the curve is compressed more than any pair law allows. Up to 60 % every corner's static IM3 is within 0.3 dB of the transistors' DC transfer (scratch). A model of the quad as a square-law pair whose switching voltage follows the square root of its own tail current, averaged over the two tails by Simpson's rule with a fitted exponent, was tried and dropped. Its static IM3 was 1.0 dB better to 1.6 dB worse than the transistors', and the fitted exponent (0.42 to 0.66) moved with the fit range.
+
+A square-law follower that carries its sink current plus the output capacitors' current added only 0.1 to 0.15 dB of IM3 at tt, ss_cold and ss_hot (scratch, against a follower made linear by a 1000 times larger sink current). The transistors' followers add 0.3 to 1.35 dB (output against load nodes, records). The buffer's DC sweep shows the main cause. The sink sits only 0.43 V above ground at the ss corners, and at ss_hot the follower's gain falls from 0.958 to 0.934 as its input drops by 0.2 V. The sink now leaves saturation as 1 - exp(-V / v_knee), with v_knee fitted to one follower's DC transfer within 0.15 V of rest (55.6 to 67.1 mV, with the load level fitted within 0.06 mV). At ff_cold the follower's gain instead falls slightly as the output rises (from 0.9650 at 0.1 V below rest to 0.9637 at 0.2 V above), which no sink knee gives, so the fit leaves the knee at 2.5 mV, where it has no effect, and fits the load level within 0.16 mV.
+
+The miss at ss_cold is in the core. Its IM3 at the load nodes grows with frequency there, from -59.40 dBc in the DC transfer to -58.97 dBc with tones at 9.5 and 10.5 MHz and -58.21 dBc at 95 and 105 MHz (scratch and records). It stayed at -58.07 dBc with 20 pF on each drive node, at -58.23 dBc with the 100 ohm sources cut to 0.01 ohm, and at -58.18 dBc with the 60 extracted capacitors of the core removed (scratch). It therefore lies in the devices' own capacitances, which the model's static pair laws leave out. The same growth is 0.5 dB at ss_hot and 0.2 dB at tt.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first transistor two-tone deck gave -69.7 dBc at 50 mV at tt with a tone gain of -62.6 dB. Its sources were written as ``dc 1.0 sin(0 ...)``, and a transient takes a sine's offset and not its dc value, so the inputs fell to 0 V. The model's deck had the same slip and hid it, because the model reads only the differential input. Both decks now put the 1.0 V in the sine's offset, and the records refuse a level at which the model and the transistors pass the tones with gains more than 1 dB apart.
+- The gm fit, a bounded trust-region least squares, crawled along the valley of nearly equal fits between a stronger device and more degeneration and stopped at its evaluation limit at tt, which failed the model bench there. Levenberg-Marquardt with the bounds folded into the values converges from every start in a few hundred evaluations.
+- The knee fit took a 6.3 mV knee at ff_cold from one start and a 40 mV knee in a test from another, because the residual in volts was below the solver's tolerance. It now fits in millivolts from four starts.
+- OpenVAF refuses ``output`` as a name. The failed build left the old ``build/model/coeva.osdi`` in place, and ngspice ran it with "unrecognized parameter (v_knee) - ignored", only a warning. The model bench now refuses any run that prints that line.
+- The equation check of the compiled model against the Python equations differed by 0.13 %. The pair shares are internal nodes, which ngspice solves only to its default reltol of 1e-3. The model decks set reltol to 1e-7, which took the difference below 1e-5.
 - The core's block deck lost its steering sweep because its vectors were made after an analysis had been deleted, so they did not live in the constant plot. They are now made before the first analysis.
 - ``wrdata`` refuses single values under ``wr_singlescale``, so the block decks print their operating points and the bench reads the printed values.
 - A trial of the planted control fault patched the schematic in the working tree, and other runs started in that tree at the time simulated the patched control interface. Fault trials now run in a copy, and the datasheet records script copies the netlists and the layout before it starts.

@@ -24,7 +24,9 @@ CONTROL_POINTS = 25
 DRIVE_POINTS = 81
 
 PRINTED = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
-NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|doAnalyses: ")
+# An OSDI model card with a parameter that the compiled model lacks only warns, so a
+# stale build/model/coeva.osdi would run with defaults in its place. Refuse it.
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|doAnalyses: |unrecognized parameter")
 
 
 class BenchError(Exception):
@@ -113,35 +115,43 @@ def fit_blocks(folder, includes, vdd):
     sweep = columns(folder, "control_dc.txt", ["v-sweep", "drive", "drive_cm"])
     control_fit = fit.fit_control(sweep["v-sweep"], sweep["drive"], tail_control)
     parameters["tail_control"] = tail_control
-    parameters.update({name: control_fit[name] for name in ("k_control", "r_control_degeneration", "r_drive")})
+    parameters.update({name: control_fit[name] for name in
+                       ("i_specific_control", "v_slope_control", "r_control_degeneration", "r_drive")})
     drive_cm = float(np.interp(0.0, sweep["v-sweep"], sweep["drive_cm"]))
-    drive_full = float(np.interp(0.6, sweep["v-sweep"], sweep["drive"]))
+    drive_full = float(np.interp(fit.FULL_CONTROL, sweep["v-sweep"], sweep["drive"]))
     if not drive_full > 0:
         raise BenchError(f"model_control: drive at full control is {drive_full:.3g} V")
 
-    # core at twice the full drive, so the quad passes the whole gm current
-    core_settings = {"drive_top": 2 * drive_full, "drive_cm": drive_cm,
+    # core at the drive of full control, and at twice it, where the quad passes the whole gm current
+    core_settings = {"drive_top": 2 * drive_full, "drive_full": drive_full, "drive_cm": drive_cm,
                      "drive_source": control_fit["r_drive"], "drive_points": DRIVE_POINTS}
     printed = run_deck("model_core", folder, includes, core_settings)
     tail_gm = scalar(printed, "i_core", "model_core") / 2
     load_cm = scalar(printed, "load_cm", "model_core")
     r_load = (vdd - load_cm) / tail_gm
-    transfer = columns(folder, "core_dc.txt", ["v-sweep", "load"])
-    gm_fit = fit.fit_gm_pair(transfer["v-sweep"], transfer["load"] / r_load, tail_gm)
-    parameters.update({"tail_gm": tail_gm, "k_gm": gm_fit["k_gm"], "r_degeneration": gm_fit["r_degeneration"],
-                       "r_load": r_load})
+    steering = columns(folder, "core_steering.txt", ["drives", "gains"])
+    at_full = float(np.interp(drive_full, steering["drives"], steering["gains"]))
+    if not at_full > 0:
+        raise BenchError(f"model_core: no small-signal gain at the full-scale drive of {drive_full:.3g} V")
+
+    # gm pair from the transfer at full control, scaled up to the gain at twice the drive
+    # Its fitted law then carries the quad's own compression at full gain, where the
+    # two-tone records are made.
+    transfer = columns(folder, "core_dc_full.txt", ["v-sweep", "load"])
+    scale = steering["gains"][-1] / at_full
+    gm_fit = fit.fit_gm_pair(transfer["v-sweep"], transfer["load"] * scale / r_load, tail_gm)
+    gm_law = {name: gm_fit[name] for name in ("i_specific_gm", "v_slope_gm", "r_degeneration")}
+    parameters.update({"tail_gm": tail_gm, **gm_law, "r_load": r_load})
 
     # quad steering against drive, as a share of the fitted gm pair's current
-    transconductance = fit.pair_transconductance(tail_gm, gm_fit["k_gm"], gm_fit["r_degeneration"])
-    steering = columns(folder, "core_steering.txt", ["drives", "gains"])
-    drive_clamp = control_fit["r_drive"] * tail_control
-    steering_fit = fit.fit_steering(steering["drives"], steering["gains"] / (r_load * transconductance), drive_clamp)
-    parameters.update({"v_quad": steering_fit["v_quad"], "steering_full": steering_fit["steering_full"]})
+    transconductance = fit.pair_transconductance(tail_gm, *gm_law.values())
+    steering_fit = fit.fit_steering(steering["drives"], steering["gains"] / (r_load * transconductance), drive_full)
+    parameters.update({name: steering_fit[name] for name in ("v_quad", "v_cubic", "steering_top")})
     if steering_fit["at_bound"]:
         progress(f"model: note: the quad's characteristic voltage stopped at its {fit.V_QUAD_BOUND:g} V bound, "
                  "so its steering is a straight line in drive up to full scale")
 
-    # load pole from the core's response at full drive
+    # load pole from the core's response at twice the full-scale drive
     frequency, response = complex_column(folder, "core_ac.txt")
     parameters["c_load"] = 1 / (2 * np.pi * r_load * fit.corner_frequency(frequency, np.abs(response)))
 
@@ -153,25 +163,33 @@ def fit_blocks(folder, includes, vdd):
     gain_follower = float(np.abs(half[0]))
     follower = fit.fit_follower(fit.corner_frequency(frequency, np.abs(half)), 0.5e-12,
                                 fit.corner_frequency(frequency_one, np.abs(one)), 1e-12)
-    parameters.update({"gain_follower": gain_follower,
-                       "v_follower": load_cm - buffer_rest["out_cm"] / gain_follower, **follower})
+    parameters.update({"gain_follower": gain_follower, "v_follower": load_cm - buffer_rest["out_cm"],
+                       "v_output": buffer_rest["out_cm"], **follower, "i_follower": buffer_rest["i_buffer"] / 2})
+    transfer = columns(folder, "buffer_dc.txt", ["load", "output"])
+    sink_fit = fit.fit_sink(transfer["load"], transfer["output"], load_cm, parameters)
+    parameters["v_knee"] = sink_fit["v_knee"]
 
-    # reference input and the supply current outside the core
+    # reference input and the supply current outside the core and the followers
     parameters["r_iref"] = quiescent["v_iref"] / IREF
-    parameters["i_quiescent"] = quiescent["i_bias"] + tail_control + buffer_rest["i_buffer"]
+    parameters["i_quiescent"] = quiescent["i_bias"] + tail_control
 
-    fits = {"control_rms_mv": control_fit["rms"] * 1e3, "gm_rms_pct": gm_fit["rms"] * 100,
-            "steering_rms_db": steering_fit["rms_db"]}
+    fits = {"control_rms_mv": control_fit["rms"] * 1e3, "control_worst_pct": control_fit["worst_share"] * 100,
+            "gm_rms_pct": gm_fit["rms"] * 100, "steering_rms_db": steering_fit["rms_db"],
+            "steering_worst_db": steering_fit["worst_db"], "sink_worst_mv": sink_fit["worst_mv"]}
     return parameters, fits
 
 
 PRINTED_UNITS = {
-    "tail_gm": ("tail_gm_ua", 1e6), "k_gm": ("k_gm_ma_per_v2", 1e3), "r_degeneration": ("r_degeneration_ohm", 1),
-    "tail_control": ("tail_control_ua", 1e6), "k_control": ("k_control_ma_per_v2", 1e3),
-    "r_control_degeneration": ("r_control_degeneration_ohm", 1), "r_drive": ("r_drive_ohm", 1),
-    "v_quad": ("v_quad_mv", 1e3), "steering_full": ("steering_full", 1), "r_load": ("r_load_ohm", 1), "c_load": ("c_load_ff", 1e15),
+    "tail_gm": ("tail_gm_ua", 1e6), "i_specific_gm": ("i_specific_gm_ua", 1e6), "v_slope_gm": ("v_slope_gm_mv", 1e3),
+    "r_degeneration": ("r_degeneration_ohm", 1),
+    "tail_control": ("tail_control_ua", 1e6), "i_specific_control": ("i_specific_control_ua", 1e6),
+    "v_slope_control": ("v_slope_control_mv", 1e3), "r_control_degeneration": ("r_control_degeneration_ohm", 1),
+    "r_drive": ("r_drive_ohm", 1),
+    "v_quad": ("v_quad_mv", 1e3), "v_cubic": ("v_cubic_mv", 1e3), "steering_top": ("steering_top", 1),
+    "r_load": ("r_load_ohm", 1), "c_load": ("c_load_ff", 1e15),
     "gain_follower": ("gain_follower", 1), "v_follower": ("v_follower_mv", 1e3),
-    "r_follower": ("r_follower_ohm", 1), "c_follower": ("c_follower_ff", 1e15),
+    "v_output": ("v_output_mv", 1e3), "r_follower": ("r_follower_ohm", 1), "c_follower": ("c_follower_ff", 1e15),
+    "i_follower": ("i_follower_ua", 1e6), "v_knee": ("v_knee_mv", 1e3),
     "r_iref": ("r_iref_kohm", 1e-3), "i_quiescent": ("i_quiescent_ua", 1e6),
 }
 

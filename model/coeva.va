@@ -6,88 +6,135 @@
 module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
     inout in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss;
     electrical in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss;
-    electrical angle_gm, angle_control, load_p, load_n;
+    electrical share_gm, share_control, load_p, load_n;
 
-    // gm pair, current of each tail and square law I = k Vov^2
+    // gm pair, current of each tail, EKV device law and degeneration
     parameter real tail_gm = 600e-6 from (0:inf);
-    parameter real k_gm = 30e-3 from (0:inf);
-    parameter real r_degeneration = 300 from [0:inf);
+    parameter real i_specific_gm = 600e-6 from (0:inf);
+    parameter real v_slope_gm = 0.04 from (0:inf);
+    parameter real r_degeneration = 450 from [0:inf);
 
     // control interface, one tail, resistance between the sources
     parameter real tail_control = 145e-6 from (0:inf);
-    parameter real k_control = 2e-3 from (0:inf);
-    parameter real r_control_degeneration = 1800 from [0:inf);
-    parameter real r_drive = 2.5e3 from (0:inf);
+    parameter real i_specific_control = 1 from (0:inf);
+    parameter real v_slope_control = 0.045 from (0:inf);
+    parameter real r_control_degeneration = 3000 from [0:inf);
+    parameter real r_drive = 1900 from (0:inf);
 
     // quad and loads
-    parameter real v_quad = 0.3 from (0:inf);
-    parameter real steering_full = 1.0 from (0:inf);
+    parameter real v_quad = 0.25 from (0:inf);
+    parameter real v_cubic = 0.25 from (0:inf);
+    parameter real steering_top = 1.0 from (0:inf);
     parameter real r_load = 700 from (0:inf);
     parameter real c_load = 100e-15 from [0:inf);
 
-    // followers
-    parameter real gain_follower = 0.9 from (0:inf);
-    parameter real v_follower = 0.6;
-    parameter real r_follower = 250 from (0:inf);
-    parameter real c_follower = 125e-15 from [0:inf);
+    // followers, their output level and sink current at rest, and the sink's knee
+    parameter real gain_follower = 0.96 from (0:1);
+    parameter real v_follower = 0.75;
+    parameter real v_output = 0.5 from (0:inf);
+    parameter real r_follower = 290 from (0:inf);
+    parameter real c_follower = 175e-15 from [0:inf);
+    parameter real i_follower = 250e-6 from (0:inf);
+    parameter real v_knee = 0.06 from (0:inf);
 
-    // reference input and supply
-    parameter real r_iref = 35e3 from (0:inf);
-    parameter real i_quiescent = 0.8e-3 from [0:inf);
+    // reference input and supply outside the core and followers
+    parameter real r_iref = 39e3 from (0:inf);
+    parameter real i_quiescent = 250e-6 from [0:inf);
 
-    // Input voltage of a degenerated square-law pair against its steering angle.
-    // The angle runs from -pi/4 to pi/4 as the tail moves from one side to the other,
-    // and the steered current is twice the half tail times sin(2 angle). Past full
-    // steering the input keeps rising at its end slope, so the solve stays monotonic.
+    // exp(x) - 1, by its series where the difference would lose its digits
+    analog function real exp_minus_one;
+        input x;
+        real x;
+        begin
+            if (x < 1e-5)
+                exp_minus_one = x * (1 + x / 2);
+            else
+                exp_minus_one = exp(min(x, 700)) - 1;
+        end
+    endfunction
+
+    // Input voltage of a degenerated pair whose steered share of the tail is tanh(share).
+    // Each device follows the EKV law, overdrive 2 v_slope ln(exp(sqrt(I / i_specific)) - 1).
+    // Past the share limit the input keeps rising at its end slope, so the solve stays monotonic.
     analog function real pair_input;
-        input angle, half_tail, k, r;
-        real angle, half_tail, k, r;
-        real limited, overdrive;
+        input share, half_tail, i_specific, v_slope, r;
+        real share, half_tail, i_specific, v_slope, r;
+        real limited, high, low;
         begin
-            limited = min(max(angle, -`M_PI / 4), `M_PI / 4);
-            overdrive = sqrt(half_tail / k);
-            pair_input = 2 * overdrive * sin(limited) + r * half_tail * sin(2 * limited)
-                + sqrt(2) * overdrive * (angle - limited);
+            limited = min(max(share, -40), 40);
+            high = 2 * half_tail / (1 + exp(-2 * limited));
+            low = 2 * half_tail / (1 + exp(2 * limited));
+            pair_input = 2 * v_slope * (ln(exp_minus_one(sqrt(high / i_specific)))
+                - ln(exp_minus_one(sqrt(low / i_specific))))
+                + r * half_tail * tanh(limited) + 2 * v_slope * (share - limited);
         end
     endfunction
 
-    analog function real steered;
-        input angle;
-        real angle;
+    // quad's small-signal steering at a drive
+    analog function real steering;
+        input drive, v_quad, v_cubic, steering_top;
+        real drive, v_quad, v_cubic, steering_top;
+        real argument;
         begin
-            steered = sin(2 * min(max(angle, -`M_PI / 4), `M_PI / 4));
+            argument = drive / v_quad + pow(drive / v_cubic, 3);
+            steering = steering_top * tanh(min(max(argument, -20), 20));
         end
     endfunction
 
-    real signal, drive, drive_full, steering, out_target_p, out_target_n;
+    // sink current at an output level, leaving saturation below its knee
+    analog function real sink;
+        input level, i_follower, v_output, v_knee, early;
+        real level, i_follower, v_output, v_knee, early;
+        begin
+            sink = i_follower * (1 + (level - v_output) * early)
+                * (1 - exp(-level / v_knee)) / (1 - exp(-v_output / v_knee));
+        end
+    endfunction
+
+    // square-law follower current at an overdrive, with a smooth floor at cut-off
+    analog function real follower;
+        input overdrive, v_overdrive, i_follower;
+        real overdrive, v_overdrive, i_follower;
+        real floored;
+        begin
+            floored = (overdrive + sqrt(overdrive * overdrive + 1e-6 * v_overdrive * v_overdrive)) / 2;
+            follower = i_follower * pow(floored / v_overdrive, 2);
+        end
+    endfunction
+
+    real signal, drive, quad, v_overdrive, early;
 
     analog begin
-        // solve each pair's angle from its input, one siemens per volt of residual
-        I(angle_gm) <+ pair_input(V(angle_gm), tail_gm, k_gm, r_degeneration) - V(in_p, in_n);
-        I(angle_control) <+ pair_input(V(angle_control), tail_control / 2, k_control, r_control_degeneration)
-            - V(control_p, control_n);
+        // solve each pair's share from its input, one siemens per volt of residual
+        I(share_gm) <+ pair_input(V(share_gm), tail_gm, i_specific_gm, v_slope_gm, r_degeneration)
+            - V(in_p, in_n);
+        I(share_control) <+ pair_input(V(share_control), tail_control / 2, i_specific_control,
+            v_slope_control, r_control_degeneration) - V(control_p, control_n);
 
-        // steered currents and drive
-        signal = 2 * tail_gm * steered(V(angle_gm));
-        drive_full = r_drive * tail_control;
-        drive = drive_full * steered(V(angle_control));
-
-        // quad steering, scaled to its measured value at full-scale drive
-        steering = steering_full * tanh(drive / v_quad) / tanh(drive_full / v_quad);
+        // steered currents, drive and quad
+        signal = 2 * tail_gm * tanh(V(share_gm));
+        drive = r_drive * tail_control * tanh(V(share_control));
+        quad = signal * steering(drive, v_quad, v_cubic, steering_top);
 
         // fixed loads with their pole
         I(vdd, load_p) <+ V(vdd, load_p) / r_load + c_load * ddt(V(vdd, load_p));
         I(vdd, load_n) <+ V(vdd, load_n) / r_load + c_load * ddt(V(vdd, load_n));
-        I(load_p, vss) <+ tail_gm - signal * steering / 2;
-        I(load_n, vss) <+ tail_gm + signal * steering / 2;
+        I(load_p, vss) <+ tail_gm - quad / 2;
+        I(load_n, vss) <+ tail_gm + quad / 2;
 
-        // followers into the output load
-        out_target_p = gain_follower * (V(load_p, vss) - v_follower);
-        out_target_n = gain_follower * (V(load_n, vss) - v_follower);
-        I(vdd, out_p) <+ (out_target_p - V(out_p, vss)) / r_follower;
-        I(vdd, out_n) <+ (out_target_n - V(out_n, vss)) / r_follower;
-        I(out_p, vss) <+ c_follower * ddt(V(out_p, vss));
-        I(out_n, vss) <+ c_follower * ddt(V(out_n, vss));
+        // Square-law followers above their sinks. Each carries its sink's current plus the
+        // output capacitors' current, so its gate-source voltage moves with the output slope.
+        // Its transconductance is gain_follower / r_follower and the sink takes the rest of
+        // the output conductance, so the overdrive at rest follows from the fitted gain.
+        v_overdrive = 2 * i_follower * r_follower / gain_follower;
+        early = (1 - gain_follower) / (r_follower * i_follower)
+            - 1 / (v_knee * (exp(v_output / v_knee) - 1));
+        I(vdd, out_p) <+ follower(v_overdrive + V(load_p, vss) - v_follower - V(out_p, vss), v_overdrive,
+            i_follower);
+        I(vdd, out_n) <+ follower(v_overdrive + V(load_n, vss) - v_follower - V(out_n, vss), v_overdrive,
+            i_follower);
+        I(out_p, vss) <+ sink(V(out_p, vss), i_follower, v_output, v_knee, early) + c_follower * ddt(V(out_p, vss));
+        I(out_n, vss) <+ sink(V(out_n, vss), i_follower, v_output, v_knee, early) + c_follower * ddt(V(out_n, vss));
 
         // reference and quiescent supply
         I(iref, vss) <+ V(iref, vss) / r_iref;

@@ -3,9 +3,16 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-QUARTER = np.pi / 4
 MIN_POINTS = 5
+FULL_CONTROL = 0.6
+SHARE_LIMIT = 40.0
+ARGUMENT_LIMIT = 20.0
+SMALL_ARGUMENT = 1e-5
 V_QUAD_BOUND = 10.0
+I_SPECIFIC_BOUND = 1.0
+PAIR_STARTS = (0.1, 1.0, None)
+GM_FIT_SHARE = 0.6
+KNEE_STARTS = (0.02, 0.05, 0.1, 0.2)
 
 
 class FitError(Exception):
@@ -30,76 +37,130 @@ def checked_curve(x, y, name, increasing=True):
     return x, y
 
 
-def pair_input(angle, half_tail, k, r):
-    """Input voltage of a degenerated square-law pair at its steering angle.
+def exp_minus_one(x):
+    """exp(x) - 1, by its series where the difference would lose its digits, as in the Verilog-A."""
+    x = np.asarray(x, dtype=float)
+    return np.where(x < SMALL_ARGUMENT, x * (1 + x / 2), np.expm1(np.minimum(x, 700)))
 
-    The angle runs from -pi/4 to pi/4 as the tail moves from one side to the other.
-    Past full steering the input keeps rising at its end slope, as in the Verilog-A.
+
+def pair_input(share, half_tail, i_specific, v_slope, r):
+    """Input voltage of a degenerated pair whose steered share of the tail is tanh(share).
+
+    half_tail is each device's current at balance. Each device follows the EKV law,
+    whose overdrive is 2 v_slope ln(exp(sqrt(I / i_specific)) - 1), so the pair runs
+    from weak inversion (a large i_specific) to the square law. Past the share limit
+    the input goes on rising at its end slope, so the solve stays monotonic.
     """
-    limited = np.clip(angle, -QUARTER, QUARTER)
-    overdrive = np.sqrt(half_tail / k)
-    return (2 * overdrive * np.sin(limited) + r * half_tail * np.sin(2 * limited)
-            + np.sqrt(2) * overdrive * (angle - limited))
+    share = np.asarray(share, dtype=float)
+    limited = np.clip(share, -SHARE_LIMIT, SHARE_LIMIT)
+    high = 2 * half_tail / (1 + np.exp(-2 * limited))
+    low = 2 * half_tail / (1 + np.exp(2 * limited))
+    overdrive = 2 * v_slope * (np.log(exp_minus_one(np.sqrt(high / i_specific)))
+                               - np.log(exp_minus_one(np.sqrt(low / i_specific))))
+    return overdrive + r * half_tail * np.tanh(limited) + 2 * v_slope * (share - limited)
 
 
-def pair_steering(voltage, half_tail, k, r):
-    """Steered share of the tail, sin(2 angle), of a degenerated square-law pair."""
+def pair_steering(voltage, half_tail, i_specific, v_slope, r):
+    """Steered share of the tail, between -1 and 1, of a degenerated pair at its input voltage."""
     voltage = np.asarray(voltage, dtype=float)
-    low = np.full(voltage.shape, -np.pi)
-    high = np.full(voltage.shape, np.pi)
+    low = np.full(voltage.shape, -1000.0)
+    high = np.full(voltage.shape, 1000.0)
 
-    # bisect the angle, since the input rises monotonically with it
-    for _ in range(60):
+    # bisect the share, since the input rises monotonically with it
+    for _ in range(64):
         middle = (low + high) / 2
-        above = pair_input(middle, half_tail, k, r) > voltage
+        above = pair_input(middle, half_tail, i_specific, v_slope, r) > voltage
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
-    return np.sin(2 * np.clip((low + high) / 2, -QUARTER, QUARTER))
+    return np.tanh((low + high) / 2)
 
 
-def pair_transconductance(half_tail, k, r):
+def pair_transconductance(half_tail, i_specific, v_slope, r):
     """Small-signal steered current per volt of input, at balance."""
-    return 2 * half_tail / (np.sqrt(half_tail / k) + r * half_tail)
+    root = np.sqrt(half_tail / i_specific)
+    slope = 2 * v_slope * root * np.exp(root) / exp_minus_one(root) + r * half_tail
+    return 2 * half_tail / slope
+
+
+def balance_slope(x, y, share):
+    """Slope of y against x through the points nearest the middle of the sweep."""
+    nearest = np.abs(x) <= np.sort(np.abs(x))[min(len(x) - 1, max(MIN_POINTS - 1, int(share * len(x))))]
+    return np.polyfit(x[nearest], y[nearest], 1)[0] if np.count_nonzero(nearest) > 1 else 0.0
+
+
+def fit_pair(model_error, half_tail, transconductance, extra_start=()):
+    """Least squares of a pair's values, from several starts, keeping the best.
+
+    model_error takes i_specific, v_slope, the degeneration and then any of the
+    caller's own values in log form. Each start takes its degeneration from the slope
+    at balance. Levenberg-Marquardt follows the long valley of nearly equal fits
+    between a stronger device and more degeneration far faster than a bounded
+    method, so the bounds are kept by folding the values instead (i_specific stops at
+    its weak-inversion bound, and the degeneration is taken as a magnitude).
+    """
+    unit = 2 / transconductance
+    input_slope = 2 * half_tail / transconductance
+
+    def residual(values):
+        i_specific = np.exp(min(values[0], np.log(I_SPECIFIC_BOUND)))
+        return model_error(i_specific, np.exp(values[1]), abs(values[2]) * unit, *values[3:])
+
+    best = None
+    for ratio in PAIR_STARTS:
+        i_specific = 0.5 * I_SPECIFIC_BOUND if ratio is None else ratio * half_tail
+        v_slope = 0.04
+        root = np.sqrt(half_tail / i_specific)
+        device = 2 * v_slope * root * np.exp(root) / np.expm1(root)
+        r = np.clip((input_slope - device) / half_tail, 0.0, 1e5)
+        start = [np.log(i_specific), np.log(v_slope), r / unit, *extra_start]
+        result = least_squares(residual, start, method="lm", max_nfev=2000)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        return None, None
+    values = best.x
+    fitted = [np.exp(min(values[0], np.log(I_SPECIFIC_BOUND))), np.exp(values[1]), abs(values[2]) * unit,
+              *values[3:]]
+    return [float(value) for value in fitted], best.fun
 
 
 def fit_gm_pair(voltage, current, tail):
-    """Fit k and the degeneration of the gm pair to its steered current against input.
+    """Fit the gm pair's device law and degeneration to its steered current against input.
 
     current is the difference of the two drain currents and tail the current of each
-    tail source. Points past 90% of full steering are left out, because the real
-    tails leave saturation there and the square law does not.
+    tail source. Points past 60% of full steering are left out, because the tails
+    leaving saturation and a quad short of full switching bend the top of the real
+    curve more than any device law does, and a fit that follows them there misses the
+    curvature at balance that sets the small-signal intermodulation.
     """
     voltage, current = checked_curve(voltage, current, "gm pair transfer")
     if not tail > 0:
         raise FitError(f"gm pair tail current {tail} is not positive")
-    used = np.abs(current) < 0.9 * 2 * tail
+    used = np.abs(current) < GM_FIT_SHARE * 2 * tail
     if np.count_nonzero(used) < MIN_POINTS:
-        raise FitError("gm pair transfer: too few points below full steering")
+        raise FitError(f"gm pair transfer: too few points below {GM_FIT_SHARE:.0%} of full steering")
     voltage, current = voltage[used], current[used]
-    small = np.abs(current) < 0.3 * 2 * tail
-    slope = np.polyfit(voltage[small], current[small], 1)[0] if np.count_nonzero(small) > 1 else 0
+    slope = balance_slope(voltage, current, 0.2)
     if not slope > 0:
         raise FitError(f"gm pair transfer: slope {slope:.3g} A/V at balance is not positive")
 
-    # start from a pair whose degeneration takes half the input
-    start = [np.log(slope ** 2 / tail), np.log(1 / slope)]
+    def error(i_specific, v_slope, r):
+        return (2 * tail * pair_steering(voltage, tail, i_specific, v_slope, r) - current) / (2 * tail)
 
-    def residual(logs):
-        k, r = np.exp(logs)
-        return (2 * tail * pair_steering(voltage, tail, k, r) - current) / (2 * tail)
-
-    result = least_squares(residual, start, x_scale=1.0, max_nfev=400)
-    if not result.success:
-        raise FitError(f"gm pair fit did not converge: {result.message}")
-    k, r = np.exp(result.x)
-    return {"k_gm": k, "r_degeneration": r, "rms": float(np.sqrt(np.mean(result.fun ** 2)))}
+    fitted, residual = fit_pair(error, tail, slope)
+    if fitted is None:
+        raise FitError("gm pair fit did not converge from any start")
+    i_specific, v_slope, r = fitted
+    return {"i_specific_gm": i_specific, "v_slope_gm": v_slope, "r_degeneration": r,
+            "rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
-def fit_control(control, drive, tail):
+def fit_control(control, drive, tail, full_control=FULL_CONTROL):
     """Fit the control pair and its drive resistance to the drive against control.
 
-    drive = r_drive * tail * pair_steering(control, tail / 2, k, r), which clamps at
-    r_drive * tail once the pair has switched fully.
+    drive = r_drive * tail * pair_steering(control, tail / 2, ...). The fit is least
+    squares in relative drive over the control range in use, both signs, since the
+    gain near the null goes with the drive's ratio and not its difference.
     """
     control, drive = checked_curve(control, drive, "control transfer")
     if not tail > 0:
@@ -107,67 +168,73 @@ def fit_control(control, drive, tail):
     top = np.max(np.abs(drive))
     if not top > 0:
         raise FitError("control transfer: the drive never leaves zero")
-    near_zero = np.abs(control) <= np.sort(np.abs(control))[min(len(control) - 1, 4)]
-    slope = np.polyfit(control[near_zero], drive[near_zero], 1)[0] if np.count_nonzero(near_zero) > 1 else 0
+    slope = balance_slope(control, drive, 0.02)
     if not slope > 0:
         raise FitError(f"control transfer: slope {slope:.3g} at zero control is not positive")
+    used = (np.abs(control) >= 0.01 * full_control) & (np.abs(control) <= full_control * (1 + 1e-9))
+    if np.count_nonzero(used) < MIN_POINTS:
+        raise FitError(f"control transfer: {np.count_nonzero(used)} points within {full_control} V")
+    control, drive = control[used], drive[used]
+    if np.any(np.sign(drive) != np.sign(control)):
+        where = control[np.argmax(np.sign(drive) != np.sign(control))]
+        raise FitError(f"control transfer: the drive at {where:.3g} V of control has the other sign")
 
-    # start from the clamp and the slope at zero, with the degeneration allowed to reach zero
-    r_drive = top / tail
-    transconductance = slope / r_drive
-    start = [np.log(transconductance ** 2 / tail), 0.5 / transconductance, np.log(r_drive)]
+    # start from the drive at full control as the clamp
+    r_drive = np.max(np.abs(drive)) / tail
 
-    def residual(values):
-        k, r, resistance = np.exp(values[0]), values[1], np.exp(values[2])
-        return (resistance * tail * pair_steering(control, tail / 2, k, r) - drive) / top
+    def error(i_specific, v_slope, r, log_resistance):
+        model = np.exp(log_resistance) * tail * pair_steering(control, tail / 2, i_specific, v_slope, r)
+        return (model - drive) / np.abs(drive)
 
-    result = least_squares(residual, start, bounds=([-np.inf, 0, -np.inf], np.inf), max_nfev=600)
-    if not result.success:
-        raise FitError(f"control fit did not converge: {result.message}")
-    k, r, resistance = np.exp(result.x[0]), result.x[1], np.exp(result.x[2])
-
-    # take a degeneration that the fit drove to its bound as none
-    if r < 1e-3:
-        r = 0.0
-    return {"k_control": k, "r_control_degeneration": r, "r_drive": resistance,
-            "rms": float(np.sqrt(np.mean(result.fun ** 2)) * top)}
+    fitted, residual = fit_pair(error, tail / 2, slope / r_drive, [np.log(r_drive)])
+    if fitted is None:
+        raise FitError("control fit did not converge from any start")
+    i_specific, v_slope, r, log_resistance = fitted
+    resistance = float(np.exp(log_resistance))
+    difference = resistance * tail * pair_steering(control, tail / 2, i_specific, v_slope, r) - drive
+    return {"i_specific_control": i_specific, "v_slope_control": v_slope, "r_control_degeneration": r,
+            "r_drive": resistance, "rms": float(np.sqrt(np.mean(difference ** 2))),
+            "worst_share": float(np.max(np.abs(residual)))}
 
 
-def quad_steering(drive, v_quad, drive_full, steering_full):
-    """Quad steering, tanh of the drive over v_quad, scaled to steering_full at drive_full."""
-    return steering_full * np.tanh(drive / v_quad) / np.tanh(drive_full / v_quad)
+def quad_steering(drive, v_quad, v_cubic, steering_top):
+    """Quad's small-signal steering, tanh of the drive over v_quad plus its cube over v_cubic."""
+    argument = np.asarray(drive, dtype=float) / v_quad + (np.asarray(drive, dtype=float) / v_cubic) ** 3
+    return steering_top * np.tanh(np.clip(argument, -ARGUMENT_LIMIT, ARGUMENT_LIMIT))
 
 
-def fit_steering(drive, steering, drive_full, floor=10 ** (-30 / 20)):
-    """Fit the characteristic voltage of the quad's tanh to its small-signal steering.
+def fit_steering(drive, steering, drive_full, floor=10 ** (-40 / 20)):
+    """Fit the quad's tanh argument and its top to the small-signal steering against drive.
 
-    drive_full is the control interface's full-scale drive, where the model takes the
-    measured steering. The fit is least squares in dB over the drive range up to it,
-    for the points within 30 dB of that steering, since the model is judged in dB.
+    drive_full is the control interface's drive at full control. The fit is least
+    squares in dB over the drive range up to a little past it, for the points within
+    40 dB of the steering there, since the model is judged in dB.
     """
     drive, steering = checked_curve(drive, steering, "quad steering")
     if np.any(steering < 0) or np.max(steering) > 1.5:
         raise FitError(f"quad steering runs from {np.min(steering):.3g} to {np.max(steering):.3g}, outside 0 to 1.5")
     if not (0 < drive_full <= drive[-1]):
         raise FitError(f"full-scale drive {drive_full:.3g} V lies outside the steering sweep")
-    steering_full = float(np.interp(drive_full, drive, steering))
-    used = (drive > 0) & (drive <= drive_full) & (steering > floor * steering_full)
+    at_full = float(np.interp(drive_full, drive, steering))
+    used = (drive > 0) & (drive <= 1.05 * drive_full) & (steering > floor * at_full)
     if np.count_nonzero(used) < MIN_POINTS:
         raise FitError(f"quad steering: {np.count_nonzero(used)} points within range, at least {MIN_POINTS} needed")
     drive, steering = drive[used], steering[used]
 
-    # a characteristic voltage far above the drive leaves a straight line
     def residual(logs):
-        return 20 * np.log10(quad_steering(drive, np.exp(logs[0]), drive_full, steering_full) / steering)
+        return 20 * np.log10(quad_steering(drive, *np.exp(logs)) / steering)
 
-    bounds = (np.log(1e-3), np.log(V_QUAD_BOUND))
-    start = np.clip(np.log(drive_full / 1.5), *bounds)
-    result = least_squares(residual, [start], bounds=bounds, max_nfev=200)
+    # start from the slope at small drive and a cubic term that comes in at full drive
+    top = float(np.max(steering))
+    start = [np.log(np.clip(top * drive[0] / steering[0], 1e-3, V_QUAD_BOUND)), np.log(drive_full), np.log(top)]
+    bounds = ([np.log(1e-3), np.log(1e-3), np.log(0.5)], [np.log(V_QUAD_BOUND), np.log(V_QUAD_BOUND), np.log(1.5)])
+    result = least_squares(residual, start, bounds=bounds, max_nfev=400)
     if not result.success:
         raise FitError(f"quad steering fit did not converge: {result.message}")
-    v_quad = float(np.exp(result.x[0]))
-    return {"v_quad": v_quad, "steering_full": steering_full, "at_bound": v_quad > 0.999 * V_QUAD_BOUND,
-            "rms_db": float(np.sqrt(np.mean(result.fun ** 2)))}
+    v_quad, v_cubic, steering_top = (float(value) for value in np.exp(result.x))
+    return {"v_quad": v_quad, "v_cubic": v_cubic, "steering_top": steering_top,
+            "at_bound": v_quad > 0.999 * V_QUAD_BOUND, "rms_db": float(np.sqrt(np.mean(result.fun ** 2))),
+            "worst_db": float(np.max(np.abs(result.fun)))}
 
 
 def corner_frequency(frequency, magnitude):
@@ -198,11 +265,78 @@ def fit_follower(corner_one, load_one, corner_two, load_two):
     return {"r_follower": float(resistance), "c_follower": float(capacitance)}
 
 
-def two_tone_im3(time, signal, low_tone, high_tone):
-    """Third-order intermodulation over the weaker fundamental, in dBc.
+def sink_current(output, i_follower, v_output, v_knee, early):
+    """Follower sink current at an output level, normalized to i_follower at v_output.
 
-    The record must hold whole periods of both tones on a uniform grid. The larger of
-    the two products at 2 f1 - f2 and 2 f2 - f1 is taken.
+    The sink leaves saturation as (1 - exp(-V / v_knee)) and has a straight output
+    conductance of i_follower * early per volt.
+    """
+    output = np.asarray(output, dtype=float)
+    knee = -np.expm1(-output / v_knee) / -np.expm1(-v_output / v_knee)
+    return i_follower * (1 + (output - v_output) * early) * knee
+
+
+def sink_early(i_follower, r_follower, gain_follower, v_output, v_knee):
+    """Straight part of the sink's output conductance, per volt of output and per ampere.
+
+    The follower's transconductance is gain_follower / r_follower and the whole output
+    conductance 1 / r_follower, so the sink's slope at rest is (1 - gain_follower) / r_follower.
+    The knee's own slope is taken out of it.
+    """
+    knee_slope = 1 / (v_knee * np.expm1(v_output / v_knee))
+    return (1 - gain_follower) / (r_follower * i_follower) - knee_slope
+
+
+def follower_input(output, parameters):
+    """Load level at which a square-law follower above its sink rests at an output level."""
+    p = parameters
+    v_overdrive = 2 * p["i_follower"] * p["r_follower"] / p["gain_follower"]
+    early = sink_early(p["i_follower"], p["r_follower"], p["gain_follower"], p["v_output"], p["v_knee"])
+    current = sink_current(output, p["i_follower"], p["v_output"], p["v_knee"], early)
+    return output + p["v_follower"] + v_overdrive * (np.sqrt(np.maximum(current, 0) / p["i_follower"]) - 1)
+
+
+def fit_sink(load, output, load_rest, parameters, window=0.15):
+    """Fit the sink's knee voltage to one follower's output against its load level.
+
+    parameters holds the follower's fitted i_follower, r_follower, gain_follower,
+    v_follower and v_output. The fit is least squares in load level for the outputs
+    within the window of the rest level, which the two-tone records reach.
+    """
+    load, output = checked_curve(load, output, "follower transfer")
+    if np.any(np.diff(output) <= 0):
+        raise FitError("follower transfer: the output does not rise with the load")
+    if not load[0] < load_rest < load[-1]:
+        raise FitError(f"follower transfer: the rest level {load_rest:.4g} V lies outside the sweep")
+    rest = float(np.interp(load_rest, load, output))
+    used = np.abs(output - rest) <= window
+    if np.count_nonzero(used) < MIN_POINTS:
+        raise FitError(f"follower transfer: {np.count_nonzero(used)} points within {window} V of rest")
+    load, output = load[used], output[used]
+
+    def residual(logs):
+        trial = dict(parameters, v_knee=float(np.exp(logs[0])))
+        return (follower_input(output, trial) - load) * 1e3
+
+    # start from several knees, since a knee far below the output leaves a flat valley
+    results = [least_squares(residual, [np.log(start)], bounds=([np.log(1e-3)], [np.log(1.0)]), ftol=1e-12,
+                             xtol=1e-12, max_nfev=200) for start in KNEE_STARTS]
+    results = [result for result in results if result.success]
+    if not results:
+        raise FitError("follower sink fit did not converge from any start")
+    result = min(results, key=lambda result: result.cost)
+    v_knee = float(np.exp(result.x[0]))
+    early = sink_early(parameters["i_follower"], parameters["r_follower"], parameters["gain_follower"],
+                       parameters["v_output"], v_knee)
+    if early < 0:
+        raise FitError(f"follower sink: the knee of {v_knee * 1e3:.3g} mV alone is steeper than the sink's slope")
+    return {"v_knee": v_knee, "worst_mv": float(np.max(np.abs(result.fun)))}
+
+
+def two_tone_amplitudes(time, signal, low_tone, high_tone):
+    """Amplitudes of the two tones and of the products at 2 f1 - f2 and 2 f2 - f1.
+
+    The record must hold whole periods of both tones on a uniform grid.
     """
     time, signal = checked_curve(time, signal, "two-tone record")
     steps = np.diff(time)
@@ -216,7 +350,15 @@ def two_tone_im3(time, signal, low_tone, high_tone):
     if np.any(np.abs(bins - np.round(bins)) > 1e-3) or np.any(bins < 1):
         raise FitError(f"two-tone record: {span * 1e9:.4g} ns does not hold whole periods of every product")
     spectrum = np.abs(np.fft.rfft(signal - np.mean(signal))) * 2 / len(signal)
-    amplitude = spectrum[np.round(bins).astype(int)]
+    return spectrum[np.round(bins).astype(int)]
+
+
+def two_tone_im3(time, signal, low_tone, high_tone):
+    """Third-order intermodulation over the weaker fundamental, in dBc.
+
+    The larger of the two products at 2 f1 - f2 and 2 f2 - f1 is taken.
+    """
+    amplitude = two_tone_amplitudes(time, signal, low_tone, high_tone)
     weaker = min(amplitude[0], amplitude[1])
     if not weaker > 0:
         raise FitError("two-tone record: a fundamental is missing")

@@ -7,43 +7,80 @@ from model import fit
 
 TAIL_GM = 550e-6
 TAIL_CONTROL = 145e-6
+GM_LAW = {"i_specific": 300e-6, "v_slope": 0.045, "r": 400.0}
+CONTROL_LAW = {"i_specific": 1.0, "v_slope": 0.047, "r": 3300.0}
+FOLLOWER = {"i_follower": 250e-6, "r_follower": 290.0, "gain_follower": 0.96, "v_follower": 0.8, "v_output": 0.55}
 
 
-def gm_curve(k, r, tail=TAIL_GM):
+def gm_curve(i_specific, v_slope, r, tail=TAIL_GM):
     voltage = np.linspace(-0.6, 0.6, 121)
-    return voltage, 2 * tail * fit.pair_steering(voltage, tail, k, r)
+    return voltage, 2 * tail * fit.pair_steering(voltage, tail, i_specific, v_slope, r)
 
 
-def control_curve(k, r, r_drive, tail=TAIL_CONTROL):
+def control_curve(r_drive, law=CONTROL_LAW, tail=TAIL_CONTROL):
     control = np.linspace(-1.0, 1.0, 201)
-    return control, r_drive * tail * fit.pair_steering(control, tail / 2, k, r)
+    return control, r_drive * tail * fit.pair_steering(control, tail / 2, law["i_specific"], law["v_slope"], law["r"])
 
+
+# Pair law
 
 def test_pair_steering_balances_and_clamps():
-    print("checking the pair's steered share at balance and past full steering")
-    steering = fit.pair_steering(np.array([-2.0, 0.0, 2.0]), TAIL_GM, 8e-3, 200)
+    print("checking the pair's steered share at balance and far past full steering")
+    steering = fit.pair_steering(np.array([-2.0, 0.0, 2.0]), TAIL_GM, 300e-6, 0.045, 200)
     assert steering == pytest.approx([-1.0, 0.0, 1.0], abs=1e-9)
+
+
+@pytest.mark.parametrize("v_slope", [0.03, 0.06])
+def test_weak_inversion_pair_is_a_tanh(v_slope):
+    print(f"checking a weak-inversion pair of {v_slope} V slope against tanh(V / 2 v_slope)")
+    voltage = np.linspace(-0.3, 0.3, 13)
+    steering = fit.pair_steering(voltage, TAIL_GM, 1e6, v_slope, 0.0)
+    assert steering == pytest.approx(np.tanh(voltage / (2 * v_slope)), abs=1e-5)
+
+
+def test_strong_inversion_pair_follows_the_square_law():
+    print("checking a strong-inversion pair against the square-law pair's steering")
+    i_specific, v_slope = TAIL_GM / 5000, 0.04
+    k = i_specific / (4 * v_slope ** 2)
+    tail = 2 * TAIL_GM
+    voltage = np.linspace(-0.8, 0.8, 9) * np.sqrt(tail / k)
+    expected = voltage * np.sqrt(2 * k * tail - (k * voltage) ** 2) / tail
+    steering = fit.pair_steering(voltage, TAIL_GM, i_specific, v_slope, 0.0)
+    assert steering == pytest.approx(expected, abs=1e-6)
+
+
+def test_degeneration_adds_its_drop():
+    print("checking that the degeneration adds r times the half tail times the share")
+    share = np.array([0.3])
+    plain = fit.pair_input(share, TAIL_GM, 300e-6, 0.045, 0.0)
+    degenerated = fit.pair_input(share, TAIL_GM, 300e-6, 0.045, 400.0)
+    assert degenerated - plain == pytest.approx(400.0 * TAIL_GM * np.tanh(0.3), rel=1e-9)
 
 
 def test_pair_transconductance_matches_slope():
     print("checking the small-signal transconductance against the curve's slope")
     voltage = np.array([-1e-4, 1e-4])
-    slope = np.diff(2 * TAIL_GM * fit.pair_steering(voltage, TAIL_GM, 8e-3, 200))[0] / 2e-4
-    assert fit.pair_transconductance(TAIL_GM, 8e-3, 200) == pytest.approx(slope, rel=1e-4)
+    slope = np.diff(2 * TAIL_GM * fit.pair_steering(voltage, TAIL_GM, **GM_LAW))[0] / 2e-4
+    assert fit.pair_transconductance(TAIL_GM, **GM_LAW) == pytest.approx(slope, rel=1e-4)
 
 
-@pytest.mark.parametrize("k, r", [(8e-3, 200.0), (16e-3, 200.0), (8e-3, 400.0)])
-def test_gm_pair_fit_recovers_known_pair(k, r):
-    print(f"fitting a gm pair of k {k} A/V2 and {r} ohm")
-    voltage, current = gm_curve(k, r)
+# gm pair and control fits
+
+@pytest.mark.parametrize("law", [GM_LAW, dict(GM_LAW, r=200.0), dict(GM_LAW, i_specific=30e-6, v_slope=0.035)])
+def test_gm_pair_fit_recovers_known_pair(law):
+    print(f"fitting a gm pair of {law}")
+    voltage, current = gm_curve(**law)
     result = fit.fit_gm_pair(voltage, current, TAIL_GM)
-    assert result["k_gm"] == pytest.approx(k, rel=0.01)
-    assert result["r_degeneration"] == pytest.approx(r, rel=0.01)
+    fitted = {"i_specific": result["i_specific_gm"], "v_slope": result["v_slope_gm"], "r": result["r_degeneration"]}
+    assert fit.pair_transconductance(TAIL_GM, **fitted) == pytest.approx(
+        fit.pair_transconductance(TAIL_GM, **law), rel=1e-3)
+    assert fitted["r"] == pytest.approx(law["r"], rel=0.05)
+    assert result["rms"] < 1e-4
 
 
 def test_gm_pair_fit_refuses_inverted_pair():
     print("refusing a gm pair whose current falls with its input")
-    voltage, current = gm_curve(8e-3, 200)
+    voltage, current = gm_curve(**GM_LAW)
     with pytest.raises(fit.FitError, match="slope"):
         fit.fit_gm_pair(voltage, -current, TAIL_GM)
 
@@ -51,28 +88,93 @@ def test_gm_pair_fit_refuses_inverted_pair():
 @pytest.mark.parametrize("r_drive", [2000.0, 4000.0])
 def test_control_fit_recovers_known_interface(r_drive):
     print(f"fitting a control interface of {r_drive} ohm drive resistance")
-    control, drive = control_curve(0.6e-3, 500.0, r_drive)
+    control, drive = control_curve(r_drive)
     result = fit.fit_control(control, drive, TAIL_CONTROL)
     assert result["r_drive"] == pytest.approx(r_drive, rel=0.01)
-    assert result["k_control"] == pytest.approx(0.6e-3, rel=0.05)
-    assert result["rms"] < 1e-4
+    assert result["r_control_degeneration"] == pytest.approx(CONTROL_LAW["r"], rel=0.05)
+    assert result["worst_share"] < 1e-3
 
 
-@pytest.mark.parametrize("v_quad", [0.15, 0.3])
-def test_steering_fit_recovers_characteristic_voltage(v_quad):
-    print(f"fitting a quad of {v_quad} V characteristic voltage")
+def test_control_fit_refuses_drive_of_the_other_sign():
+    print("refusing a drive that changes sign away from the null")
+    control, drive = control_curve(2000.0)
+    drive[(control > 0.2) & (control < 0.25)] *= -1
+    with pytest.raises(fit.FitError, match="other sign"):
+        fit.fit_control(control, drive, TAIL_CONTROL)
+
+
+# Quad steering
+
+def test_quad_steering_without_cube_is_a_tanh():
+    print("checking the quad's steering with its cubic term far away")
+    drive = np.linspace(0, 0.5, 11)
+    assert fit.quad_steering(drive, 0.25, 1e6, 0.99) == pytest.approx(0.99 * np.tanh(drive / 0.25), rel=1e-9)
+
+
+def test_quad_steering_cube_adds_to_the_argument():
+    print("checking the cubic term of the quad's argument")
+    assert np.arctanh(fit.quad_steering(0.2, 0.4, 0.2, 1.0)) == pytest.approx(0.5 + 1.0, rel=1e-9)
+    assert fit.quad_steering(-0.2, 0.4, 0.2, 1.0) == pytest.approx(-fit.quad_steering(0.2, 0.4, 0.2, 1.0))
+
+
+@pytest.mark.parametrize("v_quad, v_cubic", [(0.25, 0.27), (0.5, 0.27), (0.25, 0.54)])
+def test_steering_fit_recovers_known_quad(v_quad, v_cubic):
+    print(f"fitting a quad of {v_quad} V and {v_cubic} V")
     drive = np.linspace(0, 0.6, 81)
-    steering = fit.quad_steering(drive, v_quad, 0.3, 0.95)
+    steering = fit.quad_steering(drive, v_quad, v_cubic, 0.99)
     result = fit.fit_steering(drive, steering, 0.3)
     assert result["v_quad"] == pytest.approx(v_quad, rel=0.01)
-    assert result["steering_full"] == pytest.approx(0.95, rel=1e-3)
+    assert result["v_cubic"] == pytest.approx(v_cubic, rel=0.01)
+    assert result["steering_top"] == pytest.approx(0.99, rel=1e-3)
 
 
 def test_steering_fit_refuses_drive_outside_sweep():
     print("refusing a full-scale drive beyond the steering sweep")
     drive = np.linspace(0, 0.2, 41)
     with pytest.raises(fit.FitError, match="outside"):
-        fit.fit_steering(drive, fit.quad_steering(drive, 0.2, 0.2, 1.0), 0.3)
+        fit.fit_steering(drive, fit.quad_steering(drive, 0.2, 0.3, 1.0), 0.3)
+
+
+# Follower and sink
+
+def test_sink_carries_its_current_at_rest_and_its_slope():
+    print("checking the sink's current at rest and its slope there")
+    early = fit.sink_early(250e-6, 290.0, 0.96, 0.55, 0.06)
+    assert fit.sink_current(0.55, 250e-6, 0.55, 0.06, early) == pytest.approx(250e-6, rel=1e-12)
+    slope = (fit.sink_current(0.5501, 250e-6, 0.55, 0.06, early)
+             - fit.sink_current(0.5499, 250e-6, 0.55, 0.06, early)) / 2e-4
+    assert slope == pytest.approx((1 - 0.96) / 290.0, rel=1e-4)
+
+
+def test_follower_input_gives_the_fitted_gain():
+    print("checking the follower's rest level and its gain from load to output")
+    parameters = dict(FOLLOWER, v_knee=0.06)
+    assert fit.follower_input(0.55, parameters) == pytest.approx(0.55 + 0.8, abs=1e-12)
+    slope = (fit.follower_input(0.5501, parameters) - fit.follower_input(0.5499, parameters)) / 2e-4
+    assert 1 / slope == pytest.approx(0.96, rel=1e-4)
+
+
+@pytest.mark.parametrize("v_knee", [0.05, 0.1])
+def test_sink_fit_recovers_known_knee(v_knee):
+    print(f"fitting a sink knee of {v_knee * 1e3:g} mV")
+    output = np.linspace(0.2, 0.9, 141)
+    load = fit.follower_input(output, dict(FOLLOWER, v_knee=v_knee))
+    result = fit.fit_sink(load, output, 1.35, FOLLOWER)
+    assert result["v_knee"] == pytest.approx(v_knee, rel=1e-3)
+
+
+def test_sink_fit_refuses_falling_output():
+    output = np.linspace(0.2, 0.9, 141)
+    load = fit.follower_input(output, dict(FOLLOWER, v_knee=0.06))
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.fit_sink(load, output[::-1], 1.35, FOLLOWER)
+
+
+def test_sink_fit_refuses_rest_outside_sweep():
+    output = np.linspace(0.2, 0.9, 141)
+    load = fit.follower_input(output, dict(FOLLOWER, v_knee=0.06))
+    with pytest.raises(fit.FitError, match="outside the sweep"):
+        fit.fit_sink(load, output, 2.5, FOLLOWER)
 
 
 @pytest.mark.parametrize("corner", [1e9, 2e9])
@@ -129,7 +231,7 @@ def test_two_tone_im3_refuses_swapped_tones():
 @pytest.mark.parametrize("garble", ["nan", "ragged", "falling", "short", "text"])
 def test_fits_refuse_garbled_curves(garble):
     print(f"refusing a {garble} curve")
-    voltage, current = gm_curve(8e-3, 200)
+    voltage, current = gm_curve(**GM_LAW)
     voltage, current = list(voltage), list(current)
     if garble == "nan":
         current[40] = float("nan")

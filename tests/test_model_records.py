@@ -10,11 +10,11 @@ from tools import model_records
 from tools.model_records import RecordError
 
 FITTED = {
-    "tail_control": 145e-6, "k_control": 0.62e-3, "r_control_degeneration": 0.0, "r_drive": 1890.0,
-    "tail_gm": 558e-6, "k_gm": 5.95e-3, "r_degeneration": 128.7, "r_load": 769.7,
-    "v_quad": 0.381, "steering_full": 0.954, "c_load": 118e-15,
-    "gain_follower": 0.967, "v_follower": 0.775, "r_follower": 288.4, "c_follower": 174e-15,
-    "r_iref": 39.06e3, "i_quiescent": 771e-6,
+    "tail_control": 145e-6, "i_specific_control": 1.0, "v_slope_control": 0.0473, "r_control_degeneration": 3346.0,
+    "r_drive": 1871.0, "tail_gm": 558e-6, "i_specific_gm": 215e-6, "v_slope_gm": 0.0466, "r_degeneration": 345.0,
+    "r_load": 769.7, "v_quad": 0.265, "v_cubic": 0.270, "steering_top": 0.990, "c_load": 118e-15,
+    "gain_follower": 0.967, "v_follower": 0.809, "v_output": 0.576, "r_follower": 288.4, "c_follower": 174e-15,
+    "i_follower": 252e-6, "v_knee": 0.0671, "r_iref": 39.06e3, "i_quiescent": 242e-6,
 }
 
 
@@ -51,7 +51,7 @@ def test_missing_parameter_file_fails(tmp_path):
     (lambda lines: lines + [lines[0]], "given twice"),
     (lambda lines: ["tail_control = 1.45e-4.2"] + lines[1:], "line 1"),
     (lambda lines: ["tail_control 1.45e-4"] + lines[1:], "line 1"),
-    (lambda lines: lines[:3] + ["r_drive = nan"] + lines[4:], "line 4"),
+    (lambda lines: lines[:4] + ["r_drive = nan"] + lines[5:], "line 5"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, change, message):
     print(f"reading a garbled parameter file, expecting '{message}'")
@@ -178,7 +178,7 @@ def test_failed_figure_and_corner_are_written(tmp_path):
     print("writing records with a failed corner and a figure that was not made")
     figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: "no corner was rerun"}
     text = model_records.records_text([], ["tt: ngspice failed"], figures, "2026-12-24", 10)
-    assert "model_im3.png (model IM3 against tone level): not made, no corner was rerun" in text
+    assert "model_im3.png (IM3 against tone level, transistors and model): not made, no corner was rerun" in text
     assert "tt: ngspice failed" in text
     assert "make model-records" in text and "2026-12-24" in text
 
@@ -199,23 +199,97 @@ def test_records_name_the_source_of_every_curve():
               "model_gain": -3.4387, "phase_difference": 3.06, "controls": controls,
               "transistor_gains": transistor_gains, "model_gains": model_gains, "difference": difference,
               "largest": model_records.largest_difference(controls, difference),
-              "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85.5, -73.4, -57.4, -45.0, -37.3, -31.2]))}
+              "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85.5, -73.4, -57.4, -45.0, -37.3, -31.2])),
+              "transistor_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84.0, -72.3, -56.2, -43.6, -36.0, -30.1])),
+              "load_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84.6, -72.9, -56.8, -44.2, -36.6, -30.7])),
+              "tone_gain": {level: (6.31, 6.33) for level in model_records.TONE_LEVELS_MV}}
     figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: None}
     text = model_records.records_text([record], [], figures, "2026-12-24", 10)
     lines = text.splitlines()
     assert "transistors (dB)" in text and "model (dB)" in text and "IM3 of the model" in text
     assert any(line.split()[:6] == ["tt", "0.0972", "-3.6516", "-3.4387", "+0.2129", "0.2129"] for line in lines)
-    assert any(line.split()[:3] == ["tt", "-0.8000", "0.30"] for line in lines)
+    assert any(line.split()[:4] == ["tt", "-0.8000", "0.30", "missed"] for line in lines)
     assert any(line.split() == ["0.60", "6.3000", "6.3000", "+0.0000"] for line in lines)
     assert any(line.split()[:2] == ["50", "-57.40"] for line in lines)
+    assert any(line.split()[:2] == ["50", "-56.20"] for line in lines)
+    assert any(line.split() == ["tt", "-56.20", "-56.80", "-57.40", "-1.20", "missed"] for line in lines)
     assert "made without ss_cold, ss_hot, ff_hot, ff_cold" in text
 
 
 def test_figure_is_small_and_640_px_wide(tmp_path):
     print("drawing the IM3 figure from one made-up corner")
     from PIL import Image
-    record = {"corner": "tt", "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85, -73, -57, -45, -37, -31]))}
+    record = {"corner": "tt", "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85, -73, -57, -45, -37, -31])),
+              "transistor_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84, -72, -56, -44, -36, -30]))}
     path = tmp_path / "im3.png"
     assert model_records.make_figure(model_records.plot_im3, [record], path) is None
     assert path.stat().st_size < 100_000
     assert Image.open(path).size[0] == 640
+
+
+# Simulator messages
+
+@pytest.mark.parametrize("line", ["unrecognized parameter (v_knee) - ignored", "Error: no such vector output",
+                                  "doAnalyses: TRAN:  Timestep too small"])
+def test_simulator_failures_are_caught(line):
+    print(f"checking that the bench refuses the line '{line}'")
+    assert bench.NGSPICE_ERROR.search(line)
+
+
+def test_plain_simulator_warning_passes():
+    assert not bench.NGSPICE_ERROR.search("Warning: Model issue on line 55 :")
+
+
+# Two-tone comparison
+
+def transistor_record(folder, product, gain=2.0, length=25001):
+    """A two-tone table as benches/two_tone.sp writes it, 250 ns on the 10 ps grid."""
+    times = np.arange(length) * 10e-12
+    output = 0.05 * gain * two_tones(times, product)
+    lines = [" time output load"] + [f" {time:.10e} {value:.10e} {value / 0.96:.10e}"
+                                      for time, value in zip(times, output)]
+    (folder / "two_tone.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("product, expected", [(0.01, -40.0), (0.001, -60.0)])
+def test_tone_figures_give_im3_and_gain(product, expected):
+    print(f"reading IM3 and tone gain from a record whose product is {product} of each tone")
+    times = np.arange(25001) * 10e-12
+    im3, gain = model_records.tone_figures(times, 0.1 * two_tones(times, product), 50)
+    assert im3 == pytest.approx(expected, abs=0.01)
+    assert gain == pytest.approx(20 * np.log10(0.1 / 0.05), abs=0.01)
+
+
+def test_transistor_record_is_read_at_output_and_load(tmp_path, monkeypatch):
+    print("reading a transistor two-tone table at the output and at the load nodes")
+    transistor_record(tmp_path, 0.001)
+    monkeypatch.setattr(bench, "run_deck", lambda *arguments, **keywords: {})
+    (im3, gain), load = model_records.transistor_im3(tmp_path, [], 50)
+    assert im3 == pytest.approx(-60.0, abs=0.01) and load == pytest.approx(-60.0, abs=0.01)
+    assert gain == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+@pytest.mark.parametrize("body", ["", " time output\n 0 1\n 1e-11 2\n"])
+def test_garbled_transistor_record_fails(tmp_path, monkeypatch, body):
+    (tmp_path / "two_tone.txt").write_text(body)
+    monkeypatch.setattr(bench, "run_deck", lambda *arguments, **keywords: {})
+    with pytest.raises(bench.BenchError):
+        model_records.transistor_im3(tmp_path, [], 50)
+
+
+def test_short_transistor_record_fails(tmp_path, monkeypatch):
+    transistor_record(tmp_path, 0.001, length=15001)
+    monkeypatch.setattr(bench, "run_deck", lambda *arguments, **keywords: {})
+    with pytest.raises(RecordError, match="shorter"):
+        model_records.transistor_im3(tmp_path, [], 50)
+
+
+@pytest.mark.parametrize("transistors, model", [(6.3, 4.9), (4.9, 6.3)])
+def test_tones_at_unequal_gains_fail(transistors, model):
+    print(f"refusing tones passed at {transistors} dB on transistors and {model} dB on the model")
+    with pytest.raises(RecordError, match="cannot be compared"):
+        model_records.compared_tones((-56.0, transistors), (-57.0, model), 50)
+
+
+def test_tones_at_equal_gains_pass():
+    assert model_records.compared_tones((-56.0, 6.30), (-57.0, 6.33), 50) == pytest.approx(0.03)

@@ -26,7 +26,7 @@ from measure.common import MeasureError, progress, read_columns
 from model import bench, fit
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
-CORES = 5
+SIMULATIONS_AT_ONCE = 3
 RECORDS = ROOT / "build" / "records"
 RUN = RECORDS / "model"
 GAIN_FIGURE = ROOT / "doc" / "model_gain_control.png"
@@ -39,6 +39,8 @@ TONE_LEVELS_MV = [10, 20, 50, 100, 150, 200]
 GAIN_BAND_DB = 0.5
 IM3_LINE_DBC = -40
 IM3_MARK_MV = 50
+IM3_BAND_DB = 1.0
+TONE_GAIN_BAND_DB = 1.0
 GAIN_FLOOR_DB = -40
 CONTROL_TOLERANCE = 1e-6
 
@@ -58,7 +60,7 @@ def shown(path):
 
 def signoff_command(run_folder, corners=CORNERS):
     return ["signoff", "sim", "signoff/coeva.toml", "model", "--corner", ",".join(corners),
-            "-j", str(CORES), "--out", shown(run_folder)]
+            "-j", str(SIMULATIONS_AT_ONCE), "--out", shown(run_folder)]
 
 
 def corner_folder(run_folder, corner):
@@ -180,11 +182,36 @@ def last_window(times, values, span):
     return times[kept], values[kept]
 
 
+def tone_figures(times, values, tone_mv):
+    """IM3 in dBc and the weaker tone's gain in dB over the tone level, from the last window."""
+    times, values = last_window(times, values, 1 / bench.TONE_GRID)
+    amplitude = fit.two_tone_amplitudes(times, values, bench.LOW_TONE, bench.HIGH_TONE)
+    gain = 20 * np.log10(max(min(amplitude[0], amplitude[1]), 1e-300) / (tone_mv / 1000))
+    return fit.two_tone_im3(times, values, bench.LOW_TONE, bench.HIGH_TONE), float(gain)
+
+
 def model_im3(folder, settings, parameters, control_point, tone_mv):
     bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, tone_mv / 1000)
     tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
-    times, output = last_window(tones["time"], tones["output"], 1 / bench.TONE_GRID)
-    return fit.two_tone_im3(times, output, bench.LOW_TONE, bench.HIGH_TONE)
+    return tone_figures(tones["time"], tones["output"], tone_mv)
+
+
+def transistor_im3(folder, includes, tone_mv):
+    """Two tones through the whole VGA on transistors, at the output and at the load nodes."""
+    bench.run_deck("two_tone", folder, includes, {"tone": tone_mv / 1000})
+    tones = bench.columns(folder, "two_tone.txt", ["time", "output", "load"])
+    output = tone_figures(tones["time"], tones["output"], tone_mv)
+    load, _ = tone_figures(tones["time"], tones["load"], tone_mv)
+    return output, load
+
+
+def compared_tones(transistors, model, tone_mv):
+    """Refuse a pair of two-tone runs whose tones do not pass with the same gain."""
+    difference = model[1] - transistors[1]
+    if abs(difference) > TONE_GAIN_BAND_DB:
+        raise RecordError(f"two tones of {tone_mv} mV: the model passes each tone at {model[1]:.2f} dB and the "
+                          f"transistors at {transistors[1]:.2f} dB, so their IM3 cannot be compared")
+    return difference
 
 
 def rerun_corner(corner, run_folder=RUN):
@@ -223,18 +250,24 @@ def rerun_corner(corner, run_folder=RUN):
     check_grid(transistor_curve[0])
     difference = gain_difference(*transistor_curve, *model_curve)
 
-    # run two tones at full control at each level
-    im3 = {}
+    # run two tones at full control at each level, on the model and on the transistors
+    im3, transistor, load, tone_gain = {}, {}, {}, {}
     for level in TONE_LEVELS_MV:
         progress(f"records: {corner}: model two-tone IM3 at {level} mV per tone")
-        im3[level] = model_im3(folder, settings, parameters, control_point, level)
+        model_tones = model_im3(folder, settings, parameters, control_point, level)
+        progress(f"records: {corner}: transistor two-tone IM3 at {level} mV per tone")
+        transistor_tones, load[level] = transistor_im3(folder, [header, cells, bench.TOP_LEVEL], level)
+        compared_tones(transistor_tones, model_tones, level)
+        im3[level], transistor[level] = model_tones[0], transistor_tones[0]
+        tone_gain[level] = (transistor_tones[1], model_tones[1])
 
     return {"corner": corner, "parameters": parameters, "control_point": control_point,
             "transistor_gain": transistor_gain, "model_gain": model_gain,
             "phase_difference": float(bench.wrapped_degrees(model_phase - transistor_phase)),
             "controls": transistor_curve[0], "transistor_gains": transistor_curve[1],
             "model_gains": model_curve[1], "difference": difference,
-            "largest": largest_difference(transistor_curve[0], difference), "im3": im3}
+            "largest": largest_difference(transistor_curve[0], difference), "im3": im3,
+            "transistor_im3": transistor, "load_im3": load, "tone_gain": tone_gain}
 
 
 def rerun_safely(corner):
@@ -305,19 +338,29 @@ def plot_gain(records, path):
 
 def plot_im3(records, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+
+    # draw each corner, the model dashed over the transistors
     for record in records:
-        axes.plot(TONE_LEVELS_MV, [record["im3"][level] for level in TONE_LEVELS_MV], color=colour(record["corner"]),
-                  marker="o", markersize=3, linewidth=1.2, label=record["corner"])
-    axes.axhline(IM3_LINE_DBC, color="black", linestyle="--", linewidth=0.8, label=f"{IM3_LINE_DBC} dBc")
-    axes.axvline(IM3_MARK_MV, color="0.4", linestyle=":", linewidth=0.8, label=f"{IM3_MARK_MV} mV per tone")
+        shade = colour(record["corner"])
+        axes.plot(TONE_LEVELS_MV, [record["transistor_im3"][level] for level in TONE_LEVELS_MV], color=shade,
+                  marker="o", markersize=3, linewidth=1.2, linestyle="-")
+        axes.plot(TONE_LEVELS_MV, [record["im3"][level] for level in TONE_LEVELS_MV], color=shade,
+                  marker="x", markersize=3, linewidth=1.2, linestyle="--")
+    handles = [Line2D([], [], color=colour(record["corner"]), label=record["corner"]) for record in records]
+    handles += [Line2D([], [], color="black", linestyle="-", marker="o", markersize=3, label="transistors"),
+                Line2D([], [], color="black", linestyle="--", marker="x", markersize=3, label="model"),
+                Line2D([], [], color="black", linestyle="--", linewidth=0.8, label=f"{IM3_LINE_DBC} dBc"),
+                Line2D([], [], color="0.4", linestyle=":", linewidth=0.8, label=f"{IM3_MARK_MV} mV per tone")]
+    axes.axhline(IM3_LINE_DBC, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(IM3_MARK_MV, color="0.4", linestyle=":", linewidth=0.8)
     axes.set_xscale("log")
     axes.set_xticks(TONE_LEVELS_MV)
     axes.set_xticklabels([str(level) for level in TONE_LEVELS_MV])
     axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("tone level, peak differential per tone (mV)")
     axes.set_ylabel("IM3 at the output (dBc)")
-    axes.set_title("COEVA model two-tone IM3 at full control, 95 and 105 MHz", fontsize=9)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.set_title("COEVA two-tone IM3 at full control, 95 and 105 MHz, extracted core and model", fontsize=9)
+    axes.legend(handles=handles, fontsize=7, loc="lower right", ncol=2)
     axes.grid(True, alpha=0.4)
     figure.tight_layout()
     save_small(figure, path)
@@ -362,6 +405,13 @@ def records_text(records, failures, figures, date, seconds):
             "points (0 to 0.6 V in 10 mV steps), with that corner's models, netlists and fitted parameters. "
             "Gain is taken at 100 MHz from the differential source EMF (100 ohm per side) to the differential "
             "output across the 0.5 pF loads.", "",
+            "At full control, benches/model_behaviour.sp (the model) and benches/two_tone.sp (the transistors) "
+            f"were then run with two tones at 95 and 105 MHz, at {', '.join(str(level) for level in TONE_LEVELS_MV)} "
+            "mV peak differential per tone. The transistor runs last 250 ns, the model runs 400 ns, and the last "
+            "200 ns of each, on its 10 ps grid, gives the IM3 (the larger product at 85 or 115 MHz over the weaker "
+            "tone). The transistor runs also give the IM3 at the load nodes, ahead of the followers. At most "
+            f"{SIMULATIONS_AT_ONCE} simulations ran at once. A level at which the model and the transistors pass "
+            f"the tones with gains more than {TONE_GAIN_BAND_DB} dB apart fails its corner.", "",
             f"Transistor figures come from {TRANSISTORS}. Model figures come from {MODEL}. "
             f"The model_gain row allows at most {GAIN_BAND_DB} dB of gain error at the control point, and the "
             f"im3_stretch row at most {IM3_LINE_DBC} dBc with {IM3_MARK_MV} mV per tone.", "",
@@ -393,25 +443,51 @@ def records_text(records, failures, figures, date, seconds):
     rows = []
     for corner in CORNERS:
         if corner in failed:
-            rows.append([corner] + ["failed"] * 4)
+            rows.append([corner] + ["failed"] * 5)
             continue
         record = done[corner]
         where, value = record["largest"]
-        rows.append([corner, f"{value:+.4f}", f"{where:.2f}", f"{record['transistor_gains'][0]:.2f}",
-                     f"{record['model_gains'][0]:.2f}"])
-    text += table(["corner", "largest (dB)", "at control (V)", "0 V, transistors (dB)", "0 V, model (dB)"], rows)
+        rows.append([corner, f"{value:+.4f}", f"{where:.2f}", "within" if abs(value) <= GAIN_BAND_DB else "missed",
+                     f"{record['transistor_gains'][0]:.2f}", f"{record['model_gains'][0]:.2f}"])
+    text += table(["corner", "largest (dB)", "at control (V)", f"aim (within {GAIN_BAND_DB} dB)",
+                   "0 V, transistors (dB)", "0 V, model (dB)"], rows)
     text.append("")
 
-    # model IM3 against tone level
-    text += ["IM3 of the model at full control, tones at 95 and 105 MHz, in dBc", ""]
-    rows = [[f"{level}"] + [f"{done[corner]['im3'][level]:.2f}" if corner in done else "failed"
-                            for corner in CORNERS] for level in TONE_LEVELS_MV]
+    # IM3 at the mark level, model against transistors
+    text += [f"IM3 at full control with {IM3_MARK_MV} mV per tone, model against transistors "
+             f"(aim: within {IM3_BAND_DB} dB)", ""]
+    rows = []
+    for corner in CORNERS:
+        if corner in failed:
+            rows.append([corner] + ["failed"] * 5)
+            continue
+        record = done[corner]
+        model, transistor = record["im3"][IM3_MARK_MV], record["transistor_im3"][IM3_MARK_MV]
+        rows.append([corner, f"{transistor:.2f}", f"{record['load_im3'][IM3_MARK_MV]:.2f}", f"{model:.2f}",
+                     f"{model - transistor:+.2f}", "within" if abs(model - transistor) <= IM3_BAND_DB else "missed"])
+    text += table(["corner", "transistors (dBc)", "transistors, load nodes (dBc)", "model (dBc)",
+                   "model - transistors (dB)", "aim"], rows)
+    text.append("")
+
+    # IM3 against tone level, for each source
+    for title, key in (("transistors, at the output", "transistor_im3"),
+                       ("transistors, at the load nodes", "load_im3"), ("model", "im3")):
+        text += [f"IM3 of the {title}, full control, tones at 95 and 105 MHz, in dBc", ""]
+        rows = [[f"{level}"] + [f"{done[corner][key][level]:.2f}" if corner in done else "failed"
+                                for corner in CORNERS] for level in TONE_LEVELS_MV]
+        text += table(["tone level (mV peak differential)", *CORNERS], rows)
+        text.append("")
+
+    # gain of the weaker tone, transistors and model
+    text += ["Gain of the weaker tone in the two-tone runs, transistors / model, in dB", ""]
+    rows = [[f"{level}"] + [f"{done[corner]['tone_gain'][level][0]:.2f} / {done[corner]['tone_gain'][level][1]:.2f}"
+                            if corner in done else "failed" for corner in CORNERS] for level in TONE_LEVELS_MV]
     text += table(["tone level (mV peak differential)", *CORNERS], rows)
     text.append("")
 
     # figures and failures
     text += ["Figures", ""]
-    names = {GAIN_FIGURE: "gain against control", IM3_FIGURE: "model IM3 against tone level"}
+    names = {GAIN_FIGURE: "gain against control", IM3_FIGURE: "IM3 against tone level, transistors and model"}
     for path, reason in figures.items():
         label = f"{shown(path)} ({names[path]})"
         if reason:
@@ -456,7 +532,7 @@ def main():
     except (RecordError, OSError) as error:
         failures.append(f"signoff sim: {error}")
     else:
-        with ThreadPoolExecutor(max_workers=CORES) as pool:
+        with ThreadPoolExecutor(max_workers=SIMULATIONS_AT_ONCE) as pool:
             results = list(pool.map(rerun_safely, CORNERS))
         records = [result for result in results if "error" not in result]
         failures += [f"{result['corner']}: {result['error']}" for result in results if "error" in result]

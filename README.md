@@ -45,7 +45,7 @@ A null deeper than 120 dB below full gain is printed as 120 dB, because a symmet
 
 ![Gain against control, transistors and model](doc/model_gain_control.png)
 
-The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with the extracted core and the dashed lines the behavioural model. The model meets the model_gain row 10 dB below full gain, but its tanh steering reads up to 1.0 dB low between about 0.18 and 0.32 V of control, because the MOS quad switches more sharply than a tanh.
+The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with the extracted core and the dashed lines the behavioural model. `doc/model_records.txt` gives the largest difference between the two from 10 mV to 0.6 V of control at each corner, and the two-tone IM3 of both.
 
 ![Drawn core](doc/coeva_core_layout.png)
 
@@ -81,7 +81,7 @@ make test
 | `make crossings` | runs every bench once at the crossings that the five corners leave out, on the extracted core, into `doc/crossings.txt` (not part of CI) |
 | `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
 | `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
-| `make model-records` | fits the model at the five corners and records its gain against control and its two-tone IM3 against the transistors' into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI) |
+| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (extracted core) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
@@ -92,7 +92,7 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 |---|---|
 | `cells/` | leaf schematics and symbols, the top level |
 | `layout/` | the Magic script that draws the core |
-| `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`) and the datasheet's records |
+| `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
 | `model/` | the Verilog-A model, its fit and the model bench |
 | `measure/` | measurements that the transient benches and the datasheet's records run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -102,7 +102,7 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 
 ## Behavioural model
 
-`model/coeva.va` models the whole VGA in Verilog-A, with the degenerated-pair law for the gm pair and the control interface, tanh steering for the quad, the loads with their pole and the followers into your load. The `model` bench (`python3 -m model.bench`, run by signoff at every corner) simulates the control interface, the core and the buffers alone through the same netlists as the rows, fits every parameter from those runs, and holds the model to the whole VGA at the control setting 10 dB below full gain. It prints each fitted parameter with the two figures. `doc/datasheet.rst` says how to use the model and where it departs from the transistors.
+`model/coeva.va` models the whole VGA in Verilog-A, with the degenerated-pair law (EKV devices) for the gm pair and the control interface, tanh steering for the quad whose argument is the drive plus its cube, the loads with their pole, and square-law followers above sinks that leave saturation, driving your load. The `model` bench (`python3 -m model.bench`, run by signoff at every corner) simulates the control interface, the core and the buffers alone through the same netlists as the rows, fits every parameter from those runs, and holds the model to the whole VGA at the control setting 10 dB below full gain. It prints each fitted parameter with the two figures. `doc/datasheet.rst` says how to use the model and where it departs from the transistors.
 
 ## Logic
 
