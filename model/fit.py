@@ -4,6 +4,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 MIN_POINTS = 5
+OFFSET_SHARE = 0.1
 FULL_CONTROL = 0.6
 SHARE_LIMIT = 40.0
 ARGUMENT_LIMIT = 20.0
@@ -175,6 +176,13 @@ def fit_control(control, drive, tail, full_control=FULL_CONTROL):
     if np.count_nonzero(used) < MIN_POINTS:
         raise FitError(f"control transfer: {np.count_nonzero(used)} points within {full_control} V")
     control, drive = control[used], drive[used]
+
+    # leave out points near the null that an input offset has flipped, but refuse a flip further out
+    flipped = np.sign(drive) != np.sign(control)
+    offset = flipped & (np.abs(control) < OFFSET_SHARE * full_control)
+    control, drive = control[~offset], drive[~offset]
+    if np.count_nonzero(~offset) < MIN_POINTS:
+        raise FitError(f"control transfer: {np.count_nonzero(~offset)} points left beside the null")
     if np.any(np.sign(drive) != np.sign(control)):
         where = control[np.argmax(np.sign(drive) != np.sign(control))]
         raise FitError(f"control transfer: the drive at {where:.3g} V of control has the other sign")
