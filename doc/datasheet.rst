@@ -197,7 +197,7 @@ At ss_hot the load-node pole at full gain is 1.26 GHz, not far above the output 
 Linearity
 ---------
 
-The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differential at tt and 341 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 385 mV. On the extracted core, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.1 to 57.3 dB below each tone over the corners, and the products cross -40 dBc between 100 and 150 mV per tone. The model gives 54.1 to 58.4 dB, within 0.5 dB of the transistors at every corner but ss_cold, where it reads 1.1 dB better (``make model-records`` on 2026-12-24).
+The input 1 dB compression point at 100 MHz and full gain is 383 mV peak differential at tt and 341 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which puts the tt point at 385 mV. On the extracted core, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.0 to 56.4 dB below each tone over the corners. The model gives 54.1 to 56.8 dB, within 0.41 dB of the transistors at every corner (``make model-records`` on 2026-12-24).
 
 .. figure:: compression.png
 

@@ -95,6 +95,11 @@ This was the first recorded attempt, and it met both aims. On the schematic with
 
 The review of the change found two misses of the aims' intent, both minor. The drive follows temperature only in part: at -40 C the full-scale drive is 2.7 to 3.0 times the quad's zero-drive Vov and at 85 C 1.8 to 1.9 times, because the tracking device runs near threshold with about 20 mV of body effect, and because the degenerated pair is less switched at 0.6 V when hot. A tracking device 16 times the replica's width (scratch run) gave the same spread of drive against need and was not taken. Under mismatch, 30 samples at ff_cold give a smallest step of 0.0189 dB in sample 11, under the 0.02 dB aim, against 0.027 dB without mismatch (``signoff sim signoff/coeva.toml gain_control --corner ff_cold --samples 30``, 2026-12-24). The locked row holds in every sample, and the design was kept.
 
+Control degeneration fault after the new model fit
+--------------------------------------------------
+
+The planted slip in the control interface (RE1 drawn shorter than RE2) patched the old 7.8 um length, so it was moved to the new 24 um resistor. Drawn at 18 um, the new control fit refused the curve outright, because an input offset of about 50 mV flipped the drive's sign next to the null, and a bench that stops is no catch. The fit now leaves out flipped points within 10 % of full control of the null and still refuses a flip further out. With RE1 at 22 um the model then misses the transistors by 2.4 to 3.4 dB at ss_cold, ss_hot and ff_cold, but at tt and ff_hot the control fit runs to a degenerate device law and the model's two-tone run gives no fundamental, so the bench stops there (``signoff run signoff/coeva.toml``, 2026-12-24). The fault is therefore not counted as caught, and it stands in ``signoff/pending`` until the control fit is made robust to an offset.
+
 Quad schematic fault no longer reaches the rows
 -----------------------------------------------
 
@@ -130,7 +135,7 @@ With the quad's steering as tanh of the drive, scaled to the steering at full-sc
 
 The quad's steering rises faster than linearly at small drive before it saturates, so arctanh of the steering, over its top, grows from 3.2 to 4.8 per volt at small drive to 5.6 to 9.3 per volt at the full-scale drive, which no tanh of the drive follows. The argument D / v_quad + (D / v_cubic)^3 fits the steering within 0.019 to 0.040 dB at every corner (model run). It is the third-order form of the square-law pair's small-signal steering (the derivative of section 3.2, equation 8, with respect to the tail current), whose arctanh puts v_cubic at 1.06 times v_quad. The fitted ratio is 0.97 to 1.09. The control interface, fitted with EKV devices in relative drive over the control range in use, is within 0.15 to 0.68 % of its drive (model run).
 
-From 10 mV to 0.6 V of control the model is now within 0.075 dB of the transistors at every corner, and within 0.029 dB at the control point 10 dB below full (records).
+From 10 mV to 0.6 V of control the model is now within 0.072 dB of the transistors at every corner, and within 0.031 dB at the control point 10 dB below full (records of 2026-12-24 on the tracking control law).
 
 Two-tone IM3
 ~~~~~~~~~~~~
@@ -140,14 +145,14 @@ The records run the whole VGA on transistors (``benches/two_tone.sp``, extracted
 =========  ================  =====================  ============  ========================
 Corner     Transistors       Transistors, loads     Model         Model - transistors
 =========  ================  =====================  ============  ========================
-tt         -56.23 dBc        -56.82 dBc             -56.65 dBc    -0.42 dB
-ss_cold    -57.27 dBc        -58.21 dBc             -58.39 dBc    -1.12 dB (missed)
-ss_hot     -56.90 dBc        -58.25 dBc             -57.22 dBc    -0.32 dB
-ff_hot     -54.06 dBc        -54.53 dBc             -54.11 dBc    -0.06 dB
-ff_cold    -54.12 dBc        -54.39 dBc             -54.27 dBc    -0.14 dB
+tt         -55.69 dBc        -56.20 dBc             -55.90 dBc    -0.21 dB
+ss_cold    -56.41 dBc        -57.05 dBc             -56.81 dBc    -0.41 dB
+ss_hot     -56.25 dBc        -57.21 dBc             -56.08 dBc    +0.17 dB
+ff_hot     -54.11 dBc        -54.59 dBc             -54.21 dBc    -0.10 dB
+ff_cold    -53.99 dBc        -54.25 dBc             -54.11 dBc    -0.12 dB
 =========  ================  =====================  ============  ========================
 
-The aim of 1 dB is met at four corners and missed by 0.12 dB at ss_cold.
+The aim of 1 dB is met at every corner (records of 2026-12-24 on the tracking control law). On the earlier control law, with the fixed control tail, the same model read 1.12 dB better than the transistors at ss_cold and missed the aim by 0.12 dB, while the other corners were within 0.42 dB.
 
 Before this change the model read 0.4 to 1.9 dB better than the transistors at 50 mV per tone (-57.4, -58.0, -58.8, -55.6 and -54.5 dBc at tt, ss_cold, ss_hot, ff_hot and ff_cold). That closeness came partly from two errors of opposite sign (scratch, from the DC transfers). The square-law gm fit overstated the gm pair's own IM3 by 1.9 to 3.0 dB (-57.4 dBc at tt against -59.6 dBc from the core's transfer at twice the full-scale drive), while the model left out the quad, which is not fully switched at full control and adds IM3 there (-57.0 dBc at tt from the whole VGA's DC transfer at the load nodes).
 
@@ -155,7 +160,7 @@ The gm pair is now fitted on the core's transfer at the drive of full control, s
 
 A square-law follower that carries its sink current plus the output capacitors' current added only 0.1 to 0.15 dB of IM3 at tt, ss_cold and ss_hot (scratch, against a follower made linear by a 1000 times larger sink current). The transistors' followers add 0.3 to 1.35 dB (output against load nodes, records). The buffer's DC sweep shows the main cause. The sink sits only 0.43 V above ground at the ss corners, and at ss_hot the follower's gain falls from 0.958 to 0.934 as its input drops by 0.2 V. The sink now leaves saturation as 1 - exp(-V / v_knee), with v_knee fitted to one follower's DC transfer within 0.15 V of rest (55.6 to 67.1 mV, with the load level fitted within 0.06 mV). At ff_cold the follower's gain instead falls slightly as the output rises (from 0.9650 at 0.1 V below rest to 0.9637 at 0.2 V above), which no sink knee gives, so the fit leaves the knee at 2.5 mV, where it has no effect, and fits the load level within 0.16 mV.
 
-The miss at ss_cold is in the core. Its IM3 at the load nodes grows with frequency there, from -59.40 dBc in the DC transfer to -58.97 dBc with tones at 9.5 and 10.5 MHz and -58.21 dBc at 95 and 105 MHz (scratch and records). It stayed at -58.07 dBc with 20 pF on each drive node, at -58.23 dBc with the 100 ohm sources cut to 0.01 ohm, and at -58.18 dBc with the 60 extracted capacitors of the core removed (scratch). It therefore lies in the devices' own capacitances, which the model's static pair laws leave out. The same growth is 0.5 dB at ss_hot and 0.2 dB at tt.
+The earlier miss at ss_cold was in the core. Its IM3 at the load nodes grows with frequency there, from -59.40 dBc in the DC transfer to -58.97 dBc with tones at 9.5 and 10.5 MHz and -58.21 dBc at 95 and 105 MHz (scratch and records). It stayed at -58.07 dBc with 20 pF on each drive node, at -58.23 dBc with the 100 ohm sources cut to 0.01 ohm, and at -58.18 dBc with the 60 extracted capacitors of the core removed (scratch). It therefore lies in the devices' own capacitances, which the model's static pair laws leave out. The same growth is 0.5 dB at ss_hot and 0.2 dB at tt.
 
 Failures met
 ~~~~~~~~~~~~

@@ -72,8 +72,8 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
    * - R12
      - A tanh of the drive read up to 1.0 dB low between 0.18 and 0.32 V of control and 0.9 dB high next to the null, so a model row per gain code would miss.
      - serious
-     - MODEL_FIX
-     - model_gain in CI, and the model records over the whole control range at every corner (``make model-records``, MODEL_FIGURE)
+     - The quad's steering is tanh of the drive over v_quad plus the cube of the drive over v_cubic, the third-order form of the square-law pair's small-signal steering (Analysis of a Balanced Analog Multiplier for an Arbitrary Number of Signed Inputs, section 3.2), fitted in dB to the core's block run at every corner.
+     - model_gain in CI, and the model records over the whole control range at every corner (``make model-records``, 2026-12-24: within 0.072 dB from 10 mV to 0.6 V at every corner)
    * - B1
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor

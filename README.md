@@ -21,25 +21,25 @@ The figures below come from `signoff run signoff/coeva.toml` and `signoff run si
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical, full-gain over null output | at least 30 dB | 92.5 dB | 92.5 dB | tt | extracted core | met |
-| function, every corner | at least 30 dB | 92.5 dB | 91.4 dB | ff_hot | extracted core | met |
-| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.35 dB | 4.72 dB | ff_hot | extracted core | met |
-| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.0053 dB | 0.0016 dB | ss_cold | extracted core | met |
-| gain_range, full over zero control | at least 30 dB | 92.5 dB | 91.4 dB | ff_hot | extracted core | met |
-| gain_range_mismatch, worst of 30 samples | at least 26 dB | 41.6 dB | 41.6 dB | tt sample 3 | extracted core | met |
-| bandwidth_full | at least 300 MHz | 779 MHz | 654 MHz | ff_hot | extracted core | met |
-| bandwidth_reduced, 20 dB below full | at least 300 MHz | 849 MHz | 696 MHz | ff_hot | extracted core | met |
-| bandwidth_match | at most 15 % | 9.0 % | 10.3 % | ss_cold | extracted core | met |
-| bandwidth_full_stretch | at least 500 MHz | 779 MHz | 654 MHz | ff_hot | extracted core | met (stretch) |
-| output_cm_shift | at most 20 mV | 0.043 mV | 0.094 mV | ss_hot | extracted core | met |
-| input_p1db, 100 MHz | at least 200 mV | 391 mV | 342 mV | ff_cold | extracted core | met |
-| offset_shift, worst of 30 samples | at most 15 mV | 10.8 mV | 10.8 mV | tt sample 23 | extracted core | met |
-| power, tt only | at most 14 mW | 3.40 mW | 3.40 mW | tt | extracted core | met |
-| model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.213 dB | 0.348 dB | ss_cold | model against extracted core | met |
-| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -57.4 dBc | -54.5 dBc | ff_cold | model | met (stretch) |
+| function_typical, full-gain over null output | at least 30 dB | 92.2 dB | 92.2 dB | tt | extracted core | met |
+| function, every corner | at least 30 dB | 92.2 dB | 90.7 dB | ss_hot | extracted core | met |
+| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.03 dB | 4.77 dB | ff_hot | extracted core | met |
+| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.108 dB | 0.027 dB | ff_cold | extracted core | met |
+| gain_range, full over zero control | at least 30 dB | 92.2 dB | 90.7 dB | ss_hot | extracted core | met |
+| gain_range_mismatch, worst of 30 samples | at least 26 dB | 40.4 dB | 40.4 dB | tt sample 3 | extracted core | met |
+| bandwidth_full | at least 300 MHz | 780 MHz | 654 MHz | ff_hot | extracted core | met |
+| bandwidth_reduced, 20 dB below full | at least 300 MHz | 850 MHz | 694 MHz | ff_hot | extracted core | met |
+| bandwidth_match | at most 15 % | 8.9 % | 11.2 % | ss_cold | extracted core | met |
+| bandwidth_full_stretch | at least 500 MHz | 780 MHz | 654 MHz | ff_hot | extracted core | met (stretch) |
+| output_cm_shift | at most 20 mV | 0.037 mV | 0.065 mV | ss_hot | extracted core | met |
+| input_p1db, 100 MHz | at least 200 mV | 383 mV | 341 mV | ff_cold | extracted core | met |
+| offset_shift, worst of 30 samples | at most 15 mV | 7.17 mV | 7.17 mV | tt sample 7 | extracted core | met |
+| power, tt only | at most 14 mW | 3.46 mW | 3.46 mW | tt | extracted core | met |
+| model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.015 dB | 0.034 dB | ss_cold | model against extracted core | met |
+| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -55.9 dBc | -54.1 dBc | ff_cold | model | met (stretch) |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
 
-The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, the one drawn in the layout and the control interface's degeneration slip, which the model bench catches, are caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic, so `signoff run signoff/coeva.toml` ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds the rows at eight crossings of process, supply, temperature and passives outside the five corners, made by `make crossings` on the extracted core before the model existed. Every row was met there, and model_gain was not run.
+The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, only the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. The control interface's degeneration slip moves model_gain by 2.4 to 3.4 dB at three corners, but the model's control fit fails on the offset curve at tt and ff_hot, so it is a listed miss too. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds the rows at eight crossings outside the five corners from an earlier design, before the tracking control law and the model's new fit, and was not rerun for this release.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
