@@ -392,6 +392,11 @@ def table(header, rows):
             for line in [header, *rows]]
 
 
+def corner_rows(done, failed, make_row, width):
+    """One table row a corner, with a failed corner's cells marked as failed."""
+    return [[corner] + (["failed"] * width if corner in failed else make_row(done[corner])) for corner in CORNERS]
+
+
 def records_text(records, failures, figures, date, seconds):
     done = {record["corner"]: record for record in records}
     failed = [corner for corner in CORNERS if corner not in done]
@@ -424,31 +429,24 @@ def records_text(records, failures, figures, date, seconds):
 
     # summary at the control point
     text += [f"Gain at the control point {bench.BELOW_FULL_DB} dB below full", ""]
-    rows = []
-    for corner in CORNERS:
-        if corner in failed:
-            rows.append([corner] + ["failed"] * 6)
-            continue
-        record = done[corner]
+    def point_row(record):
         error = record["model_gain"] - record["transistor_gain"]
-        rows.append([corner, f"{record['control_point']:.4f}", f"{record['transistor_gain']:.4f}",
-                     f"{record['model_gain']:.4f}", f"{error:+.4f}", f"{abs(error):.4f}",
-                     f"{record['phase_difference']:+.2f}"])
+        return [f"{record['control_point']:.4f}", f"{record['transistor_gain']:.4f}", f"{record['model_gain']:.4f}",
+                f"{error:+.4f}", f"{abs(error):.4f}", f"{record['phase_difference']:+.2f}"]
+
+    rows = corner_rows(done, failed, point_row, 6)
     text += table(["corner", "control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)",
                    "gain error (dB)", "phase, model - transistors (deg)"], rows)
     text.append("")
 
     # largest difference over the curve
     text += ["Largest model minus transistor gain, 10 mV to 0.6 V, and the null at 0 V", ""]
-    rows = []
-    for corner in CORNERS:
-        if corner in failed:
-            rows.append([corner] + ["failed"] * 5)
-            continue
-        record = done[corner]
+    def curve_row(record):
         where, value = record["largest"]
-        rows.append([corner, f"{value:+.4f}", f"{where:.2f}", "within" if abs(value) <= GAIN_BAND_DB else "missed",
-                     f"{record['transistor_gains'][0]:.2f}", f"{record['model_gains'][0]:.2f}"])
+        return [f"{value:+.4f}", f"{where:.2f}", "within" if abs(value) <= GAIN_BAND_DB else "missed",
+                f"{record['transistor_gains'][0]:.2f}", f"{record['model_gains'][0]:.2f}"]
+
+    rows = corner_rows(done, failed, curve_row, 5)
     text += table(["corner", "largest (dB)", "at control (V)", f"aim (within {GAIN_BAND_DB} dB)",
                    "0 V, transistors (dB)", "0 V, model (dB)"], rows)
     text.append("")
@@ -456,15 +454,12 @@ def records_text(records, failures, figures, date, seconds):
     # IM3 at the mark level, model against transistors
     text += [f"IM3 at full control with {IM3_MARK_MV} mV per tone, model against transistors "
              f"(aim: within {IM3_BAND_DB} dB)", ""]
-    rows = []
-    for corner in CORNERS:
-        if corner in failed:
-            rows.append([corner] + ["failed"] * 5)
-            continue
-        record = done[corner]
+    def im3_row(record):
         model, transistor = record["im3"][IM3_MARK_MV], record["transistor_im3"][IM3_MARK_MV]
-        rows.append([corner, f"{transistor:.2f}", f"{record['load_im3'][IM3_MARK_MV]:.2f}", f"{model:.2f}",
-                     f"{model - transistor:+.2f}", "within" if abs(model - transistor) <= IM3_BAND_DB else "missed"])
+        return [f"{transistor:.2f}", f"{record['load_im3'][IM3_MARK_MV]:.2f}", f"{model:.2f}",
+                f"{model - transistor:+.2f}", "within" if abs(model - transistor) <= IM3_BAND_DB else "missed"]
+
+    rows = corner_rows(done, failed, im3_row, 5)
     text += table(["corner", "transistors (dBc)", "transistors, load nodes (dBc)", "model (dBc)",
                    "model - transistors (dB)", "aim"], rows)
     text.append("")
