@@ -4,7 +4,6 @@ import numpy as np
 from scipy.optimize import least_squares
 
 MIN_POINTS = 5
-OFFSET_SHARE = 0.1
 FULL_CONTROL = 0.6
 SHARE_LIMIT = 40.0
 ARGUMENT_LIMIT = 20.0
@@ -161,11 +160,20 @@ def fit_control(control, drive, tail, full_control=FULL_CONTROL):
 
     drive = r_drive * tail * pair_steering(control, tail / 2, ...). The fit is least
     squares in relative drive over the control range in use, both signs, since the
-    gain near the null goes with the drive's ratio and not its difference.
+    gain near the null goes with the drive's ratio and not its difference. The model's
+    interface is balanced, so it is fitted to the odd part of the curve, and an input
+    offset of the transistors is left to the comparison with the whole VGA.
     """
     control, drive = checked_curve(control, drive, "control transfer")
     if not tail > 0:
         raise FitError(f"control tail current {tail} is not positive")
+
+    # keep the odd part, where the sweep holds both signs
+    mirrored = (-control >= control[0]) & (-control <= control[-1])
+    control, drive = control[mirrored], drive[mirrored]
+    if len(control) < MIN_POINTS:
+        raise FitError(f"control transfer: {len(control)} points of both signs, at least {MIN_POINTS} needed")
+    drive = (drive - np.interp(-control, control, drive)) / 2
     top = np.max(np.abs(drive))
     if not top > 0:
         raise FitError("control transfer: the drive never leaves zero")
@@ -176,13 +184,6 @@ def fit_control(control, drive, tail, full_control=FULL_CONTROL):
     if np.count_nonzero(used) < MIN_POINTS:
         raise FitError(f"control transfer: {np.count_nonzero(used)} points within {full_control} V")
     control, drive = control[used], drive[used]
-
-    # leave out points near the null that an input offset has flipped, but refuse a flip further out
-    flipped = np.sign(drive) != np.sign(control)
-    offset = flipped & (np.abs(control) < OFFSET_SHARE * full_control)
-    control, drive = control[~offset], drive[~offset]
-    if np.count_nonzero(~offset) < MIN_POINTS:
-        raise FitError(f"control transfer: {np.count_nonzero(~offset)} points left beside the null")
     if np.any(np.sign(drive) != np.sign(control)):
         where = control[np.argmax(np.sign(drive) != np.sign(control))]
         raise FitError(f"control transfer: the drive at {where:.3g} V of control has the other sign")

@@ -95,6 +95,24 @@ def test_control_fit_recovers_known_interface(r_drive):
     assert result["worst_share"] < 1e-3
 
 
+@pytest.mark.parametrize("offset", [-0.02, 0.05])
+def test_control_fit_takes_the_balanced_law_under_an_offset(offset):
+    print(f"fitting a control interface with {offset * 1e3:.0f} mV of input offset")
+    control, drive = control_curve(2000.0)
+    shifted = 2000.0 * TAIL_CONTROL * fit.pair_steering(control - offset, TAIL_CONTROL / 2, **CONTROL_LAW)
+    balanced = fit.fit_control(control, drive, TAIL_CONTROL)
+    result = fit.fit_control(control, shifted, TAIL_CONTROL)
+    assert result["r_drive"] == pytest.approx(balanced["r_drive"], rel=0.01)
+    assert result["v_slope_control"] < 1.0
+
+
+def test_control_fit_refuses_a_sweep_of_one_sign():
+    print("refusing a control sweep that holds no negative control")
+    control, drive = control_curve(2000.0)
+    with pytest.raises(fit.FitError, match="both signs"):
+        fit.fit_control(control[control > 0.001], drive[control > 0.001], TAIL_CONTROL)
+
+
 def test_control_fit_refuses_drive_of_the_other_sign():
     print("refusing a drive that changes sign away from the null")
     control, drive = control_curve(2000.0)
