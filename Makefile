@@ -49,7 +49,7 @@ operating-point: netlists
 	$(PYTHON) tools/operating_point.py --output doc/operating_point.txt
 
 # run every bench once at the crossings that the five corners leave out
-crossings: netlists layout
+crossings: netlists layout model
 	$(PYTHON) tools/crossings.py --output doc/crossings.txt
 
 # fit the model at the five corners and record it against the whole VGA

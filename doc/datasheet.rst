@@ -80,6 +80,8 @@ Operating conditions
 
 The five corners of the sign-off are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, slow passives), ss_hot (1.71 V, 85 C, slow passives), ff_hot (1.71 V, 85 C, fast passives) and ff_cold (1.89 V, -40 C, fast passives).
 
+Every row was also run at eight crossings that these corners leave out: slow devices with fast passives when cold, fast devices with slow passives when hot, fast and slow devices at 1.89 V and 85 C, and the skewed sf and fs processes at 1.71 V and both temperature ends. Every row is met there too. The least full gain is still that of ff_hot, the least gain step is 0.025 dB (slow devices, fast passives, -40 C) and the least full-gain bandwidth is 652 MHz (sf, 1.71 V, 85 C). The record is ``doc/crossings.txt``, made by ``make crossings`` on 2026-12-24.
+
 Controlling the gain
 --------------------
 
@@ -275,7 +277,7 @@ The model holds these equations:
 - the fixed loads with one pole;
 - the followers as square-law devices above sinks that leave saturation at low output, each carrying its sink current and the current of its output capacitance, into your load.
 
-From 10 mV to 0.6 V of control the model is within 0.075 dB of the extracted core at every corner, and within 0.029 dB at the control setting 10 dB below full gain, which is what the model_gain row holds (``make model-records`` on 2026-12-24). The gm pair's law is fitted at full control, so it carries the quad's own compression there. Below full gain the quad adds more intermodulation than the model shows, so use the transistors for linearity at reduced gain. The model also has no offset, no mismatch and no noise, and gives the inputs no capacitance.
+From 10 mV to 0.6 V of control the model is within 0.075 dB of the extracted core at every corner, and within 0.029 dB at the control setting 10 dB below full gain, which is what the model_gain row holds (``make model-records`` on 2026-12-24). The gm pair's law is fitted at full control, so it carries the quad's own compression there. Below full gain the quad adds more intermodulation than the model shows, so use the transistors for linearity at reduced gain. The model also has no offset, no mismatch and no noise, and gives the inputs no capacitance. Its control interface is fitted to the odd part of the block run, so an input offset of the control pair is not carried into it.
 
 Layout
 ------

@@ -98,7 +98,14 @@ The review of the change found two misses of the aims' intent, both minor. The d
 Control degeneration fault after the new model fit
 --------------------------------------------------
 
-The planted slip in the control interface (RE1 drawn shorter than RE2) patched the old 7.8 um length, so it was moved to the new 24 um resistor. Drawn at 18 um, the new control fit refused the curve outright, because an input offset of about 50 mV flipped the drive's sign next to the null, and a bench that stops is no catch. The fit now leaves out flipped points within 10 % of full control of the null and still refuses a flip further out. With RE1 at 22 um the model then misses the transistors by 2.4 to 3.4 dB at ss_cold, ss_hot and ff_cold, but at tt and ff_hot the control fit runs to a degenerate device law and the model's two-tone run gives no fundamental, so the bench stops there (``signoff run signoff/coeva.toml``, 2026-12-24). The fault is therefore not counted as caught, and it stands in ``signoff/pending`` until the control fit is made robust to an offset.
+The planted slip in the control interface (RE1 drawn shorter than RE2) patched the old 7.8 um length, so it was moved to the new 24 um resistor. Drawn at 18 um, the new control fit refused the curve outright, because an input offset of about 50 mV flipped the drive's sign next to the null, and a bench that stops is no catch. The fit now leaves out flipped points within 10 % of full control of the null and still refuses a flip further out. With RE1 at 22 um the model then misses the transistors by 2.4 to 3.4 dB at ss_cold, ss_hot and ff_cold, but at tt and ff_hot the control fit runs to a degenerate device law and the model's two-tone run gives no fundamental, so the bench stops there (``signoff run signoff/coeva.toml``, 2026-12-24). The fault was therefore not counted as caught.
+
+The cause is the fit itself. It is least squares in relative drive, and an offset puts a small drive of the wrong size next to the null, where a relative error is large, so the device law runs away to fit those points. The model's interface is balanced, so the fit now takes the odd part of the block run, half the difference of the drive at plus and minus each control value, and leaves the offset to the comparison with the whole VGA. The flip rule is gone, and a flip in the odd part is still refused. The design's own curve is symmetric, so its fit is unchanged (model_gain 0.0148 dB at tt, as before). With RE1 at 22 um the model now misses the transistors by 1.15 dB at tt and 1.12 dB at ff_hot (``signoff sim signoff/coeva.toml model`` on a patched copy, 2026-12-24), and by 1.11 to 1.22 dB at every one of the five corners and eight crossings (``make crossings``, 2026-12-24), so the fault is caught.
+
+Crossings without the model
+---------------------------
+
+The first rerun of ``make crossings`` gave no model_gain figure at any corner, because the model bench found no ``build/model/coeva.osdi`` in a fresh clone. The target built the netlists and the layout but not the model. It now builds the model too, and the rerun gives model_gain at every crossing.
 
 Quad schematic fault no longer reaches the rows
 -----------------------------------------------

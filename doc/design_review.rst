@@ -78,7 +78,7 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor
      - None in this release. The tracking device runs near threshold and the degenerated pair is less switched at 0.6 V when hot, so it passes on less of the tail current. A tracking device 16 times the replica's width gave the same spread of drive against need (scratch run). Both aims of the control law are met at every corner.
-     - gain_monotonic and gain_full at every corner, in CI, and the crossings (``make crossings``)
+     - gain_monotonic and gain_full at every corner, in CI, and the crossings (``make crossings``, 2026-12-24: smallest step 0.025 dB with slow devices on fast passives at -40 C, and gain_full at least 4.77 dB)
    * - B2
      - In 30 mismatch samples at ff_cold the smallest step is 0.0189 dB (sample 11), under the 0.02 dB aim of the control law, while the nominal is 0.027 dB. The row's samples run at tt, where the worst is 0.089 dB.
      - minor

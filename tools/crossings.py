@@ -65,10 +65,14 @@ def report(name):
     if missing:
         raise SystemExit(f"error: no figure at {', '.join(sorted(missing))} in {values}")
 
-    # take each row's verdict over all corners from signoff's own report
-    items = json.loads(verdicts.read_text())["checks"]["spec"]["items"]
+    # take each row's verdict over all corners, and each planted fault's, from signoff's own report
+    checks = json.loads(verdicts.read_text())["checks"]
+    items = checks["spec"]["items"]
     lines.append("")
     lines += [f"  {item['status']:5s} {item['name']}: {item['text']}" for item in items]
+    if "faults" in checks:
+        lines.append("")
+        lines += [f"  {item['status']:5s} fault {item['name']}: {item['text']}" for item in checks["faults"]["items"]]
     failed = [item["name"] for item in items if item["status"] != "pass"]
     return lines, failed
 

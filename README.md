@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/coeva.toml` and `signoff run si
 | im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -55.9 dBc | -54.1 dBc | ff_cold | model | met (stretch) |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
 
-The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, only the one drawn in the layout is caught. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. The control interface's degeneration slip moves model_gain by 2.4 to 3.4 dB at three corners, but the model's control fit fails on the offset curve at tt and ff_hot, so it is a listed miss too. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds the rows at eight crossings outside the five corners from an earlier design, before the tracking control law and the model's new fit, and was not rerun for this release.
+The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, two are caught: the one drawn in the layout, and the control interface's degeneration slip, which moves model_gain by 1.1 to 1.2 dB at every corner. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with the model bench (`make crossings` on 2026-12-24), and every row is met there.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
