@@ -67,12 +67,14 @@ def report(name):
 
     # take each row's verdict over all corners, and each planted fault's, from signoff's own report
     checks = json.loads(verdicts.read_text())["checks"]
+    for section in ("spec", "faults"):
+        if section not in checks:
+            raise SystemExit(f"error: {verdicts} has no {section} check")
     items = checks["spec"]["items"]
     lines.append("")
     lines += [f"  {item['status']:5s} {item['name']}: {item['text']}" for item in items]
-    if "faults" in checks:
-        lines.append("")
-        lines += [f"  {item['status']:5s} fault {item['name']}: {item['text']}" for item in checks["faults"]["items"]]
+    lines.append("")
+    lines += [f"  {item['status']:5s} fault {item['name']}: {item['text']}" for item in checks["faults"]["items"]]
     failed = [item["name"] for item in items if item["status"] != "pass"]
     return lines, failed
 
