@@ -65,13 +65,17 @@ RUN ?= the last sign-off run in build/signoff
 datasheet-rows:
 	$(PYTHON) tools/datasheet_rows.py --run "$(RUN)" --output doc/datasheet_rows.rst
 
-# draw the core into build/layout/coeva_core.gds
+# draw every cell that has a layout script into build/layout/CELL.gds
 # The recipe checks for a fresh GDS because Magic exits 0 even when the
 # script stops on an error.
+LAYOUTS := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/coeva_*.tcl)))
+
 layout:
 	rm -rf build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/coeva_core.tcl </dev/null
-	@test -s build/layout/coeva_core.gds || { echo "layout: no build/layout/coeva_core.gds was written" >&2; exit 1; }
+	@for cell in $(LAYOUTS); do \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+		test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds was written" >&2; exit 1; }; \
+	done
 
 # plot the drawn core for the documents
 layout-plot: layout

@@ -1,5 +1,7 @@
 # COEVA core layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Device sizes in um, as in the coeva_gm and coeva_quad schematics
 set gm_width 200
 set gm_length 0.6
@@ -55,31 +57,12 @@ set devices [dict create \
         $quad_length $dummy_count vss vss vss]]
 set all_rows [concat $tail_rows [list $gm_row $quad_bottom $quad_top]]
 
-# Helpers in um on the 5 nm grid
-proc on_grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
 set wires {}
 
 proc wire {net layer x1 y1 x2 y2} {
     global wires
     rect $layer $x1 $y1 $x2 $y2
     lappend wires [list $net $layer $x1 $y1 $x2 $y2]
-}
-
-proc via {level x1 y1 x2 y2} {
-    set margin 0.06
-    rect m$level [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    rect m[expr {$level + 1}] [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    rect via$level $x1 $y1 $x2 $y2
 }
 
 # Drop a metal3 riser from the lowest metal2 wire of a net to its highest,
@@ -103,13 +86,6 @@ proc riser {net x {y2 ""}} {
             via 2 $left $bottom $right $top
         }
     }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    global port_order
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    label $name c $layer
-    port make [expr {[lsearch -exact $port_order $name] + 1}]
 }
 
 # Count the units of each device, so each unit gets its share of fingers
