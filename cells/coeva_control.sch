@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_control: control pair and drive loads} 380 -940 0 0 0.5 0.5 {}
-T {estimated wire loads} 1540 -420 0 0 0.22 0.22 {layer=4}
 T {5.2 kohm load, common-mode
 drop D of about 0.38 V} 660 -690 0 0 0.22 0.22 {}
 T {5.2 kohm load, matches RC1} 1040 -690 0 1 0.22 0.22 {}
@@ -60,12 +59,6 @@ N 380 -780 520 -780 {}
 N 520 -780 1180 -780 {}
 N 380 -40 850 -40 {}
 N 850 -70 850 -40 {}
-N 1560 -330 1560 -350 {}
-N 1560 -270 1560 -250 {}
-N 1700 -330 1700 -350 {}
-N 1700 -270 1700 -250 {}
-N 1840 -330 1840 -350 {}
-N 1840 -270 1840 -250 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -420 0 0 {name=M7
 L=1
 W=240
@@ -160,15 +153,3 @@ C {devices/lab_pin.sym} 850 -200 1 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/ipin.sym} 380 -130 0 0 {name=p15 lab=bias_control}
 C {devices/iopin.sym} 380 -780 0 1 {name=p16 lab=vdd}
 C {devices/iopin.sym} 380 -40 0 1 {name=p17 lab=vss}
-C {devices/capa.sym} 1560 -300 0 0 {name=C1
-value=5f}
-C {devices/lab_pin.sym} 1560 -350 1 0 {name=l18 sig_type=std_logic lab=e_p}
-C {devices/lab_pin.sym} 1560 -250 3 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 -300 0 0 {name=C2
-value=5f}
-C {devices/lab_pin.sym} 1700 -350 1 0 {name=l20 sig_type=std_logic lab=e_n}
-C {devices/lab_pin.sym} 1700 -250 3 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1840 -300 0 0 {name=C3
-value=10f}
-C {devices/lab_pin.sym} 1840 -350 1 0 {name=l22 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1840 -250 3 0 {name=l23 sig_type=std_logic lab=vss}
