@@ -1,0 +1,419 @@
+# COEVA control interface layout
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# Device sizes in um, as in the coeva_control schematic
+set pair_width 240
+set pair_length 1
+set pair_fingers 24
+set tail_width 240
+set tail_length 1
+set tail_fingers 24
+set resistor_width 2.85
+set degeneration_length 24
+set load_length 45.3
+set shunt_length 47.2
+
+# Unit order of each transistor row, left to right
+set tail_row {T T T T}
+set pair_bottom {dummy M7 M8 M8 M7 dummy}
+set pair_top {dummy M8 M7 M7 M8 dummy}
+
+# Resistor rows bottom up: name, length, left head net, right head net
+set degeneration_rows [list \
+    [list dummy $degeneration_length vss vss] \
+    [list RE2 $degeneration_length tail e_n] \
+    [list RE1 $degeneration_length e_p tail] \
+    [list dummy $degeneration_length vss vss]]
+set load_rows [list \
+    [list dummy $load_length vss vss] \
+    [list RC2 $load_length vdd drive_p] \
+    [list RS $shunt_length drive_n drive_p] \
+    [list RC1 $load_length drive_n vdd] \
+    [list dummy $load_length vss vss]]
+
+# Spacings in um
+set unit_gap 0.6
+set block_gap 2.4
+set gate_track 0.6
+set gate_track_gap 0.4
+set track_width 0.5
+set riser_width 0.6
+set resistor_pitch [expr {$resistor_width + 0.48}]
+
+# Riser columns in um from the axis
+# drive_x lies where the load heads and the longer shunt's heads overlap.
+set drive_x 24.125
+set source_x 13.0
+set tail_x 15.7
+set vdd_x 27.0
+set ring_half 29.2
+
+# Devices: model, total width, length, fingers, drain, gate, source
+set devices [dict create \
+    M7 [list nfet_01v8_lvt $pair_width $pair_length $pair_fingers drive_n control_p e_p] \
+    M8 [list nfet_01v8_lvt $pair_width $pair_length $pair_fingers drive_p control_n e_n] \
+    T [list nfet_01v8_lvt $tail_width $tail_length $tail_fingers tail bias_control vss] \
+    dummy [list nfet_01v8_lvt [expr {4 * $pair_width / $pair_fingers}] $pair_length 4 vss vss vss]]
+
+set wires {}
+
+proc wire {net layer x1 y1 x2 y2} {
+    global wires
+    rect $layer $x1 $y1 $x2 $y2
+    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# Run a metal3 riser from y1 to y2, with a via to each metal2 wire of its net
+# that it crosses
+proc riser {net x y1 y2} {
+    global wires riser_width
+    set x1 [expr {$x - $riser_width / 2}]
+    set x2 [expr {$x + $riser_width / 2}]
+    rect m3 $x1 $y1 $x2 $y2
+    foreach item [lsearch -all -inline -index 0 $wires $net] {
+        lassign $item wire_net layer wx1 wy1 wx2 wy2
+        if {$layer ne "m2"} continue
+        set left [expr {max($x1, $wx1) + 0.07}]
+        set right [expr {min($x2, $wx2) - 0.07}]
+        set bottom [expr {max($y1, $wy1) + 0.07}]
+        set top [expr {min($y2, $wy2) - 0.07}]
+        if {$right - $left >= 0.28 && $top - $bottom >= 0.28} {
+            via 2 $left $bottom $right $top
+        }
+    }
+}
+
+# Span of the metal2 wires of a net, as {bottom top}
+proc net_span {net} {
+    global wires
+    set own [lsearch -all -inline -index 0 $wires $net]
+    set bottom [lindex [lsort -real -index 3 $own] 0 3]
+    set top [lindex [lsort -real -index 5 $own] end 5]
+    return [list $bottom $top]
+}
+
+# Count the units of each device, so each unit gets its share of fingers
+set unit_count [dict create]
+foreach row [list $tail_row $pair_bottom $pair_top] {
+    foreach name $row {dict incr unit_count $name}
+}
+
+# Make one transistor unit cell, gate contacts on one side only
+proc unit_cell {name side} {
+    global devices unit_count
+    lassign [dict get $devices $name] model width length fingers
+    set unit_fingers [expr {$fingers / [dict get $unit_count $name]}]
+    set finger_width [expr {double($width) / $fingers}]
+    set top [expr {$side eq "top"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+        w $finger_width l $length nf $unit_fingers guard 0 \
+        topc $top botc [expr {1 - $top}]]
+    return [list $cell $finger_width $length $unit_fingers]
+}
+
+# Place one transistor row and strap its sources and drains to metal2 tracks
+#   tracks lists the nets of the tracks over the row, bottom up
+#   returns the gate strip edge, the units as {name x ...} and the track spans
+proc mos_row {row y side tracks} {
+    global devices unit_gap track_width dummy_straps
+    set pitch_extra [expr {2 * [dict get $sky130::ruleset gate_to_diffcont]}]
+    set pad_offset [dict get $sky130::ruleset gate_to_polycont]
+
+    # size the units and the row
+    set units {}
+    set row_width [expr {-$unit_gap}]
+    foreach name $row {
+        lassign [unit_cell $name $side] cell finger_width length fingers
+        set pitch [expr {$length + $pitch_extra}]
+        set half [expr {$fingers * $pitch / 2 + 0.145}]
+        lappend units [list $name $cell $length $fingers $pitch $half]
+        set row_width [expr {$row_width + 2 * $half + $unit_gap}]
+    }
+
+    # place the units
+    set center_y [expr {$y + $finger_width / 2}]
+    set x [expr {-$row_width / 2}]
+    set placed {}
+    foreach unit $units {
+        lassign $unit name cell length fingers pitch half
+        set center_x [on_grid [expr {$x + $half}]]
+        box values ${center_x}um [on_grid $center_y]um ${center_x}um [on_grid $center_y]um
+        getcell $cell child 0 0
+        lappend placed [list $name $center_x $length $fingers $pitch $half]
+        set x [expr {$x + 2 * $half + $unit_gap}]
+    }
+
+    # lay the tracks over the working units
+    set active [lsearch -all -inline -not -index 0 $placed dummy]
+    set left [expr {[lindex $active 0 1] - [lindex $active 0 5]}]
+    set right [expr {[lindex $active end 1] + [lindex $active end 5]}]
+    set slot [expr {($finger_width - 0.2) / [llength $tracks]}]
+    set track_y [dict create]
+    set index 0
+    foreach net $tracks {
+        set middle [expr {$y + 0.1 + ($index + 0.5) * $slot}]
+        set bottom [expr {$middle - $track_width / 2}]
+        set top [expr {$middle + $track_width / 2}]
+        wire $net m2 $left $bottom $right $top
+        dict set track_y $net [list $bottom $top]
+        incr index
+    }
+
+    # strap the gates, and each column to its track
+    set pad_y [expr {$side eq "top" ? $center_y + $finger_width / 2 + $pad_offset \
+        : $center_y - $finger_width / 2 - $pad_offset}]
+    foreach unit $placed {
+        lassign $unit name center_x length fingers pitch half
+        lassign [dict get $devices $name] model width unit_length total drain gate source
+        set first [expr {$center_x - $fingers * $pitch / 2}]
+        set pad_half [expr {$length / 2 - 0.02}]
+        rect m1 [expr {$first + $pitch / 2 - $pad_half}] [expr {$pad_y - 0.115}] \
+            [expr {$first + $fingers * $pitch - $pitch / 2 + $pad_half}] [expr {$pad_y + 0.115}]
+
+        if {$name eq "dummy"} {
+            # short gate, drain and source of the dummy, and take it to the ring
+            set block_bottom [expr {$side eq "top" ? $center_y - $finger_width / 2 : $pad_y - 0.115}]
+            set block_top [expr {$side eq "top" ? $pad_y + 0.115 : $center_y + $finger_width / 2}]
+            set block_left [expr {$first - 0.115}]
+            set block_right [expr {$first + $fingers * $pitch + 0.115}]
+            rect m1 $block_left $block_bottom $block_right $block_top
+            lappend dummy_straps [list $block_left $block_right \
+                [expr {$center_y - 1}] [expr {$center_y + 1}]]
+            continue
+        }
+
+        # count columns from the outer end, so the two halves mirror
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set outer [expr {$center_x > 0 ? $fingers - $column : $column}]
+            set net [expr {$outer % 2 == 0 ? $source : $drain}]
+            set column_x [expr {$first + $column * $pitch}]
+            lassign [dict get $track_y $net] bottom top
+            via 1 [expr {$column_x - 0.13}] [expr {$bottom + 0.06}] \
+                [expr {$column_x + 0.13}] [expr {$top - 0.06}]
+        }
+    }
+    set edge [expr {$side eq "top" ? $pad_y + 0.115 : $pad_y - 0.115}]
+    return [list $edge $placed $track_y]
+}
+
+# Run a metal1 stub from each unit's gate strip to its gate track
+#   shift moves the stub toward the axis, so that the two pair rows never
+#   put stubs on the same column of the shared gate channel
+proc gate_stubs {placed edge side track_y shift} {
+    global devices
+    foreach unit $placed {
+        lassign $unit name center_x
+        if {$name eq "dummy"} continue
+        set center_x [expr {$center_x > 0 ? $center_x - $shift : $center_x + $shift}]
+        set gate [lindex [dict get $devices $name] 5]
+        lassign [dict get $track_y $gate] bottom top
+        if {$side eq "top"} {
+            rect m1 [expr {$center_x - 0.25}] [expr {$edge - 0.2}] [expr {$center_x + 0.25}] $top
+        } else {
+            rect m1 [expr {$center_x - 0.25}] $bottom [expr {$center_x + 0.25}] [expr {$edge + 0.2}]
+        }
+        via 1 [expr {$center_x - 0.19}] [expr {$bottom + 0.06}] \
+            [expr {$center_x + 0.19}] [expr {$top - 0.06}]
+    }
+}
+
+# Lay a substrate tap strip across the ring
+proc tap_strip {y} {
+    global ring_half
+    rect li -$ring_half [expr {$y - 0.085}] $ring_half [expr {$y + 0.085}]
+    rect psc [expr {-$ring_half + 0.5}] [expr {$y - 0.085}] \
+        [expr {$ring_half - 0.5}] [expr {$y + 0.085}]
+    rect psd -$ring_half [expr {$y - 0.2}] $ring_half [expr {$y + 0.2}]
+}
+
+# Place resistor rows, bodies horizontal, and pad their heads on metal2
+#   dummies get both heads strapped to the ring on metal1
+#   returns the top of the block
+proc resistor_rows {rows y} {
+    global resistor_width resistor_pitch ring_half
+    foreach row $rows {
+        lassign $row name length left right
+        set center_y [expr {$y + $resistor_width / 2}]
+        set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 \
+            w $resistor_width l $length guard 0]
+        box values 0um [on_grid $center_y]um 0um [on_grid $center_y]um
+        getcell $cell 90 child 0 0
+        set head_x [expr {($length - 0.16) / 2 + 1.08}]
+        foreach net [list $left $right] x [list -$head_x $head_x] {
+            if {$net eq "vss"} {
+                set outer [expr {$x < 0 ? -$ring_half : $ring_half}]
+                rect m1 [expr {min($x, $outer)}] [expr {$center_y - 0.9}] \
+                    [expr {max($x, $outer)}] [expr {$center_y + 0.9}]
+                continue
+            }
+            via 1 [expr {$x - 0.7}] [expr {$center_y - 1.0}] [expr {$x + 0.7}] [expr {$center_y + 1.0}]
+            wire $net m2 [expr {$x - 0.76}] [expr {$center_y - 1.06}] \
+                [expr {$x + 0.76}] [expr {$center_y + 1.06}]
+        }
+        set y [expr {$y + $resistor_pitch}]
+    }
+    return [expr {$y - 0.48}]
+}
+
+# Start the cell
+file mkdir build/layout
+cd build/layout
+load coeva_control
+units internal
+snap internal
+set port_order {control_p control_n drive_p drive_n bias_control vdd vss}
+set dummy_straps {}
+
+# Place the degeneration resistors, interdigitated between end dummies
+puts "coeva_control: degeneration"
+set degeneration_y 0
+set y [resistor_rows $degeneration_rows $degeneration_y]
+
+# Take each tail head out to its own riser column
+foreach index {1 2} side {left right} {
+    set center_y [expr {$degeneration_y + $index * $resistor_pitch + $resistor_width / 2}]
+    set head_x [expr {($degeneration_length - 0.16) / 2 + 1.08}]
+    if {$side eq "left"} {
+        wire tail m2 [expr {-$tail_x - 0.4}] [expr {$center_y - 0.5}] -$head_x [expr {$center_y + 0.5}]
+    } else {
+        wire tail m2 $head_x [expr {$center_y - 0.5}] [expr {$tail_x + 0.4}] [expr {$center_y + 0.5}]
+    }
+}
+tap_strip [expr {$y + $block_gap / 2}]
+set y [expr {$y + $block_gap + 0.4}]
+
+# Place the tail row, gates toward the degeneration
+puts "coeva_control: tail"
+lassign [mos_row $tail_row $y bottom {tail vss}] edge placed
+set tail_left [expr {[lindex $placed 0 1] - [lindex $placed 0 5]}]
+set bias_x [expr {$tail_left - 1.4}]
+rect m1 [expr {$bias_x - 0.5}] $edge [lindex $placed end 1] [expr {$edge + 0.23}]
+rect m1 [expr {$bias_x - 0.5}] $edge [expr {$bias_x + 0.5}] [expr {$y + 4}]
+set bias_pin [list [expr {$bias_x - 0.5}] $edge [expr {$bias_x + 0.5}] [expr {$y + 4}]]
+set y [expr {$y + double($tail_width) / $tail_fingers}]
+tap_strip [expr {$y + $block_gap / 2}]
+set y [expr {$y + $block_gap}]
+
+# Place the pair rows about the gate channel, in common centroid
+puts "coeva_control: pair"
+lassign [mos_row $pair_bottom $y top {e_n e_p drive_n drive_p}] edge bottom_placed bottom_tracks
+set channel_y [expr {$edge + 0.35}]
+set gate_y [dict create]
+foreach net {control_n control_p} {
+    wire $net m2 -$ring_half $channel_y $ring_half [expr {$channel_y + $gate_track}]
+    dict set gate_y $net [list $channel_y [expr {$channel_y + $gate_track}]]
+    set channel_y [expr {$channel_y + $gate_track + $gate_track_gap}]
+}
+gate_stubs $bottom_placed $edge top $gate_y -0.5
+set y [expr {$channel_y - $gate_track_gap + 0.35 + 0.44}]
+lassign [mos_row $pair_top $y bottom {drive_n drive_p e_n e_p}] edge top_placed top_tracks
+gate_stubs $top_placed $edge bottom $gate_y 0.5
+set y [expr {$y + double($pair_width) / $pair_fingers}]
+
+# Extend each row's drive tracks out to their riser columns, mirrored
+foreach track_y [list $bottom_tracks $top_tracks] {
+    lassign [dict get $track_y drive_n] bottom top
+    wire drive_n m2 [expr {-$drive_x - 0.4}] $bottom -$source_x $top
+    lassign [dict get $track_y drive_p] bottom top
+    wire drive_p m2 $source_x $bottom [expr {$drive_x + 0.4}] $top
+}
+tap_strip [expr {$y + $block_gap / 2}]
+set y [expr {$y + $block_gap}]
+
+# Place the loads and the shunt between end dummies
+puts "coeva_control: loads"
+set load_y $y
+set load_top [resistor_rows $load_rows $load_y]
+
+# Take the vdd heads out to the vdd rails, and strap the rails over the block
+# Both rails run the same span, so that each passes two drive heads of its side
+foreach index {1 3} side {left right} {
+    set center_y [expr {$load_y + $index * $resistor_pitch + $resistor_width / 2}]
+    set head_x [expr {($load_length - 0.16) / 2 + 1.08}]
+    if {$side eq "left"} {
+        wire vdd m2 [expr {-$vdd_x - 0.3}] [expr {$center_y - 0.5}] -$head_x [expr {$center_y + 0.5}]
+    } else {
+        wire vdd m2 $head_x [expr {$center_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$center_y + 0.5}]
+    }
+}
+set rail_bottom [expr {$load_y + $resistor_pitch + $resistor_width / 2 - 0.5}]
+set strap_y [expr {$load_top + 0.8}]
+wire vdd m2 [expr {-$vdd_x - 0.3}] $rail_bottom [expr {-$vdd_x + 0.3}] [expr {$strap_y + 1.2}]
+wire vdd m2 [expr {$vdd_x - 0.3}] $rail_bottom [expr {$vdd_x + 0.3}] [expr {$strap_y + 1.2}]
+wire vdd m2 [expr {-$vdd_x - 0.3}] $strap_y [expr {$vdd_x + 0.3}] [expr {$strap_y + 1.2}]
+set cell_top [expr {$strap_y + 1.2 + 1.0}]
+
+# Drop the risers; each pair of them runs the same span, so the two sides
+# see the same metal and cross the same tracks
+puts "coeva_control: risers"
+set drive_bottom [expr {min([lindex [net_span drive_n] 0], [lindex [net_span drive_p] 0])}]
+set drive_top [expr {max([lindex [net_span drive_n] 1], [lindex [net_span drive_p] 1])}]
+riser drive_n -$drive_x $drive_bottom $drive_top
+riser drive_p $drive_x $drive_bottom $drive_top
+set source_bottom [expr {min([lindex [net_span e_p] 0], [lindex [net_span e_n] 0])}]
+set source_top [expr {max([lindex [net_span e_p] 1], [lindex [net_span e_n] 1])}]
+riser e_p -$source_x $source_bottom $source_top
+riser e_n $source_x $source_bottom $source_top
+set tail_bottom [lindex [net_span tail] 0]
+set tail_top [lindex [net_span tail] 1]
+riser tail -$tail_x $tail_bottom $tail_top
+riser tail $tail_x $tail_bottom $tail_top
+
+# Ring the cell with substrate taps on vss
+puts "coeva_control: substrate ring"
+set ring_bottom [expr {$degeneration_y - 1.5}]
+set ring_top $cell_top
+box values [on_grid -$ring_half]um [on_grid $ring_bottom]um [on_grid $ring_half]um [on_grid $ring_top]um
+sky130::subconn_guard_draw
+foreach {x1 y1 x2 y2} [list \
+    -$ring_half $ring_bottom $ring_half $ring_bottom \
+    -$ring_half $ring_top $ring_half $ring_top \
+    -$ring_half $ring_bottom -$ring_half $ring_top \
+    $ring_half $ring_bottom $ring_half $ring_top] {
+    if {$y1 == $y2} {
+        box values [on_grid [expr {$x1 + 0.5}]]um [on_grid [expr {$y1 - 0.085}]]um \
+            [on_grid [expr {$x2 - 0.5}]]um [on_grid [expr {$y1 + 0.085}]]um
+    } else {
+        box values [on_grid [expr {$x1 - 0.085}]]um [on_grid [expr {$y1 + 0.5}]]um \
+            [on_grid [expr {$x1 + 0.085}]]um [on_grid [expr {$y2 - 0.5}]]um
+    }
+    sky130::mcon_draw
+    rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+}
+
+# Tie the pair dummies and the tail sources to the ring
+foreach strap $dummy_straps {
+    lassign $strap left right bottom top
+    if {$left < 0} {
+        rect m1 -$ring_half $bottom $right $top
+    } else {
+        rect m1 $left $bottom $ring_half $top
+    }
+}
+foreach item [lsearch -all -inline -index 0 $wires vss] {
+    lassign $item net layer x1 y1 x2 y2
+    rect m2 -$ring_half $y1 $ring_half $y2
+    foreach x [list -$ring_half $ring_half] {
+        via 1 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
+    }
+}
+
+# Label the ports in order
+lassign [dict get $gate_y control_p] bottom top
+pin control_p m2 -$ring_half $bottom [expr {-$ring_half + 1}] $top
+lassign [dict get $gate_y control_n] bottom top
+pin control_n m2 [expr {$ring_half - 1}] $bottom $ring_half $top
+pin drive_p m3 [expr {$drive_x - $riser_width / 2}] [expr {$drive_top - 1}] \
+    [expr {$drive_x + $riser_width / 2}] $drive_top
+pin drive_n m3 [expr {-$drive_x - $riser_width / 2}] [expr {$drive_top - 1}] \
+    [expr {-$drive_x + $riser_width / 2}] $drive_top
+pin bias_control m1 {*}$bias_pin
+pin vdd m2 [expr {-$vdd_x - 0.3}] $strap_y [expr {$vdd_x + 0.3}] [expr {$strap_y + 1.2}]
+pin vss m1 [expr {-$ring_half - 0.5}] $ring_bottom [expr {-$ring_half + 0.5}] $ring_top
+
+# Write the GDS
+puts "coeva_control: writing coeva_control.gds"
+gds write coeva_control.gds
+puts "coeva_control: done"
+quit -noprompt
