@@ -9,17 +9,11 @@ T {own isolated p-well, body at the
 source, 250 uA puts the output pole
 near 1 GHz into 0.5 pF, below the
 load and quad source poles} 650 -560 0 0 0.2 0.2 {}
-T {estimated p-well to
-deep n-well junction,
-deep n-well at vdd} 795 -355 0 0 0.2 0.2 {}
 T {250 uA sink} 650 -270 0 0 0.22 0.22 {}
 T {own isolated p-well, body at the
 source, 250 uA puts the output pole
 near 1 GHz into 0.5 pF, below the
 load and quad source poles} 1650 -560 0 0 0.2 0.2 {}
-T {estimated p-well to
-deep n-well junction,
-deep n-well at vdd} 1795 -355 0 0 0.2 0.2 {}
 T {250 uA sink} 1650 -270 0 0 0.22 0.22 {}
 N 380 -500 480 -500 {}
 N 520 -530 520 -660 {}
@@ -30,10 +24,7 @@ N 520 -470 520 -440 {}
 N 520 -470 520 -440 {}
 N 520 -440 520 -380 {}
 N 520 -380 520 -280 {}
-N 520 -380 780 -380 {}
-N 780 -380 900 -380 {}
-N 780 -420 780 -380 {}
-N 780 -480 780 -660 {}
+N 520 -380 900 -380 {}
 N 380 -250 480 -250 {}
 N 520 -250 560 -250 {}
 N 560 -250 560 -190 {}
@@ -48,19 +39,14 @@ N 1520 -470 1520 -440 {}
 N 1520 -470 1520 -440 {}
 N 1520 -440 1520 -380 {}
 N 1520 -380 1520 -280 {}
-N 1520 -380 1780 -380 {}
-N 1780 -380 1900 -380 {}
-N 1780 -420 1780 -380 {}
-N 1780 -480 1780 -660 {}
+N 1520 -380 1900 -380 {}
 N 1480 -250 1460 -250 {}
 N 1520 -250 1560 -250 {}
 N 1560 -250 1560 -190 {}
 N 1560 -190 1520 -190 {}
 N 1520 -220 1520 -190 {}
 N 300 -660 520 -660 {}
-N 520 -660 780 -660 {}
-N 780 -660 1520 -660 {}
-N 1520 -660 1780 -660 {}
+N 520 -660 1520 -660 {}
 N 300 -100 520 -100 {}
 N 520 -100 1520 -100 {}
 N 520 -190 520 -100 {}
@@ -93,8 +79,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 780 -450 0 0 {name=CJ1
-value=125f}
 C {devices/ipin.sym} 380 -500 0 0 {name=p1 lab=load_p}
 C {devices/opin.sym} 900 -380 0 0 {name=p2 lab=out_p}
 C {devices/ipin.sym} 380 -250 0 0 {name=p3 lab=bias_buffer}
@@ -126,8 +110,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/capa.sym} 1780 -450 0 0 {name=CJ2
-value=125f}
 C {devices/ipin.sym} 1380 -500 0 0 {name=p4 lab=load_n}
 C {devices/opin.sym} 1900 -380 0 0 {name=p5 lab=out_n}
 C {devices/lab_pin.sym} 1460 -250 0 0 {name=l6 sig_type=std_logic lab=bias_buffer}
