@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {coeva_bias: reference mirror and bias diodes} 160 -880 0 0 0.5 0.5 {}
-T {estimated wire load} 655 -345 0 0 0.22 0.22 {layer=4}
 T {reference diode,
 20 uA from the testbench} 150 -265 0 1 0.22 0.22 {}
 T {copies 20 uA into
@@ -65,8 +64,6 @@ N 500 -600 460 -600 {}
 N 460 -600 460 -660 {}
 N 460 -660 500 -660 {}
 N 500 -630 500 -660 {}
-N 500 -420 640 -420 {}
-N 640 -360 640 -340 {}
 N 880 -600 860 -600 {}
 N 920 -600 960 -600 {}
 N 960 -600 960 -660 {}
@@ -215,9 +212,6 @@ spiceprefix=X
 }
 C {devices/ipin.sym} 160 -320 0 0 {name=p1 lab=iref}
 C {devices/lab_pin.sym} 500 -420 0 0 {name=l2 sig_type=std_logic lab=pmir}
-C {devices/capa.sym} 640 -390 0 0 {name=C1
-value=5f}
-C {devices/lab_pin.sym} 640 -340 3 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=P1
 L=1
 W=8
