@@ -77,9 +77,11 @@ layout:
 		test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds was written" >&2; exit 1; }; \
 	done
 
-# plot the drawn core for the documents
+# plot each drawn cell for the documents
 layout-plot: layout
-	$(PYTHON_EXE) tools/plot_layout.py build/layout/coeva_core.gds doc/coeva_core_layout.png
+	@for cell in $(LAYOUTS); do \
+		$(PYTHON_EXE) tools/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 pytest: netlists layout model
 	$(PYTHON) -m pytest -v tests

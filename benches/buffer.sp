@@ -3,7 +3,7 @@
 * supply and buffer bias from the 20 uA reference
 vdd vdd 0 {vdd}
 iref vdd bias_buffer 20u
-xdb bias_buffer bias_buffer 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xdb bias_buffer bias_buffer 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4.1 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78 nrd=0.0707 nrs=0.0707 sa=0 sb=0 sd=0
 
 * inputs at the load-node level, through the core's load resistance
 vsrcp src_p 0 dc {vdd - 0.43} ac 0.5

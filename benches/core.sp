@@ -3,7 +3,7 @@
 * supply and gm bias from the 20 uA reference
 vdd vdd 0 {vdd}
 iref vdd bias_gm 20u
-xdg bias_gm bias_gm 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xdg bias_gm bias_gm 0 0 sky130_fd_pr__nfet_01v8 L=1.5 W=18.5 nf=2 ad=2.6825 as=5.365 pd=19.08 ps=38.16 nrd=0.01568 nrs=0.01568 sa=0 sb=0 sd=0
 
 * input, 100 ohm per side at 1.0 V
 vemfp emf_p 0 dc 1.0 ac 0.5

@@ -12,8 +12,10 @@ the pfet diode} 610 -265 0 0 0.22 0.22 {}
 T {pfet mirror diode} 445 -565 0 1 0.22 0.22 {}
 T {20 uA into the
 gm tail diode} 1050 -625 0 0 0.22 0.22 {}
-T {1/30 of a gm tail,
-600 uA per tail} 1050 -265 0 0 0.22 0.22 {}
+T {600/1.5 tail over 18.5, not 20, because
+the tails sit near 0.25 V against the diode's
+0.7 V and M0 copies short, so each tail
+runs near 600 uA, 30 times iref} 1050 -265 0 0 0.22 0.22 {}
 T {20 uA into the
 quad replica} 1450 -625 0 0 0.22 0.22 {}
 T {lvt replica of one quad
@@ -35,8 +37,10 @@ T {1/8 of the control tail
 (240/1), both lvt} 2580 -265 0 0 0.22 0.22 {}
 T {20 uA into the
 buffer sink diode} 1850 -625 0 0 0.22 0.22 {}
-T {2/25 of a buffer
-sink, 250 uA} 1850 -265 0 0 0.22 0.22 {}
+T {50/0.5 sink over 4.1, not 4, because
+the 4 um finger carries less current per um
+than the sinks' 25 um fingers, so each
+sink runs near 250 uA} 1850 -265 0 0 0.22 0.22 {}
 T {Mirror ratios follow the power budget (core 1.2 mA, control about 0.14 mA, buffers 2 x 0.25 mA, bias 0.1 mA).
 Every diode has the L of the sinks it feeds, so the ratio is set by W alone. The control tail alone is set by the
 quad replica branch, whose current times res_high_po tracks the quad's overdrive across process and temperature.} 160 -30 0 0 0.25 0.25 {}
@@ -228,7 +232,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 -240 0 0 {name=DG
 L=1.5
-W=20
+W=18.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +292,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -240 0 0 {name=DB
 L=0.5
-W=4
+W=4.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

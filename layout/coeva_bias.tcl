@@ -19,13 +19,13 @@ set devices [dict create \
     PC {1 bias_control track vdd}]
 
 # Rows from the bottom up: model, finger width, length, units, tracks, gate tracks
-# DG and DC keep the 10 um fingers and the length of the tails that they feed, and
-# every device sits unrotated with its gate contacts on top, as the tails do in the
-# core. DB keeps the sinks' length only, since its 4 um finger is set by the schematic.
+# DG and DC keep the length and nearly the finger width of the tails that they feed,
+# and every device sits unrotated with its gate contacts on top, as the tails do in
+# the core. DB keeps the sinks' length only, since its narrow finger is set by the schematic.
 set rows {
     {nfet_01v8_lvt 10 1 {dummy DC dummy} {vss bias_control} {bias_control}}
-    {nfet_01v8 10 1.5 {dummy DG dummy} {vss bias_gm} {bias_gm}}
-    {nfet_01v8 4 0.5 {dummy DB dummy} {vss bias_buffer} {bias_buffer}}
+    {nfet_01v8 9.25 1.5 {dummy DG dummy} {vss bias_gm} {bias_gm}}
+    {nfet_01v8 4.1 0.5 {dummy DB dummy} {vss bias_buffer} {bias_buffer}}
     {nfet_01v8 4 1 {dummy D0 M0 dummy} {vss iref pmir} {iref}}
     {nfet_01v8_lvt 4.8 0.7 {dummy MX MR MX dummy} {vss degen track replica} {replica}}
 }

@@ -31,9 +31,10 @@ SPOT_MHZ = 100
 NOISE_RATIO_RANGE = (0.95, 1.05)
 REDUCED_DB = 20
 DEPTH_TOLERANCE_DB = 0.05
-NETLIST = "extracted core (coeva_core drawn and extracted, bias, control and buffer cells from schematics)"
-SHORT_NETLIST = "extracted core, other cells schematic"
-SNAPSHOT_NETLISTS = ["coeva_bias.spice", "coeva_control.spice", "coeva_core.spice", "coeva_buffer.spice"]
+CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
+NETLIST = "all four cells drawn and extracted (bias, control, core and buffer)"
+SHORT_NETLIST = "all cells extracted"
+SNAPSHOT_NETLISTS = [f"{cell}.spice" for cell in CELLS]
 
 BENCHES = """
 # benches for the datasheet records, kept out of the rows
@@ -101,7 +102,7 @@ def layout_records(path):
 
 
 def take_snapshot():
-    """Copy the netlists and the drawn core into build/datasheet, where no other run rebuilds them."""
+    """Copy the netlists and the drawn cells into build/datasheet, where no other run rebuilds them."""
     folder = ROOT / "build" / "datasheet"
     shutil.rmtree(folder / "xschem", ignore_errors=True)
     shutil.rmtree(folder / "layout", ignore_errors=True)
@@ -112,10 +113,11 @@ def take_snapshot():
         if not source.exists():
             raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make netlists first")
         shutil.copy2(source, folder / "xschem" / netlist)
-    source = ROOT / "build" / "layout" / "coeva_core.gds"
-    if not source.exists():
-        raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make layout first")
-    shutil.copy2(source, folder / "layout" / "coeva_core.gds")
+    for cell in CELLS:
+        source = ROOT / "build" / "layout" / f"{cell}.gds"
+        if not source.exists():
+            raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make layout first")
+        shutil.copy2(source, folder / "layout" / f"{cell}.gds")
 
 
 def snapshot_changes():
@@ -126,9 +128,10 @@ def snapshot_changes():
         current = ROOT / "build" / "xschem" / netlist
         if not current.exists() or current.read_bytes() != (folder / "xschem" / netlist).read_bytes():
             changed.append(f"build/xschem/{netlist}")
-    current = ROOT / "build" / "layout" / "coeva_core.gds"
-    if not current.exists() or layout_records(current) != layout_records(folder / "layout" / "coeva_core.gds"):
-        changed.append("build/layout/coeva_core.gds")
+    for cell in CELLS:
+        current = ROOT / "build" / "layout" / f"{cell}.gds"
+        if not current.exists() or layout_records(current) != layout_records(folder / "layout" / f"{cell}.gds"):
+            changed.append(f"build/layout/{cell}.gds")
     return changed
 
 
@@ -139,7 +142,7 @@ def write_config():
     # point the include at the locked limits in signoff/, and the cells at the snapshot
     replacements = [('include = "signoff/', f'include = "{ROOT}/signoff/'),
                     ('schematic = "build/xschem/{cell}.spice"', 'schematic = "build/datasheet/xschem/{cell}.spice"'),
-                    ('layout = "build/layout/coeva_core.gds"', 'layout = "build/datasheet/layout/coeva_core.gds"')]
+                    ('layout = "build/layout/{cell}.gds"', 'layout = "build/datasheet/layout/{cell}.gds"')]
     for old, new in replacements:
         if text.count(old) != 1:
             raise SystemExit(f"error: signoff/coeva.toml holds '{old}' {text.count(old)} times where 1 is expected")
@@ -177,9 +180,10 @@ def netlist_of(folder):
     text = cells.read_text()
     if ".subckt coeva_core" not in text:
         return "kit resistors alone"
-    if "* coeva_core, extracted" in text:
+    extracted = [cell for cell in CELLS if f"* {cell}, extracted" in text]
+    if extracted == CELLS:
         return NETLIST
-    return "schematic core"
+    return "extracted " + (", ".join(extracted) if extracted else "none") + ", other cells schematic"
 
 
 def checked_run(folder, files, names):
@@ -542,8 +546,8 @@ def main():
             f"# Made by `{command}` on {date} in {minutes:.0f} minutes",
             "# (`make datasheet-figures` runs the same script with no options),",
             f"# with one `signoff sim` call on build/datasheet/{NAME}.toml for each bench and corner. Every run of",
-            "# the whole VGA simulates coeva_core as its drawn and extracted layout and the bias, control and",
-            "# buffer cells as schematics, all copied from build/xschem and build/layout when the run began.",
+            "# the whole VGA simulates the bias, control, core and buffer cells as their drawn and extracted",
+            "# layouts, copied from build/xschem and build/layout when the run began.",
             "# These benches are not rows and are not part of CI.",
             ""]
     if changed:

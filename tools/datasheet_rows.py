@@ -13,11 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # where each row's figure comes from, in the datasheet's words
 SOURCES = {
-    "model_gain": "model against the whole VGA, extracted core",
+    "model_gain": "model against the whole VGA, all cells extracted",
     "im3_stretch": "model",
+    "bias_ratio": "bias alone, extracted",
+    "drive_margin": "control interface alone, extracted",
     "core_bandwidth": "core alone, extracted",
+    "buffer_pole": "buffers alone, extracted",
 }
-WHOLE_VGA = "whole VGA, extracted core"
+WHOLE_VGA = "whole VGA, all cells extracted"
+BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 
 
 class RowsError(Exception):
@@ -107,15 +111,16 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the figures, in words")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--vga-values", type=Path, default=ROOT / "build/signoff/coeva/spec/values.csv")
-    parser.add_argument("--core-values", type=Path, default=ROOT / "build/signoff/coeva_core/spec/values.csv")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff",
+                        help="folder of the sign-off runs, one subfolder for each configuration")
     arguments = parser.parse_args(argv)
 
     try:
-        print(f"datasheet rows: reading {arguments.vga_values} and {arguments.core_values}", file=sys.stderr)
-        configurations = [
-            (read_specs(ROOT / "signoff/coeva.limits.toml"), read_values(arguments.vga_values)),
-            (read_specs(ROOT / "signoff/coeva_core.toml"), read_values(arguments.core_values)),
-        ]
+        print(f"datasheet rows: reading {arguments.vga_values} and the block runs in {arguments.runs}",
+              file=sys.stderr)
+        configurations = [(read_specs(ROOT / "signoff/coeva.limits.toml"), read_values(arguments.vga_values))]
+        configurations += [(read_specs(ROOT / f"signoff/{block}.toml"),
+                            read_values(arguments.runs / block / "spec" / "values.csv")) for block in BLOCKS]
         rows = table(configurations)
     except RowsError as error:
         print(f"datasheet rows: error: {error}", file=sys.stderr)

@@ -44,8 +44,8 @@ TONE_GAIN_BAND_DB = 1.0
 GAIN_FLOOR_DB = -40
 CONTROL_TOLERANCE = 1e-6
 
-TRANSISTORS = ("the whole VGA on transistors, with coeva_core as its drawn and extracted layout "
-               "and the bias, control and buffer cells as schematics")
+TRANSISTORS = ("the whole VGA on transistors, with the bias, control, core and buffer cells "
+               "as their drawn and extracted layouts")
 MODEL = "the behavioural model (model/coeva.va) with the parameters fitted at the same corner"
 
 
@@ -319,7 +319,7 @@ def plot_gain(records, path):
     gain_axes.legend(handles=handles, loc="lower right", fontsize=7, ncol=2)
     gain_axes.set_ylim(GAIN_FLOOR_DB, top + 3)
     gain_axes.set_ylabel("gain at 100 MHz (dB)")
-    gain_axes.set_title("COEVA gain against control, transistors (extracted core) and model", fontsize=9)
+    gain_axes.set_title("COEVA gain against control, transistors (all cells extracted) and model", fontsize=9)
     gain_axes.grid(True, alpha=0.4)
 
     # shade the allowed band around zero error
@@ -359,7 +359,7 @@ def plot_im3(records, path):
     axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("tone level, peak differential per tone (mV)")
     axes.set_ylabel("IM3 at the output (dBc)")
-    axes.set_title("COEVA two-tone IM3 at full control, 95 and 105 MHz, extracted core and model", fontsize=9)
+    axes.set_title("COEVA two-tone IM3 at full control, 95 and 105 MHz, all cells extracted, and model", fontsize=9)
     axes.legend(handles=handles, fontsize=7, loc="lower right", ncol=2)
     axes.grid(True, alpha=0.4)
     figure.tight_layout()
@@ -421,7 +421,7 @@ def records_text(records, failures, figures, date, seconds):
             f"The model_gain row allows at most {GAIN_BAND_DB} dB of gain error at the control point, and the "
             f"im3_stretch row at most {IM3_LINE_DBC} dBc with {IM3_MARK_MV} mV per tone.", "",
             "The model's null is exact and is floored at -180 dB, while the transistors' null is set by the small "
-            "asymmetry of the extracted core. The 0 V point is therefore left out of the largest difference and of "
+            "asymmetry of the extracted cells. The 0 V point is therefore left out of the largest difference and of "
             "the lower panel of the gain figure, and is listed on its own.", ""]
     text.append("Every corner was rerun and both figures were made." if not failures
                 else "Some steps failed. They are listed under Failures.")

@@ -18,7 +18,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot the gain_control bench's curve.")
     parser.add_argument("data", type=Path, help="gain_control.txt written by the bench")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--title", default="COEVA gain against control, extracted core, tt")
+    parser.add_argument("--title", default="COEVA gain against control, all cells extracted, tt")
     arguments = parser.parse_args()
 
     try:
