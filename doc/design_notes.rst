@@ -31,7 +31,7 @@ The following attempts were scratch runs on the schematic with 10 fF estimated w
 - A follower sink of 250 uA, which puts the output pole near 1 GHz and makes it the dominant pole, gave a spread of 7.6 to 8.8 % with a full-gain bandwidth of at least 743 MHz, but left the offset change at 14.6 mV.
 - The same follower with a quad of 26/0.5 gave a spread of at most 7.8 % and an offset change of 19.5 mV.
 
-The fix combines the last three levers. The quad's offset at a fixed source pole improves with current, because its DC sensitivity falls with 1/L and with the square root of the current, while its source pole depends on Vov over L squared. So the core current is doubled to 1.2 mA (gm pair 200/0.6, tails 600/1.5, degeneration 300 ohm), the quad is 72/0.7 at twice the current, the loads are 0.7 kohm (L = 5.5 um, which also keeps the load drop near 0.4 V), and the followers run at 250 uA with a 20/0.18 follower and a 50/0.5 sink, so that the output pole dominates and hides most of the quad's movement. On the schematic this gives a spread of 8.8 % at ss_cold, a full-gain bandwidth of at least 676 MHz (ff_hot), an offset change of 10.75 mV in the worst of 30 samples and 3.40 mW at tt (sign-off run, schematic netlists without the wire estimates inside the core). Each of the four design aims for the schematic (spread at most 10 %, offset change at most 12 mV, full-gain bandwidth at least 600 MHz, power at most 8 mW) is met there. The output pole near 1 GHz departs on purpose from the buffer-pole budget of at least 2 GHz in the COEVA architecture (section Gain, linearity and bandwidth budgets), and the core current departs from its 0.6 mA power budget, with the supply power still at a quarter of its limit.
+The fix combines the last three levers. The quad's offset at a fixed source pole improves with current, because its DC sensitivity falls with 1/L and with the square root of the current, while its source pole depends on Vov over L squared. So the core current is doubled to 1.2 mA (gm pair 200/0.6, tails 600/1.5, degeneration 300 ohm), the quad is 72/0.7 at twice the current, the loads are 0.7 kohm (L = 5.5 um, which also keeps the load drop near 0.4 V), and the followers run at 250 uA with a 20/0.18 follower and a 50/0.5 sink, so that the output pole dominates and hides most of the quad's movement. On the schematic this gives a spread of 8.8 % at ss_cold, a full-gain bandwidth of at least 676 MHz (ff_hot), an offset change of 10.75 mV in the worst of 30 samples and 3.40 mW at tt (sign-off run, schematic netlists without the wire estimates inside the core). Each of the four design aims for the schematic (spread at most 10 %, offset change at most 12 mV, full-gain bandwidth at least 600 MHz, power at most 8 mW) is met there. The output pole near 1 GHz departed on purpose from the buffer-pole budget of at least 2 GHz in the COEVA architecture (section Gain, linearity and bandwidth budgets), which the plan's review later revised to a window of 0.8 to 1.3 GHz (review item R13), and the core current departs from its 0.6 mA power budget, with the supply power still at a quarter of its limit.
 
 Offset change with a short quad
 -------------------------------
@@ -41,7 +41,7 @@ A quad of 24/0.5, chosen for bandwidth, gave an offset change of 17.3 mV in the 
 Transient gain error from the well junction diode
 -------------------------------------------------
 
-The gain bench read 6.54 dB with a 10 ps step and 7.27 dB with 2 ps, against 7.25 dB in AC, and the phase moved by 3 degrees with the step. The residual of the output against a fitted sine was a periodic staircase of about 2 mV. It came from the kit's parasitic p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``), placed to model each follower's isolated well, which ngspice reports with "IKR too small" and which steps in transient. Removing it made the residual 2 nV. The well junction is now an estimated 125 fF capacitor from each output to vdd, the value of that diode in AC at the 1.3 V reverse bias it sees. The transient gain now agrees with AC to 0.003 dB at tt.
+The gain bench read 6.54 dB with a 10 ps step and 7.27 dB with 2 ps, against 7.25 dB in AC, and the phase moved by 3 degrees with the step. The residual of the output against a fitted sine was a periodic staircase of about 2 mV. It came from the kit's parasitic p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``), placed to model each follower's isolated well, which ngspice reports with "IKR too small" and which steps in transient. Removing it made the residual 2 nV. The well junction then became an estimated 125 fF capacitor from each output to vdd, the value of that diode in AC at the 1.3 V reverse bias it sees, and the transient gain agreed with AC to 0.003 dB at tt. Once the buffers were drawn, the extracted junction took the capacitor's place (see Drawn control interface, buffers and bias).
 
 Repeated last time point
 ------------------------
@@ -111,6 +111,44 @@ Quad schematic fault no longer reaches the rows
 -----------------------------------------------
 
 The planted fault that labels M6's drain load_p in the quad schematic was caught by function_typical while the core was simulated from its schematic. Once the rows ran on the extracted core, the patched schematic no longer reached them, and the fault run reported that no item went from pass to fail. The schematic is now only the reference that LVS holds the layout to, so the same patch is also planted in the core's own configuration, where LVS refuses it, and the same slip drawn in the layout script fails function_typical. The schematic fault stays in the whole VGA's configuration as a listed miss in ``signoff/pending``.
+
+Drawn control interface, buffers and bias
+-----------------------------------------
+
+The control interface, the buffers and the bias network are drawn by ``layout/coeva_control.tcl``, ``layout/coeva_buffer.tcl`` and ``layout/coeva_bias.tcl``, and each has a configuration of its own with one row. Figures named "block run" come from ``signoff run`` on that configuration, and figures named "whole run" from ``signoff run signoff/coeva.toml`` with all four cells extracted, both of 2026-12-24. Each cell lost its estimated capacitors when it was drawn: C1 to C3 of the control interface, C1 of the bias network, and the buffers' well junctions CJ1 and CJ2.
+
+Bias mirrors off their budgeted ratios
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn bias network missed its own row at ss_cold, with the worst output 11.31 % from its budgeted ratio (11.54 % on the schematic) against 10 %. The gm tails ran at 26.6 and 27.2 times the reference there, against 30, for three reasons. M0 copied only 0.95 of the reference, because its drain sits at 0.35 V while D0's sits at 0.82 V. P1 copied 0.94 of it. The tails' drains near 0.2 V, against the diode's 0.71 V, cost another 6 % through channel-length modulation. The buffer sinks ran 9 % high, because DB's 4 um finger carries less current per um than the sinks' 25 um fingers, which puts a sink at 1.11 to 1.20 times its share at equal drain voltage. The fix sizes the diodes against these errors: DG is 18.5/1.5 instead of 20/1.5, and DB 4.1/0.5 instead of 4/0.5. The worst output is now 5.9 % off at ss_cold, and 2.0 % at tt (block run). A trial with DB at 4.2 um gave 5.8 %, but took the buffer sinks 5.8 % low at ff_hot and the buffer pole there to 834 MHz, so 4.1 um was kept. In the whole run the core now draws its budgeted 1.2 mA, the power rose from 3.46 to 3.59 mW, the full gain at ff_hot from 4.80 to 4.82 dB and the worst input 1 dB compression point from 340 to 359 mV (ff_cold), while the worst bandwidth spread rose from 11.9 to 12.3 % (ss_cold). The figures before the change come from a whole run with the four drawn cells and the first bias sizes. The operating-point record (``make operating-point`` after the change) puts the low-side gm tail 58 mV from triode at ss_cold, against 66 mV before, and the control tail's 56 mV at ss_hot is still the smallest margin.
+
+Well junction of the buffers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 125 fF estimate from each output to vdd was about five times the junction of the drawn well. Each follower's isolated p-well is 57.7 um2 with a perimeter of 35.1 um, for which the kit's p-well to deep n-well diode gives 35.2 fF at zero bias and 25.0 fF at the 1.23 V reverse bias of tt (28.7 fF at ss_cold and 20.2 fF at ff_hot). The extracted netlist holds the junction as capacitance only, with no diode, but Magic's sky130A technology file carries only an area term for it, so the extraction puts 9.5 fF between the p-well and the deep n-well, about 38 % of the kit's value, at every corner. No capacitor was added to make up the difference. With the kit's diode added in AC on top of the extraction (a one-off run, which counts the junction about twice), the output pole was 961, 1100 and 842 MHz at tt, ss_cold and ff_hot, against 999, 1152 and 868 MHz from the extraction alone with the first bias sizes, so the buffer row holds with either value. With the estimate gone, the whole VGA's full-gain bandwidth at ff_hot rose from 654 to 748 MHz, and the worst bandwidth spread from 11.2 to 11.9 % (ss_cold), before the bias change.
+
+A slow ramp of load_p from 0.8 to 1.8 V over 10 us on the extracted buffer gave a largest second difference of the output of 0.03 uV at tt, ss_cold and ff_hot, with no "IKR too small" warning. The same ramp with the kit's diode added stepped by up to 1.6 mV, so the staircase of that diode does not reach the extracted cell.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+- At L = 0.18 um the kit's transistor generator alternates the gate contacts between the top and the bottom of the fingers, whatever its topc and botc settings say. The follower's bottom pad ran its poly across the body tap ring and made a parasitic transistor, so LVS found six devices in the buffer. A metal1 loop now joins the top and bottom pads, clear of the ring.
+- Two metal1 spacing errors in the buffer, at the load input's via and at the gate loop, were mended by moving the via above the pad row and the loop out to 1.1 um.
+- The first drawn control interface put 0.6 fF (1.3 %) more on drive_n than on drive_p, because both pair rows placed drive_p next to the gate channel and the two vdd rails ran different spans. The two rows now take their tracks in opposite orders and the rails share one span, which gives 48.92 and 48.99 fF.
+- The first bias script placed every row over the first, because the row procedure returned a variable that the unit loop had overwritten.
+- RB's top head lay under the pfet row's full-width tracks, so LVS found degen shorted to vdd. RB now stands lower, with its top head under the degen track alone.
+
+Control schematic fault no longer reaches the rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the control interface extracted, the planted slip in its schematic (RE1 at 22 um) no longer reached model_gain, and the fault run reported that no item went from pass to fail. As with the quad's schematic fault, it stays in the whole VGA's configuration as a listed miss in ``signoff/pending``, LVS in the control interface's own configuration refuses it, and the same slip drawn in the layout (control_layout_degeneration_length) goes beside it. The first draft of that drawn slip left RE1's shorter heads short of the riser columns, so e_p was open and LVS found unmatched nets rather than the resistor's length. The stretched head pads are now drawn as wires of their nets, so that the risers drop vias onto them, and LVS then reports only RE1's length. The drawn slip moves model_gain by 1.11 dB at tt (``signoff sim signoff/coeva.toml model`` on a patched copy).
+
+Records on the drawn cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings``, ``make model-records`` and ``make datasheet-figures`` were rerun with all four cells drawn and extracted (2026-12-24). Every row, the whole VGA's and each block's own, is met at the eight crossings, and the thinnest block row there is the control interface's drive margin at 1.007 (fs, 1.71 V, 85 C). The model is within 0.079 dB of the transistors from 10 mV to 0.6 V of control at every corner. Its two-tone IM3 at 50 mV per tone is within 0.96 dB of the transistors at ss_hot (-55.79 against -56.75 dBc), against 0.17 dB on the earlier cells, which still meets the 1 dB aim of the records. The transistors' IM3 at ss_hot improved by 0.5 dB while the model's moved the other way by 0.3 dB. The cause was not looked into.
+
+While these records were copied into the datasheet, its table of the gain law at tt turned out to hold the law from before the tracking control law (0.36 dB at 0.15 V of control and 5.49 dB at 0.3 V, against -4.90 and 1.55 dB in the records of that release). The table had been typed from an earlier record and was not retyped when the law changed. It now holds the law of this release's records.
 
 Behavioural model
 -----------------

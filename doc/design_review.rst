@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law and the model (R11 and R12). The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
+The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
 
-The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 2026-12-24 with the drawn core extracted and the bias, control and buffer cells as schematics, the run behind the results table of the README, unless another run is named.
+The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 2026-12-24 with all four cells drawn and extracted, the run behind the results table of the README, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - offset_shift at tt, worst of 30 samples, near 17 mV, because the offset budget took half the quad's DC slope.
      - serious
      - The quad term is budgeted with the full DC slope. The core runs at 1.2 mA with a quad of 72/0.7 (50 um2), a gm pair of 200/0.6 and tails of 600/1.5.
-     - offset_shift row, 30 fixed-seed samples at tt, in CI (7.17 mV, sample 7)
+     - offset_shift row, 30 fixed-seed samples at tt, in CI (7.60 mV, sample 11)
    * - R2
      - gain_range_mismatch at tt near 22 to 25 dB, because split control tails put their mismatch into the drive.
      - serious
      - One control tail and a 2.7 kohm res_high_po in each source. The control devices are 240/1 (240 um2).
-     - gain_range_mismatch row, 30 samples at tt, in CI (40.4 dB, sample 3)
+     - gain_range_mismatch row, 30 samples at tt, in CI (41.6 dB, sample 9)
    * - R3
      - Control at 0.6 V switches the control pair fully, so resistor loads alone give twice the common-mode drop as drive and move the drive common mode.
      - serious
      - nfet_01v8_lvt control pair and a res_high_po shunt between drive_p and drive_n that sets the full-scale drive.
-     - gain_monotonic and output_cm_shift at every corner, in CI (0.027 dB at ff_cold, 0.065 mV at ss_hot)
+     - gain_monotonic and output_cm_shift at every corner, in CI (0.031 dB at ff_cold, 0.076 mV at ss_hot)
    * - R4
      - ss_hot at 1.71 V with 200 mV peak input leaves the gm pair and the fully-on quad device a window of about 25 mV.
      - serious
      - The quad is sized for a peak Vov under 0.31 V at ss_hot (0.257 V in the record), and D minus A is set near 0.25 V.
-     - input_p1db and gain_full at every corner in CI (341 mV at ff_cold), and the operating-point record (``make operating-point``, 2026-12-24)
+     - input_p1db and gain_full at every corner in CI (359 mV at ff_cold), and the operating-point record (``make operating-point``, 2026-12-24)
    * - R5
      - gain_full at ff_hot near 2.4 to 3.0 dB with the followers' bodies at vss.
      - serious
      - Each follower sits in its own isolated p-well with its body tied to its source.
-     - gain_full at every corner, in CI (4.77 dB at ff_hot)
+     - gain_full at every corner, in CI (4.82 dB at ff_hot)
    * - R6
      - gain_full at ff_hot loses 2.5 dB when the drive is set from the quad's DC split rather than its small-signal steering.
      - serious
@@ -48,12 +48,12 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - The gm tail sinks sit near 0.15 V on the low side at ss_cold with 200 mV of input.
      - minor
      - Tails of 600/1.5 at a Vov near 0.07 V.
-     - input_p1db at ss_cold, in CI, and the operating-point record (66 mV of margin at ss_cold)
+     - input_p1db at ss_cold, in CI, and the operating-point record (58 mV of margin at ss_cold, ``make operating-point`` after the bias change, 2026-12-24)
    * - R8
      - The quad source pole falls with the larger quad, which narrows the bandwidth and widens the spread between full and reduced gain.
      - minor
      - Quad length 0.7 um, and a follower pole near 1 GHz that dominates and hides most of the quad's movement.
-     - bandwidth_full and bandwidth_match at every corner, in CI (654 MHz at ff_hot, 11.2 % at ss_cold)
+     - bandwidth_full and bandwidth_match at every corner, in CI (749 MHz at ff_hot, 12.3 % at ss_cold)
    * - R9
      - A swapped pin pair passes every magnitude row.
      - minor
@@ -68,17 +68,22 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - The knee of the gain law moved by about two times across the corners. The full-scale drive followed the resistor corner while the quad's need followed its overdrive, so the smallest gain step was 0.0016 dB at ss_cold and the off quad device still carried 43 uA at ff_hot.
      - serious
      - The control tail comes from a bias branch in which the overdrive of an lvt replica at the quad's density, less that of a device eight times wider, falls across a res_high_po of the control loads' width. The control pair has 2.7 kohm of degeneration, so it is still steering at 0.6 V.
-     - gain_monotonic and gain_full at every corner, in CI (smallest step 0.027 dB at ff_cold, gain_full 4.77 dB at ff_hot)
+     - gain_monotonic and gain_full at every corner, in CI (smallest step 0.031 dB at ff_cold, gain_full 4.82 dB at ff_hot)
    * - R12
      - A tanh of the drive read up to 1.0 dB low between 0.18 and 0.32 V of control and 0.9 dB high next to the null, so a model row per gain code would miss.
      - serious
      - The quad's steering is tanh of the drive over v_quad plus the cube of the drive over v_cubic, the third-order form of the square-law pair's small-signal steering (Analysis of a Balanced Analog Multiplier for an Arbitrary Number of Signed Inputs, section 3.2), fitted in dB to the core's block run at every corner.
      - model_gain in CI, and the model records over the whole control range at every corner (``make model-records``, 2026-12-24: within 0.072 dB from 10 mV to 0.6 V at every corner)
+   * - R13
+     - The buffer-pole budget asked for at least 2 GHz into 0.5 pF, while the design sits near 1 GHz so that the output pole dominates. A buffer row of 2 GHz fails at every corner, and meeting it exposes a bandwidth spread of 13 to 16 %.
+     - serious
+     - The budget is a window of 0.8 to 1.3 GHz, with the extracted well junction. The floor protects bandwidth_full and the ceiling keeps the output pole dominant over the quad's movement. The followers run at about 250 uA into 0.5 pF.
+     - buffer_pole row of the buffers' own configuration at tt, ss_cold and ff_hot (``signoff run signoff/coeva_buffer.toml``, 2026-12-24: 980, 1131 and 851 MHz)
    * - B1
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor
      - None in this release. The tracking device runs near threshold and the degenerated pair is less switched at 0.6 V when hot, so it passes on less of the tail current. A tracking device 16 times the replica's width gave the same spread of drive against need (scratch run). Both aims of the control law are met at every corner.
-     - gain_monotonic and gain_full at every corner, in CI, and the crossings (``make crossings``, 2026-12-24: smallest step 0.025 dB with slow devices on fast passives at -40 C, and gain_full at least 4.77 dB)
+     - gain_monotonic and gain_full at every corner, in CI, and the crossings (``make crossings``, 2026-12-24, all cells extracted: smallest step 0.028 dB with slow devices on fast passives at -40 C, and gain_full at least 4.82 dB)
    * - B2
      - In 30 mismatch samples at ff_cold the smallest step is 0.0189 dB (sample 11), under the 0.02 dB aim of the control law, while the nominal is 0.027 dB. The row's samples run at tt, where the worst is 0.089 dB.
      - minor
@@ -87,7 +92,7 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
    * - B3
      - The bias cell draws about 0.14 mA against the 0.1 mA of the power budget, since the replica branch adds about 37 uA.
      - minor
-     - None. The supply power is 3.46 mW at tt against the 14 mW limit.
-     - power row at tt, in CI (3.46 mW)
+     - None. The supply power is 3.59 mW at tt against the 14 mW limit.
+     - power row at tt, in CI (3.59 mW)
 
 The review of the change found every device of the new branch, the control pair and its tail saturated at control 0 and 0.6 V in 29 cases (the five corners, and every process at 1.71 and 1.89 V at -40 and 85 C, with slow devices on fast passives and fast devices on slow passives). The worst margin was the control tail's 45 mV with fs devices at 1.89 V and 85 C at the null. The branch holds no loop, and a 10 us supply ramp, a late reference and forced wrong states each settled to the same operating point at tt, ss_cold, ss_hot and ff_cold. Its mismatch moves the full-scale drive by 2.0 % (1 sigma, 30 samples at tt). Compression and bandwidth at the crossings, the hot corners' mismatch and the drawn bias and control cells were not part of that review.

@@ -50,12 +50,6 @@ set track_width 0.5
 
 set wires {}
 
-proc wire {net layer x1 y1 x2 y2} {
-    global wires
-    rect $layer $x1 $y1 $x2 $y2
-    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
-}
-
 # Drop a metal3 riser over the span of a net's metal2 wires, with a via to each
 proc riser {net x} {
     global wires riser_width
@@ -175,31 +169,12 @@ proc mos_row {row y supply} {
 }
 
 # Lay a substrate tap strip from the resistor column to the right side of the ring
-proc tap_strip {y} {
+proc right_tap_strip {y} {
     global strip_left ring_right
     rect li $strip_left [expr {$y - 0.085}] $ring_right [expr {$y + 0.085}]
     rect psc [expr {$strip_left + 0.3}] [expr {$y - 0.085}] \
         [expr {$ring_right - 0.5}] [expr {$y + 0.085}]
     rect psd $strip_left [expr {$y - 0.2}] $ring_right [expr {$y + 0.2}]
-}
-
-# Contact a guard ring drawn on the box's outline up to a metal1 ring
-proc ring_metal {left bottom right top} {
-    foreach {x1 y1 x2 y2} [list \
-        $left $bottom $right $bottom \
-        $left $top $right $top \
-        $left $bottom $left $top \
-        $right $bottom $right $top] {
-        if {$y1 == $y2} {
-            box values [on_grid [expr {$x1 + 0.5}]]um [on_grid [expr {$y1 - 0.085}]]um \
-                [on_grid [expr {$x2 - 0.5}]]um [on_grid [expr {$y1 + 0.085}]]um
-        } else {
-            box values [on_grid [expr {$x1 - 0.085}]]um [on_grid [expr {$y1 + 0.5}]]um \
-                [on_grid [expr {$x1 + 0.085}]]um [on_grid [expr {$y2 - 0.5}]]um
-        }
-        sky130::mcon_draw
-        rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    }
 }
 
 # Start the cell
@@ -230,7 +205,7 @@ puts "coeva_bias: nfet rows"
 set y 0
 foreach row $rows {
     set top [mos_row $row $y vss]
-    tap_strip [expr {$top + 0.6}]
+    right_tap_strip [expr {$top + 0.6}]
     set y [expr {$top + 1.5}]
 }
 

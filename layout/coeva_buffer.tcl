@@ -102,29 +102,6 @@ proc track {side x pitch role x1 x2 y} {
     }
 }
 
-# Put contacts and metal1 along the sides of a tap ring given by its centre lines
-proc ring_metal {x1 y1 x2 y2 sides width} {
-    set half [expr {$width / 2}]
-    foreach side $sides {
-        switch $side {
-            left   {set edge [list $x1 $y1 $x1 $y2]}
-            right  {set edge [list $x2 $y1 $x2 $y2]}
-            bottom {set edge [list $x1 $y1 $x2 $y1]}
-            top    {set edge [list $x1 $y2 $x2 $y2]}
-        }
-        lassign $edge a b c d
-        if {$b == $d} {
-            box values [on_grid [expr {$a + 0.5}]]um [on_grid [expr {$b - 0.085}]]um \
-                [on_grid [expr {$c - 0.5}]]um [on_grid [expr {$b + 0.085}]]um
-        } else {
-            box values [on_grid [expr {$a - 0.085}]]um [on_grid [expr {$b + 0.5}]]um \
-                [on_grid [expr {$a + 0.085}]]um [on_grid [expr {$d - 0.5}]]um
-        }
-        sky130::mcon_draw
-        rect m1 [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
-    }
-}
-
 # Start the cell
 file mkdir build/layout
 cd build/layout

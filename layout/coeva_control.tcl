@@ -58,12 +58,6 @@ set devices [dict create \
 
 set wires {}
 
-proc wire {net layer x1 y1 x2 y2} {
-    global wires
-    rect $layer $x1 $y1 $x2 $y2
-    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
-}
-
 # Run a metal3 riser from y1 to y2, with a via to each metal2 wire of its net
 # that it crosses
 proc riser {net x y1 y2} {
@@ -218,14 +212,6 @@ proc gate_stubs {placed edge side track_y shift} {
     }
 }
 
-# Lay a substrate tap strip across the ring
-proc tap_strip {y} {
-    global ring_half
-    rect li -$ring_half [expr {$y - 0.085}] $ring_half [expr {$y + 0.085}]
-    rect psc [expr {-$ring_half + 0.5}] [expr {$y - 0.085}] \
-        [expr {$ring_half - 0.5}] [expr {$y + 0.085}]
-    rect psd -$ring_half [expr {$y - 0.2}] $ring_half [expr {$y + 0.2}]
-}
 
 # Place resistor rows, bodies horizontal, and pad their heads on metal2
 #   dummies get both heads strapped to the ring on metal1
@@ -366,21 +352,7 @@ set ring_bottom [expr {$degeneration_y - 1.5}]
 set ring_top $cell_top
 box values [on_grid -$ring_half]um [on_grid $ring_bottom]um [on_grid $ring_half]um [on_grid $ring_top]um
 sky130::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-    -$ring_half $ring_bottom $ring_half $ring_bottom \
-    -$ring_half $ring_top $ring_half $ring_top \
-    -$ring_half $ring_bottom -$ring_half $ring_top \
-    $ring_half $ring_bottom $ring_half $ring_top] {
-    if {$y1 == $y2} {
-        box values [on_grid [expr {$x1 + 0.5}]]um [on_grid [expr {$y1 - 0.085}]]um \
-            [on_grid [expr {$x2 - 0.5}]]um [on_grid [expr {$y1 + 0.085}]]um
-    } else {
-        box values [on_grid [expr {$x1 - 0.085}]]um [on_grid [expr {$y1 + 0.5}]]um \
-            [on_grid [expr {$x1 + 0.085}]]um [on_grid [expr {$y2 - 0.5}]]um
-    }
-    sky130::mcon_draw
-    rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-}
+ring_metal -$ring_half $ring_bottom $ring_half $ring_top
 
 # Tie the pair dummies and the tail sources to the ring
 foreach strap $dummy_straps {

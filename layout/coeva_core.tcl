@@ -59,12 +59,6 @@ set all_rows [concat $tail_rows [list $gm_row $quad_bottom $quad_top]]
 
 set wires {}
 
-proc wire {net layer x1 y1 x2 y2} {
-    global wires
-    rect $layer $x1 $y1 $x2 $y2
-    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
-}
-
 # Drop a metal3 riser from the lowest metal2 wire of a net to its highest,
 # or to y2, with a via to each wire of the net that it crosses
 proc riser {net x {y2 ""}} {
@@ -232,15 +226,6 @@ proc gate_tracks {nets y half_width} {
     return $track_y
 }
 
-# Lay a substrate tap strip across the ring, since no n-diffusion may sit
-# more than 15 um from a tap
-proc tap_strip {y} {
-    global ring_half
-    rect li -$ring_half [expr {$y - 0.085}] $ring_half [expr {$y + 0.085}]
-    rect psc [expr {-$ring_half + 0.5}] [expr {$y - 0.085}] \
-        [expr {$ring_half - 0.5}] [expr {$y + 0.085}]
-    rect psd -$ring_half [expr {$y - 0.2}] $ring_half [expr {$y + 0.2}]
-}
 
 # Start the cell
 file mkdir build/layout
@@ -384,21 +369,7 @@ set ring_bottom [expr {-$ring_clearance - 0.3}]
 set ring_top [expr {$cell_top + 0.3}]
 box values [on_grid -$ring_half]um [on_grid $ring_bottom]um [on_grid $ring_half]um [on_grid $ring_top]um
 sky130::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-    -$ring_half $ring_bottom $ring_half $ring_bottom \
-    -$ring_half $ring_top $ring_half $ring_top \
-    -$ring_half $ring_bottom -$ring_half $ring_top \
-    $ring_half $ring_bottom $ring_half $ring_top] {
-    if {$y1 == $y2} {
-        box values [on_grid [expr {$x1 + 0.5}]]um [on_grid [expr {$y1 - 0.085}]]um \
-            [on_grid [expr {$x2 - 0.5}]]um [on_grid [expr {$y1 + 0.085}]]um
-    } else {
-        box values [on_grid [expr {$x1 - 0.085}]]um [on_grid [expr {$y1 + 0.5}]]um \
-            [on_grid [expr {$x1 + 0.085}]]um [on_grid [expr {$y2 - 0.5}]]um
-    }
-    sky130::mcon_draw
-    rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-}
+ring_metal -$ring_half $ring_bottom $ring_half $ring_top
 pin vss m1 [expr {-$ring_half - 0.5}] $ring_bottom [expr {-$ring_half + 0.5}] $ring_top
 
 # Tie the quad dummies and the tail sources to the ring

@@ -32,3 +32,43 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make [expr {$index + 1}]
 }
+
+# Contact a tap ring along the given sides of its centre lines, with metal1 of the given width
+proc ring_metal {x1 y1 x2 y2 {sides {bottom top left right}} {width 1.0}} {
+    set half [expr {$width / 2}]
+    foreach side $sides {
+        switch $side {
+            left   {set edge [list $x1 $y1 $x1 $y2]}
+            right  {set edge [list $x2 $y1 $x2 $y2]}
+            bottom {set edge [list $x1 $y1 $x2 $y1]}
+            top    {set edge [list $x1 $y2 $x2 $y2]}
+        }
+        lassign $edge a b c d
+        if {$b == $d} {
+            box values [on_grid [expr {$a + 0.5}]]um [on_grid [expr {$b - 0.085}]]um \
+                [on_grid [expr {$c - 0.5}]]um [on_grid [expr {$b + 0.085}]]um
+        } else {
+            box values [on_grid [expr {$a - 0.085}]]um [on_grid [expr {$b + 0.5}]]um \
+                [on_grid [expr {$a + 0.085}]]um [on_grid [expr {$d - 0.5}]]um
+        }
+        sky130::mcon_draw
+        rect m1 [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+    }
+}
+
+# Paint a wire and note its net, so that risers can find it
+proc wire {net layer x1 y1 x2 y2} {
+    global wires
+    rect $layer $x1 $y1 $x2 $y2
+    lappend wires [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# Lay a substrate tap strip across the ring, since no n-diffusion may sit
+# more than 15 um from a tap
+proc tap_strip {y} {
+    global ring_half
+    rect li -$ring_half [expr {$y - 0.085}] $ring_half [expr {$y + 0.085}]
+    rect psc [expr {-$ring_half + 0.5}] [expr {$y - 0.085}] \
+        [expr {$ring_half - 0.5}] [expr {$y + 0.085}]
+    rect psd -$ring_half [expr {$y - 0.2}] $ring_half [expr {$y + 0.2}]
+}

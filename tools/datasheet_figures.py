@@ -32,7 +32,7 @@ NOISE_RATIO_RANGE = (0.95, 1.05)
 REDUCED_DB = 20
 DEPTH_TOLERANCE_DB = 0.05
 CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
-NETLIST = "all four cells drawn and extracted (bias, control, core and buffer)"
+NETLIST = "extracted cells (bias, control, core and buffer, all four drawn and extracted)"
 SHORT_NETLIST = "all cells extracted"
 SNAPSHOT_NETLISTS = [f"{cell}.spice" for cell in CELLS]
 
@@ -355,7 +355,7 @@ def resistor_section(results, failures):
              "",
              "One res_high_po of the load size (W = 2.85 um, L = 5.5 um) in each form that the rows simulate",
              "(sky130_fd_pr__res_high_po in the schematics, sky130_fd_pr__res_high_po_2p85 in the extracted",
-             "core) is fed from a noiseless current source. Its .noise output density at 100 MHz is compared",
+             "cells) is fed from a noiseless current source. Its .noise output density at 100 MHz is compared",
              "with 4kTR at the corner temperature, where R is the real part of its impedance.",
              ""]
     rows, silent = [], []

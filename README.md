@@ -1,6 +1,6 @@
 # COEVA
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.2 to 7.1 % and its pole rises by 8.2 to 12.2 % over the five corners (`python3 tools/datasheet_figures.py --simulations 3` on 2026-12-24, extracted core), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-24, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
 ```
                          iref (20 uA)
@@ -17,51 +17,56 @@ COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on
 
 ## Results
 
-The figures below come from `signoff run signoff/coeva.toml` and `signoff run signoff/coeva_core.toml`, run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with the core (gm pair, tails, degeneration, quad and loads) as its drawn layout, extracted with capacitance, and with the bias, control and buffer cells as schematics. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners, or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_typical, full-gain over null output | at least 30 dB | 92.2 dB | 92.2 dB | tt | extracted core | met |
-| function, every corner | at least 30 dB | 92.2 dB | 90.7 dB | ss_hot | extracted core | met |
-| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.03 dB | 4.77 dB | ff_hot | extracted core | met |
-| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.108 dB | 0.027 dB | ff_cold | extracted core | met |
-| gain_range, full over zero control | at least 30 dB | 92.2 dB | 90.7 dB | ss_hot | extracted core | met |
-| gain_range_mismatch, worst of 30 samples | at least 26 dB | 40.4 dB | 40.4 dB | tt sample 3 | extracted core | met |
-| bandwidth_full | at least 300 MHz | 780 MHz | 654 MHz | ff_hot | extracted core | met |
-| bandwidth_reduced, 20 dB below full | at least 300 MHz | 850 MHz | 694 MHz | ff_hot | extracted core | met |
-| bandwidth_match | at most 15 % | 8.9 % | 11.2 % | ss_cold | extracted core | met |
-| bandwidth_full_stretch | at least 500 MHz | 780 MHz | 654 MHz | ff_hot | extracted core | met (stretch) |
-| output_cm_shift | at most 20 mV | 0.037 mV | 0.065 mV | ss_hot | extracted core | met |
-| input_p1db, 100 MHz | at least 200 mV | 383 mV | 341 mV | ff_cold | extracted core | met |
-| offset_shift, worst of 30 samples | at most 15 mV | 7.17 mV | 7.17 mV | tt sample 7 | extracted core | met |
-| power, tt only | at most 14 mW | 3.46 mW | 3.46 mW | tt | extracted core | met |
-| model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.015 dB | 0.034 dB | ss_cold | model against extracted core | met |
-| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -55.9 dBc | -54.1 dBc | ff_cold | model | met (stretch) |
-| core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1742 MHz | 1578 MHz | ff_hot | extracted core | met |
+| function_typical, full-gain over null output | at least 30 dB | 92.4 dB | 92.4 dB | tt | whole VGA, all four cells extracted | met |
+| function, every corner | at least 30 dB | 92.4 dB | 90.8 dB | ss_hot | whole VGA, all four cells extracted | met |
+| gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.11 dB | 4.82 dB | ff_hot | whole VGA, all four cells extracted | met |
+| gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.122 dB | 0.031 dB | ff_cold | whole VGA, all four cells extracted | met |
+| gain_range, full over zero control | at least 30 dB | 92.4 dB | 90.8 dB | ss_hot | whole VGA, all four cells extracted | met |
+| gain_range_mismatch, worst of 30 samples | at least 26 dB | 41.6 dB | 41.6 dB | tt sample 9 | whole VGA, all four cells extracted | met |
+| bandwidth_full | at least 300 MHz | 901 MHz | 749 MHz | ff_hot | whole VGA, all four cells extracted | met |
+| bandwidth_reduced, 20 dB below full | at least 300 MHz | 996 MHz | 806 MHz | ff_hot | whole VGA, all four cells extracted | met |
+| bandwidth_match | at most 15 % | 10.6 % | 12.3 % | ss_cold | whole VGA, all four cells extracted | met |
+| bandwidth_full_stretch | at least 500 MHz | 901 MHz | 749 MHz | ff_hot | whole VGA, all four cells extracted | met (stretch) |
+| output_cm_shift | at most 20 mV | 0.042 mV | 0.076 mV | ss_hot | whole VGA, all four cells extracted | met |
+| input_p1db, 100 MHz | at least 200 mV | 400 mV | 359 mV | ff_cold | whole VGA, all four cells extracted | met |
+| offset_shift, worst of 30 samples | at most 15 mV | 7.60 mV | 7.60 mV | tt sample 11 | whole VGA, all four cells extracted | met |
+| power, tt only | at most 14 mW | 3.59 mW | 3.59 mW | tt | whole VGA, all four cells extracted | met |
+| model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.013 dB | 0.034 dB | ss_cold | model against the whole VGA, all four cells extracted | met |
+| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -56.6 dBc | -55.0 dBc | ff_hot | model | met (stretch) |
+| bias_ratio, worst output current off its budgeted ratio (the bias network's own row) | at most 10 % | 2.03 % | 5.90 % | ss_cold | bias alone, extracted | met |
+| drive_margin, full-scale drive over the quad's need (the control interface's own row) | at least 1.0 | 1.24 | 1.02 | ff_hot | control interface alone, extracted | met |
+| core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1818 MHz | 1650 MHz | ff_hot | core alone, extracted | met |
+| buffer_pole, output pole into 0.5 pF (the buffers' own row) | 800 to 1300 MHz | 980 MHz | 851 and 1131 MHz | ff_hot, ss_cold | buffers alone, extracted | met |
 
-The core's own configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, with an area of 5602 um2, and ends in SIGNOFF PASS with both of its planted faults caught. Of the whole VGA's three planted faults, two are caught: the one drawn in the layout, and the control interface's degeneration slip, which moves model_gain by 1.1 to 1.2 dB at every corner. The one in the quad schematic is a listed miss, because the rows no longer simulate that schematic. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with the model bench (`make crossings` on 2026-12-24), and every row is met there.
+Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 4469 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's four planted faults, the two drawn in the layouts are caught: a quad drain strapped to the wrong load, and the control interface's degeneration slip, which moves model_gain. The same two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every cell drawn and the model bench (`make crossings` on 2026-12-24).
 
-A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted core gives a finite null, set by the small asymmetry of its wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted cells give a finite null, set by the small asymmetry of their wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 ![Gain against control, transistors and model](doc/model_gain_control.png)
 
-The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with the extracted core and the dashed lines the behavioural model. `doc/model_records.txt` gives the largest difference between the two from 10 mV to 0.6 V of control at each corner, and the two-tone IM3 of both.
+The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with all four cells extracted and the dashed lines the behavioural model. `doc/model_records.txt` gives the largest difference between the two from 10 mV to 0.6 V of control at each corner, and the two-tone IM3 of both.
 
-![Drawn core](doc/coeva_core_layout.png)
+| Core | Control interface | Bias | Buffers |
+|---|---|---|---|
+| ![Drawn core](doc/coeva_core_layout.png) | ![Drawn control interface](doc/coeva_control_layout.png) | ![Drawn bias network](doc/coeva_bias_layout.png) | ![Drawn buffers](doc/coeva_buffer_layout.png) |
 
-The drawn core above was plotted by `make layout-plot`. From the bottom up it holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies, all inside a ring of substrate taps.
+The four drawn cells above were plotted by `make layout-plot`, each on its own scale (the core is 46 by 121 um). From the bottom up, the core holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies. The control interface holds its degeneration resistors between end dummies, the tail, the control pair in two rows about the gate channel (ABBA over BAAB, with dummies) and the loads with the shunt centred between them, and drive_p and drive_n rise on two mirrored risers. The bias network holds its pfet mirrors interdigitated in one n-well, then each nfet diode between dummies, the reference pair and the tracking branch with the replica between the two halves of the tracking device, and the tracking resistor on the left. The buffers hold each follower in its own isolated p-well, inside a deep n-well whose ring is at vdd, above its sink, and the two halves mirror about the axis. Every cell sits inside a ring of substrate taps.
 
 ## Getting started
 
 You need the SKY130 PDK in `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png` (transistors, extracted core, tt):
+Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png` (transistors, all cells extracted, tt):
 
 ```
 python3 -m pip install -r requirements.txt && make gain-curve
 ```
 
-Run the tests, which build the netlists from the schematics, draw the core, run pytest and then `signoff run` on each configuration in `signoff/`:
+Run the tests, which build the netlists from the schematics, draw every cell, run pytest and then `signoff run` on each configuration in `signoff/`:
 
 ```
 make test
@@ -76,22 +81,22 @@ make test
 | `make netlists` | netlists the leaf cells from `cells/*.sch` into `build/xschem/` |
 | `make gain` (or any bench name) | runs one bench at `CORNER=tt` (or another corner) through `signoff sim` |
 | `make operating-point` | records the headroom of every stacked device at ss_cold, tt, ss_hot and ff_hot into `doc/operating_point.txt` |
-| `make layout` | draws the core with Magic from `layout/coeva_core.tcl` into `build/layout/coeva_core.gds` |
-| `make layout-plot` | draws that GDS into `doc/coeva_core_layout.png` with the klayout module of `$PYTHON_EXE` |
-| `make crossings` | runs every bench once at the crossings that the five corners leave out, on the extracted core, into `doc/crossings.txt` (not part of CI) |
+| `make layout` | draws every cell with Magic from `layout/coeva_*.tcl` into `build/layout/CELL.gds` |
+| `make layout-plot` | draws each GDS into `doc/CELL_layout.png` with the klayout module of `$PYTHON_EXE` |
+| `make crossings` | runs `signoff run` on every configuration at the crossings that the five corners leave out, on the extracted cells, into `doc/crossings.txt` (not part of CI) |
 | `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
 | `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
-| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (extracted core) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
+| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. The core (gm pair, tails, degeneration, quad and loads) is also drawn, by `layout/coeva_core.tcl`, and LVS in `signoff/coeva_core.toml` holds that layout to the schematics, so a size changed in one must be changed in the other.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. Every leaf cell is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the few drawing procedures of `draw.tcl`), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf schematics and symbols, the top level |
-| `layout/` | the Magic script that draws the core |
+| `layout/` | the Magic scripts that draw each cell, and their shared drawing procedures |
 | `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
 | `model/` | the Verilog-A model, its fit and the model bench |
 | `measure/` | measurements that the transient benches and the datasheet's records run |
