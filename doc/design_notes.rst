@@ -141,7 +141,7 @@ Layout failures
 Control schematic fault no longer reaches the rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the control interface extracted, the planted slip in its schematic (RE1 at 22 um) no longer reached model_gain, and the fault run reported that no item went from pass to fail. As with the quad's schematic fault, it stays in the whole VGA's configuration as a listed miss in ``signoff/pending``, LVS in the control interface's own configuration refuses it, and the same slip drawn in the layout (control_layout_degeneration_length) goes beside it. The first draft of that drawn slip left RE1's shorter heads short of the riser columns, so e_p was open and LVS found unmatched nets rather than the resistor's length. The stretched head pads are now drawn as wires of their nets, so that the risers drop vias onto them, and LVS then reports only RE1's length. The drawn slip moves model_gain by 1.11 dB at tt (``signoff sim signoff/coeva.toml model`` on a patched copy).
+With the control interface extracted, the planted slip in its schematic (RE1 at 22 um) no longer reached model_gain, and the fault run reported that no item went from pass to fail. As with the quad's schematic fault, it stays in the whole VGA's configuration as a listed miss in ``signoff/pending``, LVS in the control interface's own configuration refuses it, and the same slip drawn in the layout (control_layout_degeneration_length) goes beside it. The first draft of that drawn slip left RE1's shorter heads short of the riser columns, so e_p was open and LVS found unmatched nets rather than the resistor's length. The stretched head pads are now drawn as wires of their nets, so that the risers drop vias onto them, and LVS then reports only RE1's length. The drawn slip moves model_gain by 1.11 dB at tt (``signoff sim signoff/coeva.toml model`` on a patched copy), and by 1.08 to 1.14 dB at the five corners in the CI run (``bash .ci/run`` on a fresh clone, 2026-12-24).
 
 Records on the drawn cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
