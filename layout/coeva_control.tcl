@@ -191,27 +191,6 @@ proc mos_row {row y side tracks} {
     return [list $edge $placed $track_y]
 }
 
-# Run a metal1 stub from each unit's gate strip to its gate track
-#   shift moves the stub toward the axis, so that the two pair rows never
-#   put stubs on the same column of the shared gate channel
-proc gate_stubs {placed edge side track_y shift} {
-    global devices
-    foreach unit $placed {
-        lassign $unit name center_x
-        if {$name eq "dummy"} continue
-        set center_x [expr {$center_x > 0 ? $center_x - $shift : $center_x + $shift}]
-        set gate [lindex [dict get $devices $name] 5]
-        lassign [dict get $track_y $gate] bottom top
-        if {$side eq "top"} {
-            rect m1 [expr {$center_x - 0.25}] [expr {$edge - 0.2}] [expr {$center_x + 0.25}] $top
-        } else {
-            rect m1 [expr {$center_x - 0.25}] $bottom [expr {$center_x + 0.25}] [expr {$edge + 0.2}]
-        }
-        via 1 [expr {$center_x - 0.19}] [expr {$bottom + 0.06}] \
-            [expr {$center_x + 0.19}] [expr {$top - 0.06}]
-    }
-}
-
 
 # Place resistor rows, bodies horizontal, and pad their heads on metal2
 #   dummies get both heads strapped to the ring on metal1
