@@ -59,17 +59,7 @@ proc riser {net x} {
     set x1 [expr {$x - $riser_width / 2}]
     set x2 [expr {$x + $riser_width / 2}]
     rect m3 $x1 $y1 $x2 $y2
-    foreach item $own {
-        lassign $item wire_net layer wx1 wy1 wx2 wy2
-        if {$layer ne "m2"} continue
-        set left [expr {max($x1, $wx1) + 0.07}]
-        set right [expr {min($x2, $wx2) - 0.07}]
-        set bottom [expr {$wy1 + 0.07}]
-        set top [expr {$wy2 - 0.07}]
-        if {$right - $left >= 0.28 && $top - $bottom >= 0.28} {
-            via 2 $left $bottom $right $top
-        }
-    }
+    riser_vias $net $x1 $y1 $x2 $y2
     return [list $x1 $y1 $x2 $y2]
 }
 

@@ -69,17 +69,7 @@ proc riser {net x {y2 ""}} {
     set x1 [expr {$x - $riser_width / 2}]
     set x2 [expr {$x + $riser_width / 2}]
     rect m3 $x1 $y1 $x2 $y2
-    foreach item $own {
-        lassign $item wire_net layer wx1 wy1 wx2 wy2
-        if {$layer ne "m2"} continue
-        set left [expr {max($x1, $wx1) + 0.07}]
-        set right [expr {min($x2, $wx2) - 0.07}]
-        set bottom [expr {max($y1, $wy1) + 0.07}]
-        set top [expr {min($y2, $wy2) - 0.07}]
-        if {$right - $left >= 0.28 && $top - $bottom >= 0.28} {
-            via 2 $left $bottom $right $top
-        }
-    }
+    riser_vias $net $x1 $y1 $x2 $y2
 }
 
 # Count the units of each device, so each unit gets its share of fingers
@@ -88,110 +78,6 @@ foreach row $all_rows {
     foreach name $row {dict incr unit_count $name}
 }
 
-# Make one transistor unit cell, gate contacts on one side only
-proc unit_cell {name side} {
-    global devices unit_count
-    lassign [dict get $devices $name] model width length fingers
-    set units [dict get $unit_count $name]
-    if {$fingers % $units != 0} {
-        error "$name has $fingers fingers, which do not split into $units units"
-    }
-    set unit_fingers [expr {$fingers / $units}]
-    set finger_width [expr {double($width) / $fingers}]
-    set top [expr {$side eq "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-        w $finger_width l $length nf $unit_fingers guard 0 \
-        topc $top botc [expr {1 - $top}]]
-    return [list $cell $finger_width $length $unit_fingers]
-}
-
-# Place one transistor row and strap its sources and drains to metal2 tracks
-#   tracks lists the nets of the metal2 tracks over the row, bottom up
-#   returns the gate pad edge and the units as {name x}
-proc mos_row {row y side tracks} {
-    global devices unit_gap dummy_straps track_width
-    set pitch_extra [expr {2 * [dict get $sky130::ruleset gate_to_diffcont]}]
-    set pad_offset [dict get $sky130::ruleset gate_to_polycont]
-
-    # size the units and the row
-    set units {}
-    set row_width [expr {-$unit_gap}]
-    foreach name $row {
-        lassign [unit_cell $name $side] cell finger_width length fingers
-        set pitch [expr {$length + $pitch_extra}]
-        set half [expr {$fingers * $pitch / 2 + 0.145}]
-        lappend units [list $name $cell $finger_width $length $fingers $pitch $half]
-        set row_width [expr {$row_width + 2 * $half + $unit_gap}]
-    }
-
-    # place the units
-    set finger_width [lindex $units 0 2]
-    set center_y [expr {$y + $finger_width / 2}]
-    set x [expr {-$row_width / 2}]
-    set placed {}
-    foreach unit $units {
-        lassign $unit name cell finger_width length fingers pitch half
-        set center_x [on_grid [expr {$x + $half}]]
-        box values [on_grid $center_x]um [on_grid $center_y]um [on_grid $center_x]um [on_grid $center_y]um
-        getcell $cell child 0 0
-        lappend placed [list $name $center_x $length $fingers $pitch $half]
-        set x [expr {$x + 2 * $half + $unit_gap}]
-    }
-
-    # lay the source and drain tracks over the working units
-    set active [lsearch -all -inline -not -index 0 $placed dummy]
-    set left [expr {[lindex $active 0 1] - [lindex $active 0 5]}]
-    set right [expr {[lindex $active end 1] + [lindex $active end 5]}]
-    set slot [expr {($finger_width - 0.2) / [llength $tracks]}]
-    set track_y [dict create]
-    set index 0
-    foreach net $tracks {
-        set middle [expr {$y + 0.1 + ($index + 0.5) * $slot}]
-        set half [expr {min($slot / 2 - 0.2, $track_width / 2)}]
-        set bottom [expr {$middle - $half}]
-        set top [expr {$middle + $half}]
-        wire $net m2 $left $bottom $right $top
-        dict set track_y $net [list $bottom $top]
-        incr index
-    }
-
-    # strap the columns and gates of each unit
-    set pad_y [expr {$side eq "top" ? $center_y + $finger_width / 2 + $pad_offset \
-        : $center_y - $finger_width / 2 - $pad_offset}]
-    foreach unit $placed {
-        lassign $unit name center_x length fingers pitch half
-        lassign [dict get $devices $name] model width unit_length total drain gate source
-        set first [expr {$center_x - $fingers * $pitch / 2}]
-        set pad_half [expr {$length / 2 - 0.02}]
-        set strip_left [expr {$first + $pitch / 2 - $pad_half}]
-        set strip_right [expr {$first + $fingers * $pitch - $pitch / 2 + $pad_half}]
-        rect m1 $strip_left [expr {$pad_y - 0.115}] $strip_right [expr {$pad_y + 0.115}]
-
-        if {$name eq "dummy"} {
-            # short gate, drain and source of the dummy to vss
-            set block_bottom [expr {$side eq "top" ? $center_y - $finger_width / 2 : $pad_y - 0.115}]
-            set block_top [expr {$side eq "top" ? $pad_y + 0.115 : $center_y + $finger_width / 2}]
-            set block_left [expr {$first - 0.115}]
-            set block_right [expr {$first + $fingers * $pitch + 0.115}]
-            rect m1 $block_left $block_bottom $block_right $block_top
-            lappend dummy_straps [list $block_left $block_right \
-                [expr {$center_y - 1}] [expr {$center_y + 1}]]
-            continue
-        }
-
-        # count columns from the outer end, so the two halves mirror
-        for {set column 0} {$column <= $fingers} {incr column} {
-            set outer [expr {$center_x > 0 ? $fingers - $column : $column}]
-            set net [expr {$outer % 2 == 0 ? $source : $drain}]
-            set column_x [expr {$first + $column * $pitch}]
-            lassign [dict get $track_y $net] bottom top
-            via 1 [expr {$column_x - 0.13}] [expr {$bottom + 0.06}] \
-                [expr {$column_x + 0.13}] [expr {$top - 0.06}]
-        }
-    }
-    set edge [expr {$side eq "top" ? $pad_y + 0.115 : $pad_y - 0.115}]
-    return [list $edge $placed]
-}
 
 
 # Lay gate tracks bottom up from y, full width, and return their spans
@@ -353,21 +239,7 @@ ring_metal -$ring_half $ring_bottom $ring_half $ring_top
 pin vss m1 [expr {-$ring_half - 0.5}] $ring_bottom [expr {-$ring_half + 0.5}] $ring_top
 
 # Tie the quad dummies and the tail sources to the ring
-foreach strap $dummy_straps {
-    lassign $strap left right bottom top
-    if {$left < 0} {
-        rect m1 -$ring_half $bottom $right $top
-    } else {
-        rect m1 $left $bottom $ring_half $top
-    }
-}
-foreach item [lsearch -all -inline -index 0 $wires vss] {
-    lassign $item net layer x1 y1 x2 y2
-    rect m2 -$ring_half $y1 $ring_half $y2
-    foreach x [list -$ring_half $ring_half] {
-        via 1 [expr {$x - 0.35}] [expr {$y1 + 0.06}] [expr {$x + 0.35}] [expr {$y2 - 0.06}]
-    }
-}
+tie_to_ring
 
 # Write the GDS
 puts "coeva_core: writing coeva_core.gds"
