@@ -91,7 +91,7 @@ make test
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. Every leaf cell is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the few drawing procedures of `draw.tcl`), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. Every leaf cell is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the drawing procedures of `draw.tcl`: wires, vias, tap rings, risers and the transistor rows of the core and the control interface), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
 
 | Folder | Contents |
 |---|---|
