@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures datasheet-rows layout layout-plot pytest signoff test clean
+.PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures dac-taps dac-taps-table datasheet-rows layout layout-plot pytest signoff test clean
 
 all: netlists layout model
 
@@ -59,6 +59,14 @@ model-records: netlists layout model
 # run the noise, swing and offset benches for the datasheet on the extracted core
 datasheet-figures: netlists layout
 	$(PYTHON) tools/datasheet_figures.py
+
+# fit the gain-code DAC's taps to the gain law and the DAC's own output at the five corners
+dac-taps: netlists layout
+	$(PYTHON) tools/dac_taps.py
+
+# refit the taps from the committed inputs in doc/dac_taps alone
+dac-taps-table:
+	$(PYTHON) tools/dac_taps.py --inputs-only
 
 # tabulate every row of the last sign-off run for the datasheet
 RUN ?= the last sign-off run in build/signoff

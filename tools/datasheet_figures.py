@@ -4,12 +4,8 @@
 import argparse
 import datetime
 import math
-import re
-import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -21,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.common import MeasureError, read_columns
 from measure.swing import output_levels, read_levels, swing_point
+from tools.records import RunFailed, Runs, table
 
 NAME = "coeva_datasheet"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
@@ -34,7 +31,6 @@ DEPTH_TOLERANCE_DB = 0.05
 CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 NETLIST = "extracted cells (bias, control, core and buffer, all four drawn and extracted)"
 SHORT_NETLIST = "all cells extracted"
-SNAPSHOT_NETLISTS = [f"{cell}.spice" for cell in CELLS]
 
 BENCHES = """
 # benches for the datasheet records, kept out of the rows
@@ -82,168 +78,16 @@ JOBS = (
 )
 SEARCHED_BENCHES = ("noise", "load_node")
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
-
-class RunFailed(Exception):
-    """A run that did not give every output it must."""
-
-
-def layout_records(path):
-    """GDS records with the library and cell timestamps left out, since Magic writes new ones each time."""
-    data, records, position = path.read_bytes(), [], 0
-    while position + 4 <= len(data):
-        length, kind = int.from_bytes(data[position:position + 2], "big"), data[position + 2]
-        if length < 4:
-            break
-        records.append(data[position:position + 4] if kind in (0x01, 0x05) else data[position:position + length])
-        position += length
-    return records
-
-
-def take_snapshot():
-    """Copy the netlists and the drawn cells into build/datasheet, where no other run rebuilds them."""
-    folder = ROOT / "build" / "datasheet"
-    shutil.rmtree(folder / "xschem", ignore_errors=True)
-    shutil.rmtree(folder / "layout", ignore_errors=True)
-    (folder / "xschem").mkdir(parents=True)
-    (folder / "layout").mkdir(parents=True)
-    for netlist in SNAPSHOT_NETLISTS:
-        source = ROOT / "build" / "xschem" / netlist
-        if not source.exists():
-            raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make netlists first")
-        shutil.copy2(source, folder / "xschem" / netlist)
-    for cell in CELLS:
-        source = ROOT / "build" / "layout" / f"{cell}.gds"
-        if not source.exists():
-            raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make layout first")
-        shutil.copy2(source, folder / "layout" / f"{cell}.gds")
-
-
-def snapshot_changes():
-    """Name each netlist or layout that no longer matches its snapshot."""
-    folder = ROOT / "build" / "datasheet"
-    changed = []
-    for netlist in SNAPSHOT_NETLISTS:
-        current = ROOT / "build" / "xschem" / netlist
-        if not current.exists() or current.read_bytes() != (folder / "xschem" / netlist).read_bytes():
-            changed.append(f"build/xschem/{netlist}")
-    for cell in CELLS:
-        current = ROOT / "build" / "layout" / f"{cell}.gds"
-        if not current.exists() or layout_records(current) != layout_records(folder / "layout" / f"{cell}.gds"):
-            changed.append(f"build/layout/{cell}.gds")
-    return changed
-
-
-def write_config():
-    folder = ROOT / "build" / "datasheet"
-    text = (ROOT / "signoff" / "coeva.toml").read_text()
-
-    # point the include at the locked limits in signoff/, and the cells at the snapshot
-    replacements = [('include = "signoff/', f'include = "{ROOT}/signoff/'),
-                    ('schematic = "build/xschem/{cell}.spice"', 'schematic = "build/datasheet/xschem/{cell}.spice"'),
-                    ('layout = "build/layout/{cell}.gds"', 'layout = "build/datasheet/layout/{cell}.gds"')]
-    for old, new in replacements:
-        if text.count(old) != 1:
-            raise SystemExit(f"error: signoff/coeva.toml holds '{old}' {text.count(old)} times where 1 is expected")
-        text = text.replace(old, new)
-    target = folder / f"{NAME}.toml"
-    target.write_text(text + BENCHES)
-    return target
-
-
-def out_folder(bench, corner):
-    return ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}.{corner}"
-
-
-def run_folder(bench, corner, sample=None):
-    where = corner if sample is None else f"{corner}_sample_{sample}"
-    return out_folder(bench, corner) / "spec" / bench / where
-
-
-def printed_figures(folder):
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE_LINE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
-def netlist_of(folder):
-    cells = folder / "cells.spice"
-    if not cells.exists():
-        raise RunFailed(f"{cells} was not written")
-    text = cells.read_text()
-    if ".subckt coeva_core" not in text:
-        return "kit resistors alone"
-    extracted = [cell for cell in CELLS if f"* {cell}, extracted" in text]
-    if extracted == CELLS:
-        return NETLIST
-    return "extracted " + (", ".join(extracted) if extracted else "none") + ", other cells schematic"
-
-
-def checked_run(folder, files, names):
-    if not folder.is_dir():
-        raise RunFailed(f"{folder} was not written")
-    missing = [name for name in files if not (folder / name).exists()]
-    if missing:
-        raise RunFailed(f"{', '.join(missing)} missing in {folder}")
-    figures = printed_figures(folder)
-    absent = [name for name in names if name not in figures]
-    if absent:
-        raise RunFailed(f"{', '.join(absent)} not printed in {folder}")
-    return {"folder": folder, "figures": figures, "netlist": netlist_of(folder)}
-
-
-def simulate(config, job):
-    bench, corner, files, names = job
-    out = out_folder(bench, corner)
-    log = ROOT / "build" / "datasheet" / "logs" / f"{bench}.{corner}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-
-    # clear the last run, so that a run that writes nothing can't be read as this one
-    shutil.rmtree(out, ignore_errors=True)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
-               "--out", str(out.relative_to(ROOT))]
-    print(f"datasheet_figures: {' '.join(command)}", file=sys.stderr, flush=True)
-    started = time.monotonic()
-    with log.open("w") as handle:
-        status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
-    seconds = time.monotonic() - started
-    if status != 0:
-        raise RunFailed(f"signoff sim {bench} --corner {corner} exited {status}, see {log.relative_to(ROOT)}")
-
-    # check what the run wrote, in each sample where the bench has them
-    if bench == "offset":
-        samples = [checked_run(run_folder(bench, corner, sample), files, names)
-                   for sample in range(1, OFFSET_SAMPLES + 1)]
-        result = {"samples": samples, "netlist": samples[0]["netlist"]}
-    else:
-        result = checked_run(run_folder(bench, corner), files, names)
-
-    # refuse a control search that missed, since ngspice keeps a failed measure's old value
+def control_search(bench, corner, result):
+    """Refuse a control search that missed, since ngspice keeps a failed measure's old value."""
     if bench in SEARCHED_BENCHES and abs(result["figures"]["depth_db"] - REDUCED_DB) > DEPTH_TOLERANCE_DB:
         raise RunFailed(f"the control search at {corner} gave {result['figures']['depth_db']:.3f} dB below full "
                         f"gain where {REDUCED_DB} dB is wanted")
-    print(f"datasheet_figures: {bench} {corner} done in {seconds:.0f} s", file=sys.stderr, flush=True)
-    return result
 
 
-def run_all(config, simulations):
-    results, failures = {}, {}
-    with ThreadPoolExecutor(max_workers=simulations) as pool:
-        futures = {(job[0], job[1]): pool.submit(simulate, config, job) for job in JOBS}
-        for key, future in futures.items():
-            try:
-                results[key] = future.result()
-            except RunFailed as error:
-                failures[key] = str(error)
-                print(f"datasheet_figures: error: {error}", file=sys.stderr, flush=True)
-    return results, failures
+RUNS = Runs(NAME, ROOT / "build" / "datasheet", "datasheet_figures", CELLS, NETLIST,
+            samples={"offset": OFFSET_SAMPLES}, check=control_search)
 
 
 # Plots
@@ -336,13 +180,6 @@ def cell(results, key, name, digits):
     if result is None:
         return "failed"
     return f"{result['figures'][name]:.{digits}f}"
-
-
-def table(header, rows):
-    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
-    lines = ["  " + "  ".join(str(field).rjust(width) for field, width in zip(header, widths))]
-    lines += ["  " + "  ".join(str(field).rjust(width) for field, width in zip(row, widths)) for row in rows]
-    return lines
 
 
 def netlists_used(results, benches):
@@ -512,12 +349,12 @@ def main():
     date = datetime.date.today().isoformat()
 
     # run on a snapshot, because a fault run elsewhere in the tree rebuilds the netlists and the core in place
-    take_snapshot()
-    config = write_config()
+    RUNS.take_snapshot()
+    config = RUNS.write_config(BENCHES)
     print(f"datasheet_figures: wrote {config.relative_to(ROOT)} on a snapshot of the netlists and the drawn core",
           file=sys.stderr, flush=True)
-    results, failures = run_all(config, arguments.simulations)
-    changed = snapshot_changes()
+    results, failures = RUNS.run_all(config, JOBS, arguments.simulations)
+    changed = RUNS.snapshot_changes()
     if changed:
         failures[("snapshot", "changed")] = (
             f"{', '.join(changed)} changed while the benches ran, so the snapshot may hold another run's fault "

@@ -1,0 +1,513 @@
+#!/usr/bin/env python3
+"""Gain-code DAC taps"""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import MeasureError, progress, read_columns
+from tools.records import RunFailed, Runs, table
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+TOP_CODE = 33
+TOP_TAP_V = 0.5
+STEP_DB = 1.0
+STEP_TOLERANCE_DB = 0.5
+DEPTHS_DB = (20, 30)
+
+WIDTH_UM = 2.85
+LENGTH_OFFSET_UM = 0.247
+LENGTH_GRID_UM = 0.01
+MULT_MAX = 32
+
+# Keep every copy at least this long, because the head's temperature coefficient differs from the
+# body's, and a head-dominated segment would not scale with the tracking resistor across corners.
+LENGTH_MIN_UM = 2.0
+CALIBRATION_LENGTHS_UM = (1, 2, 4, 8, 16, 32)
+CALIBRATION_CURRENT_A = 10e-6
+
+SIMULATIONS_AT_ONCE = 3
+NAME = "coeva_dac_taps"
+FOLDER = ROOT / "build" / "dac_taps"
+INPUTS = ROOT / "doc" / "dac_taps"
+RESULT = ROOT / "doc" / "dac_taps.txt"
+FULL_COMMAND = "make dac-taps"
+TABLE_COMMAND = "make dac-taps-table"
+
+GAIN_LAW_COLUMNS = ("controls", "gains")
+DAC_COLUMNS = ("codes", "differential", "common")
+RESISTOR_COLUMNS = ("lengths", "schematic", "extracted")
+GAIN_LAW_FIGURES = ["gain_law_points", "gain_law_rising", "gain_law_full_db", "gain_law_lowest_db",
+                    "gain_law_null_db", "gain_law_top_v"]
+DAC_FIGURES = [f"dac_code_{code}_mv" for code in range(TOP_CODE + 1)] + ["dac_string_ua"]
+
+BENCHES = """
+# records of the gain-code DAC taps, kept out of the rows
+[[bench]]
+name = "gain_law"
+deck = "benches/gain_law.sp"
+
+[[bench]]
+name = "resistor_law"
+deck = "build/dac_taps/resistor_law.sp"
+"""
+
+
+class TapError(Exception):
+    """An input or a fit that the taps cannot be made from."""
+
+
+# Inputs
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_table(path, names):
+    try:
+        return read_columns(path, names)
+    except MeasureError as error:
+        raise TapError(str(error)) from None
+
+
+def made_by(path):
+    """The first line of an input, which names the command and the netlists."""
+    try:
+        first = Path(path).read_text().splitlines()[0]
+    except (OSError, IndexError, UnicodeDecodeError):
+        raise TapError(f"{path}: no first line") from None
+    if not first.startswith("* Made by "):
+        raise TapError(f"{path}, line 1: '{first[:60]}' does not say which command made the file")
+    return first[2:]
+
+
+def read_gain_law(path):
+    """Controls and gains above the null, which must both rise at every point."""
+    columns = read_table(path, GAIN_LAW_COLUMNS)
+    controls, gains = columns["controls"], columns["gains"]
+    if controls[0] != 0:
+        raise TapError(f"{path}: the first point is at {controls[0]:.4g} V, not the null at 0 V")
+    if np.any(np.diff(controls) <= 0):
+        raise TapError(f"{path}: the control does not rise")
+    falling = np.flatnonzero(np.diff(gains[1:]) <= 0)
+    if falling.size:
+        index = falling[0] + 1
+        raise TapError(f"{path}: the gain does not rise from {controls[index]:.4g} V to {controls[index + 1]:.4g} V, "
+                       "so the curve is not monotonic")
+    return controls[1:], gains[1:], float(gains[0])
+
+
+def read_dac_output(path):
+    """Differential output in volts for each code from 0 to the top code, and the string current in uA."""
+    columns = read_table(path, DAC_COLUMNS)
+    codes = columns["codes"]
+    if sorted(codes.tolist()) != list(range(TOP_CODE + 1)):
+        raise TapError(f"{path}: the codes are not exactly 0 to {TOP_CODE}")
+    output = {int(code): float(value) for code, value in zip(codes, columns["differential"])}
+    return output, read_string_current(path)
+
+
+def read_string_current(path):
+    """The string current from the comment line that the copy adds after the first."""
+    lines = Path(path).read_text().splitlines()
+    name, equals, value = lines[1].lstrip("* ").partition("=") if len(lines) > 1 else ("", "", "")
+    try:
+        current = float(value)
+    except ValueError:
+        current = math.nan
+    if name.strip() != "dac_string_ua" or not equals or not math.isfinite(current) or current <= 0:
+        raise TapError(f"{path}, line 2: '{lines[1][:60] if len(lines) > 1 else ''}' is not "
+                       "'* dac_string_ua = number'")
+    return current
+
+
+def read_resistor_law(path):
+    columns = read_table(path, RESISTOR_COLUMNS)
+    return columns["lengths"], columns["schematic"], columns["extracted"]
+
+
+# Gain law
+
+class GainLaw:
+    """Gain in dB against control, monotone cubic in the log of the control."""
+
+    def __init__(self, controls, gains):
+        self.controls = np.asarray(controls, dtype=float)
+        self.gains = np.asarray(gains, dtype=float)
+        self.curve = PchipInterpolator(np.log(self.controls), self.gains)
+
+    def __call__(self, control):
+        control = np.asarray(control, dtype=float)
+        low, high = self.controls[0], self.controls[-1]
+        if np.any(control < low * (1 - 1e-9)) or np.any(control > high * (1 + 1e-9)):
+            raise TapError(f"a control of {np.min(control):.4g} to {np.max(control):.4g} V is outside "
+                           f"the gain law's {low:.4g} to {high:.4g} V")
+        return self.curve(np.log(np.clip(control, low, high)))
+
+    def full(self):
+        return float(self.gains[-1])
+
+    def control_at(self, gain):
+        if not self.gains[0] <= gain <= self.gains[-1]:
+            raise TapError(f"{gain:.3f} dB is outside the gain law's {self.gains[0]:.3f} to {self.gains[-1]:.3f} dB")
+        return math.exp(brentq(lambda log_control: float(self.curve(log_control)) - gain,
+                               math.log(self.controls[0]), math.log(self.controls[-1]), xtol=1e-12))
+
+
+# Scales and taps
+
+def corner_scale(output, reference):
+    """Least-squares ratio of one corner's DAC output to the reference corner's, over codes 1 to the top."""
+    codes = range(1, TOP_CODE + 1)
+    corner = np.array([output[code] for code in codes])
+    typical = np.array([reference[code] for code in codes])
+    return float(np.dot(corner, typical) / np.dot(typical, typical))
+
+
+def corner_scales(outputs):
+    if "tt" not in outputs:
+        raise TapError("no DAC output at tt, which the scales are taken against")
+    return {corner: corner_scale(output, outputs["tt"]) for corner, output in outputs.items()}
+
+
+def mean_gain(laws, scales, tap):
+    return float(np.mean([laws[corner](scales[corner] * tap) for corner in laws]))
+
+
+def fit_taps(laws, scales, top_tap=TOP_TAP_V):
+    """Taps at tt, codes 1 to the top, for which the mean gain over the corners rises by one step per code."""
+    lowest = max(law.controls[0] / scales[corner] for corner, law in laws.items())
+    top_gain = mean_gain(laws, scales, top_tap)
+    taps = {TOP_CODE: top_tap}
+    for code in range(TOP_CODE - 1, 0, -1):
+        target = top_gain - STEP_DB * (TOP_CODE - code)
+        if mean_gain(laws, scales, lowest) > target:
+            raise TapError(f"code {code} needs a tap below {lowest * 1e3:.3f} mV, the lowest that the gain law "
+                           "covers at every corner")
+        taps[code] = brentq(lambda tap: mean_gain(laws, scales, tap) - target, lowest, taps[code + 1], xtol=1e-12)
+    return np.array([taps[code] for code in range(1, TOP_CODE + 1)])
+
+
+def corner_gains(laws, scales, taps):
+    """Gain at each code from 1 to the top, at each corner."""
+    return {corner: np.asarray(law(scales[corner] * np.asarray(taps))) for corner, law in laws.items()}
+
+
+def corner_steps(gains):
+    """Step from code k - 1 to code k, for codes 2 to the top."""
+    return {corner: np.diff(values) for corner, values in gains.items()}
+
+
+def worst_step(steps):
+    """Corner, code and size of the step farthest from one step."""
+    worst = None
+    for corner in sorted(steps, key=lambda name: CORNERS.index(name) if name in CORNERS else len(CORNERS)):
+        for index, step in enumerate(steps[corner]):
+            if worst is None or abs(step - STEP_DB) > abs(worst[2] - STEP_DB):
+                worst = (corner, index + 2, float(step))
+    return worst
+
+
+# Resistors
+
+@dataclass
+class ResistanceLaw:
+    head: float
+    body: float
+
+
+def fit_resistance_law(lengths, resistances):
+    """Head and body per um of L plus the kit's length offset, by least squares."""
+    body, head = np.polyfit(np.asarray(lengths) + LENGTH_OFFSET_UM, resistances, 1)
+    return ResistanceLaw(float(head), float(body))
+
+
+def resistance(law, length, mult):
+    return (law.head + law.body * (length + LENGTH_OFFSET_UM)) / mult
+
+
+def resistor_form(law, target):
+    """Length on the grid and the fewest parallel copies that keep every copy at least the shortest length."""
+    for mult in range(1, MULT_MAX + 1):
+        length = (target * mult - law.head) / law.body - LENGTH_OFFSET_UM
+        if length >= LENGTH_MIN_UM:
+            return round(round(length / LENGTH_GRID_UM) * LENGTH_GRID_UM, 6), mult
+    raise TapError(f"{target:.1f} ohm needs more than {MULT_MAX} copies of {LENGTH_MIN_UM} um")
+
+
+def segment_resistances(taps, current):
+    """Resistance per side between taps k - 1 and k, half the differential step over the string current."""
+    return np.diff(np.concatenate([[0.0], np.asarray(taps)])) / 2 / current
+
+
+def built_taps(resistances, current):
+    return 2 * current * np.cumsum(resistances)
+
+
+# Calculation
+
+def calculate(laws, outputs, current, law):
+    scales = corner_scales(outputs)
+    taps = fit_taps(laws, scales)
+    gains = corner_gains(laws, scales, taps)
+    segments = segment_resistances(taps, current)
+    forms = [resistor_form(law, target) for target in segments]
+    built = [resistance(law, length, mult) for length, mult in forms]
+    built_gains = corner_gains(laws, scales, built_taps(built, current))
+    return {"scales": scales, "taps": taps, "gains": gains, "steps": corner_steps(gains),
+            "segments": segments, "forms": forms, "built": built, "built_steps": corner_steps(built_gains),
+            "mean": [mean_gain(laws, scales, tap) for tap in taps]}
+
+
+# Record
+
+def inputs_section(laws, nulls, outputs, scales, currents, sources):
+    lines = ["Inputs", "",
+             "Each corner's gain law comes from benches/gain_law.sp (the whole VGA at 100 MHz, control at 0.9 V",
+             "common mode) and its DAC output from the DAC's block run (benches/dac.sp). The scale is the",
+             f"least-squares ratio of the corner's DAC output to tt's over codes 1 to {TOP_CODE}. The largest",
+             "departure is that of a single code's ratio from the scale.", ""]
+    rows = []
+    for corner in CORNERS:
+        law = laws[corner]
+        ratios = [outputs[corner][code] / outputs["tt"][code] for code in range(1, TOP_CODE + 1)]
+        departure = max(abs(ratio / scales[corner] - 1) for ratio in ratios)
+        rows.append([corner, f"{law.full():.3f}", f"{nulls[corner]:.1f}"]
+                    + [f"{law.control_at(law.full() - depth) * 1e3:.2f}" for depth in DEPTHS_DB]
+                    + [f"{scales[corner]:.4f}", f"{100 * departure:.2f}", f"{currents[corner]:.2f}"])
+    lines += table(["corner", "full (dB)", "null (dB)"] + [f"-{depth} dB (mV)" for depth in DEPTHS_DB]
+                   + ["scale", "departure (%)", "string (uA)"], rows)
+    lines += ["", "The inputs were made as follows:", ""]
+    lines += [f"  {shown(path)}: {source}" for path, source in sources]
+    return lines + [""]
+
+
+def resistor_section(law, lengths, schematic, extracted):
+    fitted = [resistance(law, length, 1) for length in lengths]
+    worst = max(abs(value / model - 1) for value, model in zip(fitted, schematic))
+    extracted_worst = max(abs(value / model - 1) for value, model in zip(extracted, schematic))
+    lines = ["Resistance law at tt", "",
+             f"One sky130_fd_pr__res_high_po of W = {WIDTH_UM} um at each length, and the same length in the",
+             "extracted form (sky130_fd_pr__res_high_po_2p85), carries "
+             f"{CALIBRATION_CURRENT_A * 1e6:.0f} uA at tt. A straight line through",
+             f"the schematic form gives R = {law.head:.2f} ohm + {law.body:.3f} ohm/um x (L + {LENGTH_OFFSET_UM} um), "
+             f"within {100 * worst:.3f} %",
+             f"of every point. The extracted form is within {100 * extracted_worst:.3f} % of the schematic form.", ""]
+    rows = [[f"{length:g}", f"{value:.2f}", f"{other:.2f}", f"{model:.2f}"]
+            for length, value, other, model in zip(lengths, schematic, extracted, fitted)]
+    lines += table(["L (um)", "schematic (ohm)", "extracted (ohm)", "line (ohm)"], rows)
+    return lines + [""]
+
+
+def tap_section(result, outputs):
+    lines = ["Tap table", "",
+             f"The taps are differential voltages at tt. Code {TOP_CODE} is held at {TOP_TAP_V} V, and the mean gain",
+             f"over the five corners falls by exactly {STEP_DB} dB per code below it. Code 0 is the centre tap.",
+             "The DAC column is the output of the DAC's own block run at tt.", ""]
+    rows = [[code, f"{tap * 1e3:.3f}", f"{outputs['tt'][code] * 1e3:.3f}", f"{mean:.3f}"]
+            + [f"{result['gains'][corner][code - 1]:.3f}" for corner in CORNERS]
+            for code, tap, mean in zip(range(1, TOP_CODE + 1), result["taps"], result["mean"])]
+    lines += table(["code", "tap (mV)", "DAC (mV)", "mean (dB)"] + [f"{corner} (dB)" for corner in CORNERS], rows)
+    return lines + [""]
+
+
+def segment_section(result, current, law):
+    lines = ["Segment table", "",
+             f"Each segment lies between taps k - 1 and k on each side of the centre, at the string current of",
+             f"{current * 1e6:.3f} uA at tt. Every resistor is res_high_po of W = {WIDTH_UM} um, with mult copies in parallel",
+             f"so that no copy is shorter than {LENGTH_MIN_UM} um, and L on a {LENGTH_GRID_UM} um grid. The built "
+             "column is the",
+             "resistance law above at that L and mult.", ""]
+    rows = []
+    for code, (target, (length, mult), built) in enumerate(zip(result["segments"], result["forms"], result["built"]), 1):
+        rows.append([code, f"{target:.2f}", f"{length:.2f}", mult, f"{built:.2f}", f"{100 * (built / target - 1):+.3f}"])
+    lines += table(["segment", "R (ohm)", "L (um)", "mult", "built (ohm)", "error (%)"], rows)
+    total = sum(result["built"])
+    lines += ["", f"The segments add up to {total:.1f} ohm per side, or {2 * total:.1f} ohm from tap -{TOP_CODE} "
+              f"to tap +{TOP_CODE}."]
+    return lines + [""]
+
+
+def step_section(result):
+    lines = ["Predicted steps", "",
+             f"Each step is the gain at code k minus the gain at code k - 1 at one corner, for codes 2 to {TOP_CODE},",
+             f"with every tap scaled by the corner's scale. The aim is {STEP_DB} +/- {STEP_TOLERANCE_DB} dB at every "
+             "corner.", ""]
+    rows = [[code] + [f"{result['steps'][corner][code - 2]:.3f}" for corner in CORNERS]
+            for code in range(2, TOP_CODE + 1)]
+    lines += table(["code"] + CORNERS, rows)
+    lines += ["", "Summary per corner, on the fitted taps and on the built resistors:", ""]
+    rows = []
+    for corner in CORNERS:
+        steps, built, gains = result["steps"][corner], result["built_steps"][corner], result["gains"][corner]
+        worst = worst_step({corner: steps})
+        rows.append([corner, f"{steps.min():.3f}", f"{steps.max():.3f}", f"{worst[2]:.3f} at {worst[1]}",
+                     f"{worst_step({corner: built})[2]:.3f}", f"{gains[-1] - gains[0]:.2f}", f"{gains[-1]:.2f}"])
+    lines += table(["corner", "smallest", "largest", "worst at code", "worst built", "range 1 to top (dB)",
+                    f"code {TOP_CODE} (dB)"], rows)
+    corner, code, step = worst_step(result["steps"])
+    built_corner, built_code, built_step = worst_step(result["built_steps"])
+    verdict = "within" if abs(step - STEP_DB) <= STEP_TOLERANCE_DB else "outside"
+    lines += ["", f"The worst step is {step:.3f} dB, from code {code - 1} to code {code} at {corner}, {verdict} the aim.",
+              f"On the built resistors it is {built_step:.3f} dB, from code {built_code - 1} to code {built_code} "
+              f"at {built_corner}."]
+    return lines + [""]
+
+
+def read_inputs(folder):
+    laws, nulls, outputs, sources = {}, {}, {}, []
+    for corner in CORNERS:
+        path = folder / f"gain_law_{corner}.txt"
+        sources.append((path, made_by(path)))
+        controls, gains, nulls[corner] = read_gain_law(path)
+        laws[corner] = GainLaw(controls, gains)
+    currents = {}
+    for corner in CORNERS:
+        path = folder / f"dac_output_{corner}.txt"
+        sources.append((path, made_by(path)))
+        outputs[corner], currents[corner] = read_dac_output(path)
+    path = folder / "resistor_law_tt.txt"
+    sources.append((path, made_by(path)))
+    return laws, nulls, outputs, currents, read_resistor_law(path), sources
+
+
+def record(folder, command):
+    laws, nulls, outputs, currents, (lengths, schematic, extracted), sources = read_inputs(folder)
+    law = fit_resistance_law(lengths, schematic)
+    result = calculate(laws, outputs, currents["tt"] * 1e-6, law)
+    text = ["# COEVA gain-code DAC taps",
+            f"# Generated by `{command}` with tools/dac_taps.py from the inputs in doc/dac_taps/."]
+    if command == TABLE_COMMAND:
+        text.append(f"# Those inputs were written by `{FULL_COMMAND}`, which then ran the same calculation.")
+    text += ["# The DAC schematic is not written by the script. Its resistor values are typed in from the",
+             "# segment table below.", ""]
+    text += inputs_section(laws, nulls, outputs, result["scales"], currents, sources)
+    text += resistor_section(law, lengths, schematic, extracted)
+    text += tap_section(result, outputs)
+    text += segment_section(result, currents["tt"] * 1e-6, law)
+    text += step_section(result)
+    return "\n".join(text).rstrip() + "\n", result
+
+
+# Simulation
+
+def resistor_deck():
+    lines = ["* res_high_po resistance against length at tt", "",
+             "* supply, which the resistors do not use",
+             "vdd vdd 0 {vdd}", "rsupply vdd 0 10k", "",
+             "* each length in both forms, from the string's common mode",
+             "vcm cm 0 0.9"]
+    for index, length in enumerate(CALIBRATION_LENGTHS_UM):
+        lines += [f"ischematic{index} 0 schematic{index} dc {CALIBRATION_CURRENT_A}",
+                  f"xschematic{index} schematic{index} cm 0 sky130_fd_pr__res_high_po W={WIDTH_UM} L={length}",
+                  f"iextracted{index} 0 extracted{index} dc {CALIBRATION_CURRENT_A}",
+                  f"xextracted{index} extracted{index} cm 0 sky130_fd_pr__res_high_po_2p85 l={length}"]
+    count = len(CALIBRATION_LENGTHS_UM)
+    lines += ["", ".control", "set num_threads=1", "op",
+              f"compose lengths values {' '.join(str(length) for length in CALIBRATION_LENGTHS_UM)}",
+              f"let schematic = vector({count})", f"let extracted = vector({count})"]
+    for index in range(count):
+        lines += [f"let schematic[{index}] = (v(schematic{index}) - v(cm)) / {CALIBRATION_CURRENT_A}",
+                  f"let extracted[{index}] = (v(extracted{index}) - v(cm)) / {CALIBRATION_CURRENT_A}"]
+    lines += [f"let resistor_law_lengths = {count}", "print resistor_law_lengths",
+              "setscale lengths", "set wr_singlescale", "set wr_vecnames", "wrdata resistor_law.txt schematic extracted",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def library_cells():
+    config = tomllib.loads((ROOT / "signoff" / "coeva.toml").read_text())
+    cells = config["library"]["cells"]
+    undrawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout") == ""}
+    return cells, [cell for cell in cells if cell not in undrawn]
+
+
+def jobs():
+    return ([("gain_law", corner, ["gain_law.txt"], GAIN_LAW_FIGURES) for corner in CORNERS]
+            + [("dac", corner, ["dac_output.txt"], DAC_FIGURES) for corner in CORNERS]
+            + [("resistor_law", "tt", ["resistor_law.txt"], ["resistor_law_lengths"])])
+
+
+def check_run(bench, corner, result):
+    figures = result["figures"]
+    if bench == "gain_law" and figures["gain_law_rising"] != figures["gain_law_points"] - 1:
+        raise RunFailed(f"the gain law at {corner} rises at {figures['gain_law_rising']:.0f} of "
+                        f"{figures['gain_law_points'] - 1:.0f} points")
+
+
+def copy_input(source, target, made, notes=()):
+    target.write_text("".join(f"* {line}\n" for line in [f"Made by {made}", *notes]) + source.read_text())
+    progress(f"dac_taps: wrote {shown(target)}")
+
+
+def simulate_inputs(simulations):
+    cells, drawn = library_cells()
+    undrawn = [cell for cell in cells if cell not in drawn]
+    netlist = ", ".join(drawn) + " extracted" + (f", {', '.join(undrawn)} from the schematic" if undrawn else "")
+    runs = Runs(NAME, FOLDER, "dac_taps", cells, netlist, check=check_run, drawn=drawn)
+
+    # run on a snapshot, because a fault run elsewhere in the tree rebuilds the netlists and the cells in place
+    runs.take_snapshot()
+    (FOLDER / "resistor_law.sp").write_text(resistor_deck())
+    config = runs.write_config(BENCHES)
+    progress(f"dac_taps: wrote {config.relative_to(ROOT)}")
+    results, failures = runs.run_all(config, jobs(), simulations)
+    changed = runs.snapshot_changes()
+    if changed:
+        failures[("snapshot", "changed")] = f"{', '.join(changed)} changed while the benches ran"
+    if failures:
+        for key, reason in failures.items():
+            progress(f"dac_taps: error: {key[0]} {key[1]}: {reason}")
+        raise TapError(f"{len(failures)} runs failed, and no input was written")
+
+    # copy each run's table with the command and netlist that made it
+    INPUTS.mkdir(parents=True, exist_ok=True)
+    for bench, corner, files, _ in jobs():
+        result = results[(bench, corner)]
+        made = (f"`{FULL_COMMAND}`: signoff sim {config.relative_to(ROOT)} {bench} --corner {corner}, "
+                f"on {result['netlist']}")
+        if bench == "gain_law":
+            copy_input(result["folder"] / "gain_law.txt", INPUTS / f"gain_law_{corner}.txt", made)
+        elif bench == "dac":
+            copy_input(result["folder"] / "dac_output.txt", INPUTS / f"dac_output_{corner}.txt", made,
+                       [f"dac_string_ua = {result['figures']['dac_string_ua']:.6g}"])
+        else:
+            copy_input(result["folder"] / "resistor_law.txt", INPUTS / "resistor_law_tt.txt", made)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the gain-code DAC's taps to the gain law at five corners.")
+    parser.add_argument("--inputs-only", action="store_true",
+                        help="calculate from the committed inputs in doc/dac_taps/ without simulating")
+    parser.add_argument("--simulations", type=int, default=SIMULATIONS_AT_ONCE,
+                        help=f"signoff sim calls at once (default and most {SIMULATIONS_AT_ONCE})")
+    arguments = parser.parse_args()
+    if not 1 <= arguments.simulations <= SIMULATIONS_AT_ONCE:
+        parser.error(f"--simulations must be 1 to {SIMULATIONS_AT_ONCE}")
+    try:
+        if not arguments.inputs_only:
+            simulate_inputs(arguments.simulations)
+        progress("dac_taps: fitting the taps")
+        text, result = record(INPUTS, TABLE_COMMAND if arguments.inputs_only else FULL_COMMAND)
+    except TapError as error:
+        progress(f"dac_taps: error: {error}")
+        return 1
+    RESULT.write_text(text)
+    print(text, end="")
+    corner, code, step = worst_step(result["steps"])
+    progress(f"dac_taps: wrote {shown(RESULT)}, worst step {step:.3f} dB at {corner} code {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

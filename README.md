@@ -88,6 +88,7 @@ make test
 | `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
 | `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
+| `make dac-taps` | runs the gain law (`benches/gain_law.sp`) and the DAC's block run at the five corners and one res_high_po at tt (at most 3 at once), copies them into `doc/dac_taps/`, and fits the DAC's taps, segment resistors and predicted steps into `doc/dac_taps.txt` (not part of CI). `make dac-taps-table` refits from the committed inputs alone |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
