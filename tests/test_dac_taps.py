@@ -165,6 +165,9 @@ def test_segments_rebuild_the_taps():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TapError, match="no such file"):
         dac_taps.read_gain_law(tmp_path / "gain_law_tt.txt")
+    with pytest.raises(TapError, match="no such file"):
+        dac_taps.made_by(tmp_path / "gain_law_tt.txt")
+    (tmp_path / "gain_law_tt.txt").write_text("")
     with pytest.raises(TapError, match="no first line"):
         dac_taps.made_by(tmp_path / "gain_law_tt.txt")
 

@@ -84,8 +84,10 @@ def made_by(path):
     """The first line of an input, which names the command and the netlists."""
     try:
         first = Path(path).read_text().splitlines()[0]
+    except FileNotFoundError:
+        raise TapError(f"{shown(path)}: no such file") from None
     except (OSError, IndexError, UnicodeDecodeError):
-        raise TapError(f"{path}: no first line") from None
+        raise TapError(f"{shown(path)}: no first line") from None
     if not first.startswith("* Made by "):
         raise TapError(f"{path}, line 1: '{first[:60]}' does not say which command made the file")
     return first[2:]
@@ -274,9 +276,10 @@ def calculate(laws, outputs, current, law):
 def inputs_section(laws, nulls, outputs, scales, currents, sources):
     lines = ["Inputs", "",
              "Each corner's gain law comes from benches/gain_law.sp (the whole VGA at 100 MHz, control at 0.9 V",
-             "common mode) and its DAC output from the DAC's block run (benches/dac.sp). The scale is the",
-             f"least-squares ratio of the corner's DAC output to tt's over codes 1 to {TOP_CODE}. The largest",
-             "departure is that of a single code's ratio from the scale.", ""]
+             "common mode) and its DAC output from the DAC's block run (benches/dac.sp). The full gain is at",
+             "0.6 V of control, and the -20 dB and -30 dB columns give the control at which the gain is that far",
+             "below full. The scale is the least-squares ratio of the corner's DAC output to tt's over codes 1",
+             f"to {TOP_CODE}, and the departure is the largest difference between one code's ratio and the scale.", ""]
     rows = []
     for corner in CORNERS:
         law = laws[corner]
