@@ -20,7 +20,7 @@ xsn buffer_n bias_buffer 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=2 ad=7.25 as=
 vct control 0 0.2
 xct control bias_control 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00121 nrs=0.00121 sa=0 sb=0 sd=0
 
-xdut iref bias_gm bias_control bias_buffer vdd 0 coeva_bias
+xdut iref bias_gm bias_control bias_buffer bias_track vdd 0 coeva_bias
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ cwire_load_p load_p 0 15f
 cwire_load_n load_n 0 15f
 
 * buffers into the output loads
-xbias iref bias_gm bias_control bias_buffer vdd_bias 0 coeva_bias
+xbias iref bias_gm bias_control bias_buffer bias_track vdd_bias 0 coeva_bias
 xbuffer load_p load_n out_p out_n bias_buffer vdd_buffer 0 coeva_buffer
 clp out_p 0 0.5p
 cln out_n 0 0.5p

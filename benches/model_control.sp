@@ -22,7 +22,7 @@ rcp ctl_p control_p 100
 rcn ctl_n control_n 100
 
 * the control interface drives the core, which drives the buffers
-xbias iref bias_gm bias_control bias_buffer vdd_bias 0 coeva_bias
+xbias iref bias_gm bias_control bias_buffer bias_track vdd_bias 0 coeva_bias
 xcontrol control_p control_n drive_p drive_n bias_control vdd_control 0 coeva_control
 xcore in_p in_n drive_p drive_n load_p load_n bias_gm vdd_core 0 coeva_core
 xbuffer load_p load_n out_p out_n bias_buffer vdd_buffer 0 coeva_buffer

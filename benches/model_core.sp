@@ -23,7 +23,7 @@ rdp drv_p drive_p {drive_source}
 rdn drv_n drive_n {drive_source}
 
 * the core drives the buffers, which drive the output loads
-xbias iref bias_gm bias_control bias_buffer vdd_bias 0 coeva_bias
+xbias iref bias_gm bias_control bias_buffer bias_track vdd_bias 0 coeva_bias
 xcore in_p in_n drive_p drive_n load_p load_n bias_gm vdd_core 0 coeva_core
 xbuffer load_p load_n out_p out_n bias_buffer vdd_buffer 0 coeva_buffer
 cwire_load_p load_p 0 15f

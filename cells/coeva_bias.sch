@@ -30,7 +30,9 @@ loads' width, so the drive that the loads
 make from this current follows the quad's
 overdrive and not the resistor corner} 2180 -170 0 0 0.22 0.22 {}
 T {turns the tracking current
-(about 17 uA at tt) up to vdd} 2180 -625 0 0 0.22 0.22 {}
+(about 17 uA at tt) up to vdd;
+its gate leaves the cell as
+bias_track for the DAC's string} 2180 -655 0 0 0.22 0.22 {}
 T {1:1 copy of the
 tracking current} 2580 -625 0 0 0.22 0.22 {}
 T {1/8 of the control tail
@@ -346,9 +348,9 @@ mult=1
 C {devices/lab_pin.sym} 2040 -240 0 0 {name=l12 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 2160 -240 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 -150 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2200 -520 0 1 {name=l15 sig_type=std_logic lab=track}
+C {devices/opin.sym} 2200 -520 0 0 {name=p15 lab=bias_track}
 C {devices/lab_pin.sym} 2120 -195 0 1 {name=l16 sig_type=std_logic lab=degen}
-C {devices/lab_pin.sym} 2460 -600 0 0 {name=l17 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 2460 -600 0 0 {name=l17 sig_type=std_logic lab=bias_track}
 C {devices/opin.sym} 2620 -440 0 0 {name=p7 lab=bias_control}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 -600 0 0 {name=PC
 L=1

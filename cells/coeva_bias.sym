@@ -7,27 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -80 100 -80 {}
-L 4 100 -80 100 80 {}
-L 4 100 80 -100 80 {}
-L 4 -100 80 -100 -80 {}
+L 4 -100 -100 100 -100 {}
+L 4 100 -100 100 100 {}
+L 4 100 100 -100 100 {}
+L 4 -100 100 -100 -100 {}
 L 4 -120 0 -100 0 {}
-L 4 100 -40 120 -40 {}
-L 4 100 0 120 0 {}
-L 4 100 40 120 40 {}
-L 4 0 -100 0 -80 {}
-L 4 0 100 0 80 {}
+L 4 100 -60 120 -60 {}
+L 4 100 -20 120 -20 {}
+L 4 100 20 120 20 {}
+L 4 100 60 120 60 {}
+L 4 0 -120 0 -100 {}
+L 4 0 120 0 100 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=iref dir=in}
-B 5 117.5 -42.5 122.5 -37.5 {name=bias_gm dir=out}
-B 5 117.5 -2.5 122.5 2.5 {name=bias_control dir=out}
-B 5 117.5 37.5 122.5 42.5 {name=bias_buffer dir=out}
-B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
-B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+B 5 117.5 -62.5 122.5 -57.5 {name=bias_gm dir=out}
+B 5 117.5 -22.5 122.5 -17.5 {name=bias_control dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=bias_buffer dir=out}
+B 5 117.5 57.5 122.5 62.5 {name=bias_track dir=out}
+B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
 T {iref} -95 -6 0 0 0.2 0.2 {}
-T {bias_gm} 95 -46 0 1 0.2 0.2 {}
-T {bias_control} 95 -6 0 1 0.2 0.2 {}
-T {bias_buffer} 95 34 0 1 0.2 0.2 {}
-T {vdd} 4 -78 0 0 0.2 0.2 {}
-T {vss} 4 64 0 0 0.2 0.2 {}
-T {@symname} -100 -110 0 0 0.25 0.25 {}
-T {@name} 100 -105 0 1 0.2 0.2 {}
+T {bias_gm} 95 -66 0 1 0.2 0.2 {}
+T {bias_control} 95 -26 0 1 0.2 0.2 {}
+T {bias_buffer} 95 14 0 1 0.2 0.2 {}
+T {bias_track} 95 54 0 1 0.2 0.2 {}
+T {vdd} 4 -98 0 0 0.2 0.2 {}
+T {vss} 4 84 0 0 0.2 0.2 {}
+T {@symname} -100 -130 0 0 0.25 0.25 {}
+T {@name} 100 -125 0 1 0.2 0.2 {}

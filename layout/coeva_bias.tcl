@@ -173,7 +173,7 @@ cd build/layout
 load coeva_bias
 units internal
 snap internal
-set port_order {iref bias_gm bias_control bias_buffer vdd vss}
+set port_order {iref bias_gm bias_control bias_buffer bias_track vdd vss}
 
 # Size the cell from the widest row, with the resistor on the left and the risers on the right
 set row_half 0
@@ -232,12 +232,14 @@ rect m1 [expr {$ring_left - 0.5}] [expr {$bottom_head - 0.7}] $resistor_x [expr 
 set ring_bottom [expr {min($ring_bottom, $bottom_head - 1.08 - $ring_clearance - 0.3)}]
 
 # Drop the risers and label the outputs on them
+# The track net leaves the cell as bias_track, the gate of PT for the DAC's mirrors.
 puts "coeva_bias: risers"
 set x [expr {$riser_left + $riser_pitch / 2}]
 foreach net $riser_nets {
     lassign [riser $net $x] x1 y1 x2 y2
-    if {$net in $port_order} {
-        pin $net m3 $x1 $y1 $x2 [expr {$y1 + 1}]
+    set port [expr {$net eq "track" ? "bias_track" : $net}]
+    if {$port in $port_order} {
+        pin $port m3 $x1 $y1 $x2 [expr {$y1 + 1}]
     }
     set x [expr {$x + $riser_pitch}]
 }

@@ -34,7 +34,8 @@ DEPTH_TOLERANCE_DB = 0.05
 CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 NETLIST = "extracted cells (bias, control, core and buffer, all four drawn and extracted)"
 SHORT_NETLIST = "all cells extracted"
-SNAPSHOT_NETLISTS = [f"{cell}.spice" for cell in CELLS]
+# the DAC is listed in the configuration but not drawn, so only its netlist is copied
+SNAPSHOT_NETLISTS = [f"{cell}.spice" for cell in CELLS + ["coeva_dac"]]
 
 BENCHES = """
 # benches for the datasheet records, kept out of the rows

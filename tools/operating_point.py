@@ -12,9 +12,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
+CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
 CORNERS = ["ss_cold", "tt", "ss_hot", "ff_hot"]
 INPUT_PEAK = 0.2
+CODES = 34
 
 # stacked devices, top of each stack first
 DEVICES = [
@@ -39,6 +40,19 @@ DEVICES = [
     ("control DC", "xbias.xdc", "nfet_01v8_lvt"),
 ]
 LOADS = [("load RL1", "load_p"), ("load RL2", "load_n")]
+
+# the control stack and the DAC's mirrors, sink and replica, with the DAC driving the pins
+DAC_DEVICES = [
+    ("control M7", "xcontrol.xm7", "nfet_01v8_lvt"),
+    ("control M8", "xcontrol.xm8", "nfet_01v8_lvt"),
+    ("control tail", "xcontrol.xmt", "nfet_01v8_lvt"),
+    ("DAC PS1", "xdac.xps1", "pfet_01v8"),
+    ("DAC PK1", "xdac.xpk1", "pfet_01v8"),
+    ("DAC PR", "xdac.xpr", "pfet_01v8"),
+    ("DAC sink DN", "xdac.xdn", "nfet_01v8"),
+    ("DAC sink MN", "xdac.xmn", "nfet_01v8"),
+    ("DAC replica MR", "xdac.xmr", "nfet_01v8_lvt"),
+]
 RESISTANCE = {"nom": "typical", "high": "high", "low": "low"}
 
 
@@ -66,29 +80,56 @@ def header(corner):
     return "\n".join(lines)
 
 
-def deck(corner, control):
+def dac_top():
+    """The top level with the DAC on the control pins, from cells/coeva.spice."""
+    text = (ROOT / "cells/coeva.spice").read_text()
+    selects = " ".join(f"select_{code}" for code in range(CODES))
+    replacements = [
+        (".subckt coeva in_p in_n control_p control_n out_p out_n iref vdd vss",
+         f".subckt coeva_driven in_p in_n out_p out_n iref {selects} vdd vss"),
+        (".ends coeva", f"xdac {selects} control_p control_n bias_track vdd vss coeva_dac\n.ends coeva_driven"),
+    ]
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise RuntimeError(f"cells/coeva.spice holds '{old}' {text.count(old)} times where 1 is expected")
+        text = text.replace(old, new)
+    return text
+
+
+def deck(corner, control=None, code=None):
     netlists = "\n".join(f".include {ROOT}/build/xschem/plain/{cell}.spice" for cell in CELLS)
     prints = []
-    for _label, path, model in DEVICES:
+    for _label, path, model in (DEVICES if code is None else DAC_DEVICES):
         for quantity in ("vgs", "vth", "vds", "vdsat", "id"):
             prints.append(f"print @m.xdut.{path}.msky130_fd_pr__{model}[{quantity}]")
     for net in [net for _label, net in LOADS] + ["drive_p", "drive_n"]:
         prints.append(f"print v(xdut.{net})")
+
+    # drive the control pins from ideal sources, or from the DAC at one code
+    if code is None:
+        top = f".include {ROOT}/cells/coeva.spice"
+        controls = f"""vctlp control_p 0 {0.9 + control / 2}
+vctln control_n 0 {0.9 - control / 2}
+xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva"""
+    else:
+        top = dac_top()
+        selects = " ".join(f"select_{index}" for index in range(CODES))
+        sources = [f"vsel{index} select_{index} 0 {corner['vdd'] if index == code else 0}" for index in range(CODES)]
+        controls = "\n".join(sources) + f"\nxdut in_p in_n out_p out_n iref {selects} vdd 0 coeva_driven"
+        prints += ["print v(xdut.control_p)", "print v(xdut.control_n)"]
     return f"""* operating point at {corner['name']}
 {header(corner)}
 {netlists}
-.include {ROOT}/cells/coeva.spice
+{top}
 vdd vdd 0 {corner['vdd']}
 iref vdd iref 20u
 vemfp emf_p 0 {1.0 + INPUT_PEAK / 2}
 vemfn emf_n 0 {1.0 - INPUT_PEAK / 2}
 rsp emf_p in_p 100
 rsn emf_n in_n 100
-vctlp control_p 0 {0.9 + control / 2}
-vctln control_n 0 {0.9 - control / 2}
+{controls}
 clp out_p 0 0.5p
 cln out_n 0 0.5p
-xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva
 .control
 set num_threads=1
 op
@@ -112,13 +153,13 @@ def simulate(text, folder):
     return values
 
 
-def report(corner, control, values):
-    rows = [f"{corner['name']}, {corner['vdd']} V, {corner['temp']} C, control {control} V, "
+def report(corner, setting, devices, values):
+    rows = [f"{corner['name']}, {corner['vdd']} V, {corner['temp']} C, {setting}, "
             f"input +{INPUT_PEAK * 1e3:.0f} mV peak"]
     rows.append(f"  {'device':14s} {'Id uA':>8s} {'Vgs-Vth':>8s} {'Vds-Vdsat':>10s}")
     worst = []
     margins = []
-    for label, path, model in DEVICES:
+    for label, path, model in devices:
         key = f"@m.xdut.{path}.msky130_fd_pr__{model}".lower()
         try:
             vgs, vth, vds, vdsat, current = (values[f"{key}[{q}]"] for q in ("vgs", "vth", "vds", "vdsat", "id"))
@@ -140,6 +181,10 @@ def report(corner, control, values):
         rows.append(f"  {label:14s} drop {drop:.3f} V")
     drive = values["v(xdut.drive_p)"] - values["v(xdut.drive_n)"]
     rows.append(f"  {'drive':14s} {drive:.3f} V, drive_p {values['v(xdut.drive_p)']:.3f} V")
+    if "v(xdut.control_p)" in values:
+        control_p, control_n = values["v(xdut.control_p)"], values["v(xdut.control_n)"]
+        rows.append(f"  {'control':14s} {control_p - control_n:.4f} V, control_p {control_p:.3f} V, "
+                    f"control_n {control_n:.3f} V")
     return rows, worst, min(margins)
 
 
@@ -151,18 +196,24 @@ def main():
 
     table = corner_table()
     lines = ["# Operating point of the stacked devices",
-             "# Made by `make operating-point` (tools/operating_point.py) on the schematic netlists.", ""]
+             "# Made by `make operating-point` (tools/operating_point.py) on the schematic netlists.",
+             "# The DAC sections drive the control pins from coeva_dac at code 0 and at the top code.", ""]
     summary = []
     smallest = []
     with tempfile.TemporaryDirectory() as folder:
         for name in arguments.corners:
             corner = table[name]
-            for control in (0.0, 0.6):
-                print(f"operating point: {name}, control {control} V", file=sys.stderr, flush=True)
-                rows, worst, (margin, label) = report(corner, control, simulate(deck(corner, control), folder))
+
+            # run the VGA on ideal control sources, then on the DAC
+            runs = [(f"control {control} V", DEVICES, {"control": control}) for control in (0.0, 0.6)]
+            runs += [(f"DAC code {code}", DAC_DEVICES, {"code": code}) for code in (0, CODES - 1)]
+            for setting, devices, drive in runs:
+                print(f"operating point: {name}, {setting}", file=sys.stderr, flush=True)
+                rows, worst, (margin, label) = report(corner, setting, devices,
+                                                      simulate(deck(corner, **drive), folder))
                 lines += rows + [""]
-                smallest.append((margin, f"{label} at {name}, control {control} V"))
-                summary += [f"{name} control {control} V: {item}" for item in worst]
+                smallest.append((margin, f"{label} at {name}, {setting}"))
+                summary += [f"{name} {setting}: {item}" for item in worst]
     lines.append("Devices out of saturation: " + ("; ".join(summary) if summary else "none"))
     margin, where = min(smallest)
     lines.append(f"Smallest Vds - Vdsat of a conducting device: {margin * 1e3:.0f} mV ({where})")
