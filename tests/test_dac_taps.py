@@ -39,7 +39,7 @@ def write_dac_output(path, scale, codes=None, current=CURRENT_UA):
     output = dac_output(scale)
     codes = range(TOP_CODE + 1) if codes is None else codes
     rows = "".join(f" {code} {output[code]:.10e} 0.9\n" for code in codes)
-    path.write_text(f"* Made by a test\n* dac_string_ua = {current}\n codes differential common\n" + rows)
+    path.write_text(f"* Made by a test\n* dac_string_ua = {current}\n code differential common_mode\n" + rows)
     return path
 
 
@@ -281,3 +281,16 @@ def test_checked_run_refuses_a_missing_figure(tmp_path):
         runs.checked_run(tmp_path, [], ["gain_law_full_db"])
     with pytest.raises(records.RunFailed, match="missing"):
         runs.checked_run(tmp_path, ["gain_law.txt"], [])
+
+
+@pytest.mark.parametrize("body, label", [
+    ("* coeva_bias, extracted by Magic\n.subckt coeva_bias a\n.ends\n* coeva_dac\n.subckt coeva_dac_switch a\n"
+     ".ends\n.subckt coeva_dac a\n.ends\n", "coeva_bias extracted, coeva_dac from the schematic"),
+    ("* coeva_bias, extracted by Magic\n.subckt coeva_bias a\n.ends\n", "drawn cells extracted"),
+    ("", "kit resistors alone"),
+])
+def test_netlist_names_the_cells_that_ran(tmp_path, body, label):
+    runs = records.Runs("test", tmp_path, "test", ["coeva_bias", "coeva_dac"], "drawn cells extracted",
+                        drawn=["coeva_bias"])
+    (tmp_path / "cells.spice").write_text(body)
+    assert runs.netlist_of(tmp_path) == label

@@ -5,7 +5,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -44,7 +44,7 @@ FULL_COMMAND = "make dac-taps"
 TABLE_COMMAND = "make dac-taps-table"
 
 GAIN_LAW_COLUMNS = ("controls", "gains")
-DAC_COLUMNS = ("codes", "differential", "common")
+DAC_COLUMNS = ("code", "differential", "common_mode")
 RESISTOR_COLUMNS = ("lengths", "schematic", "extracted")
 GAIN_LAW_FIGURES = ["gain_law_points", "gain_law_rising", "gain_law_full_db", "gain_law_lowest_db",
                     "gain_law_null_db", "gain_law_top_v"]
@@ -81,7 +81,6 @@ def read_table(path, names):
 
 
 def made_by(path):
-    """The first line of an input, which names the command and the netlists."""
     try:
         first = Path(path).read_text().splitlines()[0]
     except FileNotFoundError:
@@ -110,32 +109,22 @@ def read_gain_law(path):
 
 
 def read_dac_output(path):
-    """Differential output in volts for each code from 0 to the top code, and the string current in uA."""
+    """Differential output in volts for each code, and the string current in uA from the second line."""
     columns = read_table(path, DAC_COLUMNS)
-    codes = columns["codes"]
+    codes = columns["code"]
     if sorted(codes.tolist()) != list(range(TOP_CODE + 1)):
         raise TapError(f"{path}: the codes are not exactly 0 to {TOP_CODE}")
     output = {int(code): float(value) for code, value in zip(codes, columns["differential"])}
-    return output, read_string_current(path)
 
-
-def read_string_current(path):
-    """The string current from the comment line that the copy adds after the first."""
-    lines = Path(path).read_text().splitlines()
-    name, equals, value = lines[1].lstrip("* ").partition("=") if len(lines) > 1 else ("", "", "")
+    second = (Path(path).read_text().splitlines() + ["", ""])[1]
+    name, _, value = second.lstrip("* ").partition("=")
     try:
-        current = float(value)
+        current = float(value) if name.strip() == "dac_string_ua" else math.nan
     except ValueError:
         current = math.nan
-    if name.strip() != "dac_string_ua" or not equals or not math.isfinite(current) or current <= 0:
-        raise TapError(f"{path}, line 2: '{lines[1][:60] if len(lines) > 1 else ''}' is not "
-                       "'* dac_string_ua = number'")
-    return current
-
-
-def read_resistor_law(path):
-    columns = read_table(path, RESISTOR_COLUMNS)
-    return columns["lengths"], columns["schematic"], columns["extracted"]
+    if not math.isfinite(current) or current <= 0:
+        raise TapError(f"{path}, line 2: '{second[:60]}' is not '* dac_string_ua = number'")
+    return output, current
 
 
 # Gain law
@@ -155,9 +144,6 @@ class GainLaw:
             raise TapError(f"a control of {np.min(control):.4g} to {np.max(control):.4g} V is outside "
                            f"the gain law's {low:.4g} to {high:.4g} V")
         return self.curve(np.log(np.clip(control, low, high)))
-
-    def full(self):
-        return float(self.gains[-1])
 
     def control_at(self, gain):
         if not self.gains[0] <= gain <= self.gains[-1]:
@@ -201,7 +187,6 @@ def fit_taps(laws, scales, top_tap=TOP_TAP_V):
 
 
 def corner_gains(laws, scales, taps):
-    """Gain at each code from 1 to the top, at each corner."""
     return {corner: np.asarray(law(scales[corner] * np.asarray(taps))) for corner, law in laws.items()}
 
 
@@ -212,24 +197,17 @@ def corner_steps(gains):
 
 def worst_step(steps):
     """Corner, code and size of the step farthest from one step."""
-    worst = None
-    for corner in sorted(steps, key=lambda name: CORNERS.index(name) if name in CORNERS else len(CORNERS)):
-        for index, step in enumerate(steps[corner]):
-            if worst is None or abs(step - STEP_DB) > abs(worst[2] - STEP_DB):
-                worst = (corner, index + 2, float(step))
-    return worst
+    every = [(corner, index + 2, float(step)) for corner in sorted(steps, key=(CORNERS + sorted(steps)).index)
+             for index, step in enumerate(steps[corner])]
+    return max(every, key=lambda entry: abs(entry[2] - STEP_DB))
 
 
 # Resistors
 
-@dataclass
-class ResistanceLaw:
-    head: float
-    body: float
+ResistanceLaw = namedtuple("ResistanceLaw", ["head", "body"])
 
 
 def fit_resistance_law(lengths, resistances):
-    """Head and body per um of L plus the kit's length offset, by least squares."""
     body, head = np.polyfit(np.asarray(lengths) + LENGTH_OFFSET_UM, resistances, 1)
     return ResistanceLaw(float(head), float(body))
 
@@ -258,17 +236,22 @@ def built_taps(resistances, current):
 
 # Calculation
 
-def calculate(laws, outputs, current, law):
+def calculate(laws, outputs, current, resistor_law):
     scales = corner_scales(outputs)
     taps = fit_taps(laws, scales)
     gains = corner_gains(laws, scales, taps)
     segments = segment_resistances(taps, current)
-    forms = [resistor_form(law, target) for target in segments]
-    built = [resistance(law, length, mult) for length, mult in forms]
+    forms = [resistor_form(resistor_law, target) for target in segments]
+    built = [resistance(resistor_law, length, mult) for length, mult in forms]
     built_gains = corner_gains(laws, scales, built_taps(built, current))
+
+    # predict the DAC as it stands from each corner's own output, with no scale
+    present_gains = {corner: np.asarray(law([outputs[corner][code] for code in range(1, TOP_CODE + 1)]))
+                     for corner, law in laws.items()}
+
     return {"scales": scales, "taps": taps, "gains": gains, "steps": corner_steps(gains),
-            "segments": segments, "forms": forms, "built": built, "built_steps": corner_steps(built_gains),
-            "mean": [mean_gain(laws, scales, tap) for tap in taps]}
+            "mean": [mean_gain(laws, scales, tap) for tap in taps], "segments": segments, "forms": forms,
+            "built": built, "built_steps": corner_steps(built_gains), "present_steps": corner_steps(present_gains)}
 
 
 # Record
@@ -285,14 +268,18 @@ def inputs_section(laws, nulls, outputs, scales, currents, sources):
         law = laws[corner]
         ratios = [outputs[corner][code] / outputs["tt"][code] for code in range(1, TOP_CODE + 1)]
         departure = max(abs(ratio / scales[corner] - 1) for ratio in ratios)
-        rows.append([corner, f"{law.full():.3f}", f"{nulls[corner]:.1f}"]
-                    + [f"{law.control_at(law.full() - depth) * 1e3:.2f}" for depth in DEPTHS_DB]
+        rows.append([corner, f"{law.gains[-1]:.3f}", f"{nulls[corner]:.1f}"]
+                    + [f"{law.control_at(law.gains[-1] - depth) * 1e3:.2f}" for depth in DEPTHS_DB]
                     + [f"{scales[corner]:.4f}", f"{100 * departure:.2f}", f"{currents[corner]:.2f}"])
     lines += table(["corner", "full (dB)", "null (dB)"] + [f"-{depth} dB (mV)" for depth in DEPTHS_DB]
                    + ["scale", "departure (%)", "string (uA)"], rows)
     lines += ["", "The inputs were made as follows:", ""]
     lines += [f"  {shown(path)}: {source}" for path, source in sources]
     return lines + [""]
+
+
+def agreement(difference):
+    return "to better than 0.001 %" if difference < 1e-5 else f"within {100 * difference:.3f} %"
 
 
 def resistor_section(law, lengths, schematic, extracted):
@@ -304,8 +291,8 @@ def resistor_section(law, lengths, schematic, extracted):
              "extracted form (sky130_fd_pr__res_high_po_2p85), carries "
              f"{CALIBRATION_CURRENT_A * 1e6:.0f} uA at tt. A straight line through",
              f"the schematic form gives R = {law.head:.2f} ohm + {law.body:.3f} ohm/um x (L + {LENGTH_OFFSET_UM} um), "
-             f"within {100 * worst:.3f} %",
-             f"of every point. The extracted form is within {100 * extracted_worst:.3f} % of the schematic form.", ""]
+             f"{agreement(worst)} at", f"every point. The extracted form matches the schematic form "
+             f"{agreement(extracted_worst)}.", ""]
     rows = [[f"{length:g}", f"{value:.2f}", f"{other:.2f}", f"{model:.2f}"]
             for length, value, other, model in zip(lengths, schematic, extracted, fitted)]
     lines += table(["L (um)", "schematic (ohm)", "extracted (ohm)", "line (ohm)"], rows)
@@ -324,16 +311,15 @@ def tap_section(result, outputs):
     return lines + [""]
 
 
-def segment_section(result, current, law):
+def segment_section(result, current):
     lines = ["Segment table", "",
-             f"Each segment lies between taps k - 1 and k on each side of the centre, at the string current of",
-             f"{current * 1e6:.3f} uA at tt. Every resistor is res_high_po of W = {WIDTH_UM} um, with mult copies in parallel",
-             f"so that no copy is shorter than {LENGTH_MIN_UM} um, and L on a {LENGTH_GRID_UM} um grid. The built "
-             "column is the",
-             "resistance law above at that L and mult.", ""]
-    rows = []
-    for code, (target, (length, mult), built) in enumerate(zip(result["segments"], result["forms"], result["built"]), 1):
-        rows.append([code, f"{target:.2f}", f"{length:.2f}", mult, f"{built:.2f}", f"{100 * (built / target - 1):+.3f}"])
+             "Segment k lies between taps k - 1 and k on each side of the centre, at the string current of",
+             f"{current * 1e6:.3f} uA at tt. Every resistor is res_high_po of W = {WIDTH_UM} um, with mult copies in",
+             f"parallel so that no copy is shorter than {LENGTH_MIN_UM} um, and L on a {LENGTH_GRID_UM} um grid. The "
+             "built column is", "the resistance law above at that L and mult.", ""]
+    rows = [[code, f"{target:.2f}", f"{length:.2f}", mult, f"{built:.2f}", f"{100 * (built / target - 1):+.3f}"]
+            for code, target, (length, mult), built
+            in zip(range(1, TOP_CODE + 1), result["segments"], result["forms"], result["built"])]
     lines += table(["segment", "R (ohm)", "L (um)", "mult", "built (ohm)", "error (%)"], rows)
     total = sum(result["built"])
     lines += ["", f"The segments add up to {total:.1f} ohm per side, or {2 * total:.1f} ohm from tap -{TOP_CODE} "
@@ -349,21 +335,22 @@ def step_section(result):
     rows = [[code] + [f"{result['steps'][corner][code - 2]:.3f}" for corner in CORNERS]
             for code in range(2, TOP_CODE + 1)]
     lines += table(["code"] + CORNERS, rows)
-    lines += ["", "Summary per corner, on the fitted taps and on the built resistors:", ""]
+    lines += ["", "The summary gives each corner's steps on the fitted taps, the worst on the built resistors, and the",
+              "worst on the DAC as it stands, read from that corner's own DAC output without a scale:", ""]
     rows = []
     for corner in CORNERS:
-        steps, built, gains = result["steps"][corner], result["built_steps"][corner], result["gains"][corner]
+        steps, gains = result["steps"][corner], result["gains"][corner]
         worst = worst_step({corner: steps})
+        present = worst_step({corner: result["present_steps"][corner]})
         rows.append([corner, f"{steps.min():.3f}", f"{steps.max():.3f}", f"{worst[2]:.3f} at {worst[1]}",
-                     f"{worst_step({corner: built})[2]:.3f}", f"{gains[-1] - gains[0]:.2f}", f"{gains[-1]:.2f}"])
-    lines += table(["corner", "smallest", "largest", "worst at code", "worst built", "range 1 to top (dB)",
-                    f"code {TOP_CODE} (dB)"], rows)
+                     f"{worst_step({corner: result['built_steps'][corner]})[2]:.3f}",
+                     f"{present[2]:.3f} at {present[1]}", f"{gains[-1] - gains[0]:.2f}", f"{gains[-1]:.2f}"])
+    lines += table(["corner", "smallest", "largest", "worst at code", "worst built", "worst now",
+                    "range 1 to top (dB)", f"code {TOP_CODE} (dB)"], rows)
     corner, code, step = worst_step(result["steps"])
-    built_corner, built_code, built_step = worst_step(result["built_steps"])
     verdict = "within" if abs(step - STEP_DB) <= STEP_TOLERANCE_DB else "outside"
-    lines += ["", f"The worst step is {step:.3f} dB, from code {code - 1} to code {code} at {corner}, {verdict} the aim.",
-              f"On the built resistors it is {built_step:.3f} dB, from code {built_code - 1} to code {built_code} "
-              f"at {built_corner}."]
+    lines += ["", f"The worst step is {step:.3f} dB, from code {code - 1} to code {code} at {corner}, {verdict} the aim "
+              f"({worst_step(result['built_steps'])[2]:.3f} dB on the built resistors)."]
     return lines + [""]
 
 
@@ -381,7 +368,8 @@ def read_inputs(folder):
         outputs[corner], currents[corner] = read_dac_output(path)
     path = folder / "resistor_law_tt.txt"
     sources.append((path, made_by(path)))
-    return laws, nulls, outputs, currents, read_resistor_law(path), sources
+    resistors = read_table(path, RESISTOR_COLUMNS)
+    return laws, nulls, outputs, currents, [resistors[name] for name in RESISTOR_COLUMNS], sources
 
 
 def record(folder, command):
@@ -397,7 +385,7 @@ def record(folder, command):
     text += inputs_section(laws, nulls, outputs, result["scales"], currents, sources)
     text += resistor_section(law, lengths, schematic, extracted)
     text += tap_section(result, outputs)
-    text += segment_section(result, currents["tt"] * 1e-6, law)
+    text += segment_section(result, currents["tt"] * 1e-6)
     text += step_section(result)
     return "\n".join(text).rstrip() + "\n", result
 
@@ -405,26 +393,20 @@ def record(folder, command):
 # Simulation
 
 def resistor_deck():
-    lines = ["* res_high_po resistance against length at tt", "",
-             "* supply, which the resistors do not use",
-             "vdd vdd 0 {vdd}", "rsupply vdd 0 10k", "",
-             "* each length in both forms, from the string's common mode",
-             "vcm cm 0 0.9"]
-    for index, length in enumerate(CALIBRATION_LENGTHS_UM):
-        lines += [f"ischematic{index} 0 schematic{index} dc {CALIBRATION_CURRENT_A}",
-                  f"xschematic{index} schematic{index} cm 0 sky130_fd_pr__res_high_po W={WIDTH_UM} L={length}",
-                  f"iextracted{index} 0 extracted{index} dc {CALIBRATION_CURRENT_A}",
-                  f"xextracted{index} extracted{index} cm 0 sky130_fd_pr__res_high_po_2p85 l={length}"]
-    count = len(CALIBRATION_LENGTHS_UM)
-    lines += ["", ".control", "set num_threads=1", "op",
-              f"compose lengths values {' '.join(str(length) for length in CALIBRATION_LENGTHS_UM)}",
-              f"let schematic = vector({count})", f"let extracted = vector({count})"]
-    for index in range(count):
-        lines += [f"let schematic[{index}] = (v(schematic{index}) - v(cm)) / {CALIBRATION_CURRENT_A}",
-                  f"let extracted[{index}] = (v(extracted{index}) - v(cm)) / {CALIBRATION_CURRENT_A}"]
-    lines += [f"let resistor_law_lengths = {count}", "print resistor_law_lengths",
-              "setscale lengths", "set wr_singlescale", "set wr_vecnames", "wrdata resistor_law.txt schematic extracted",
-              ".endc", ".end"]
+    forms = {"schematic": f"sky130_fd_pr__res_high_po W={WIDTH_UM} L=", "extracted": "sky130_fd_pr__res_high_po_2p85 l="}
+    count, current = len(CALIBRATION_LENGTHS_UM), CALIBRATION_CURRENT_A
+    devices = [line for form, model in forms.items() for index, length in enumerate(CALIBRATION_LENGTHS_UM)
+               for line in (f"i{form}{index} 0 {form}{index} dc {current}",
+                            f"x{form}{index} {form}{index} cm 0 {model}{length}")]
+    readings = [f"let {form}[{index}] = (v({form}{index}) - v(cm)) / {current}"
+                for form in forms for index in range(count)]
+    lines = (["* res_high_po resistance against length at tt", "", "* supply, which the resistors do not use",
+              "vdd vdd 0 {vdd}", "rsupply vdd 0 10k", "", "* each length in both forms, from the string's common mode",
+              "vcm cm 0 0.9", *devices, "", ".control", "set num_threads=1", "op",
+              f"compose lengths values {' '.join(str(length) for length in CALIBRATION_LENGTHS_UM)}"]
+             + [f"let {form} = vector({count})" for form in forms] + readings
+             + [f"let resistor_law_lengths = {count}", "print resistor_law_lengths", "setscale lengths",
+                "set wr_singlescale", "set wr_vecnames", "wrdata resistor_law.txt schematic extracted", ".endc", ".end"])
     return "\n".join(lines) + "\n"
 
 
@@ -448,16 +430,10 @@ def check_run(bench, corner, result):
                         f"{figures['gain_law_points'] - 1:.0f} points")
 
 
-def copy_input(source, target, made, notes=()):
-    target.write_text("".join(f"* {line}\n" for line in [f"Made by {made}", *notes]) + source.read_text())
-    progress(f"dac_taps: wrote {shown(target)}")
-
 
 def simulate_inputs(simulations):
     cells, drawn = library_cells()
-    undrawn = [cell for cell in cells if cell not in drawn]
-    netlist = ", ".join(drawn) + " extracted" + (f", {', '.join(undrawn)} from the schematic" if undrawn else "")
-    runs = Runs(NAME, FOLDER, "dac_taps", cells, netlist, check=check_run, drawn=drawn)
+    runs = Runs(NAME, FOLDER, "dac_taps", cells, f"{', '.join(drawn)} extracted", check=check_run, drawn=drawn)
 
     # run on a snapshot, because a fault run elsewhere in the tree rebuilds the netlists and the cells in place
     runs.take_snapshot()
@@ -475,17 +451,15 @@ def simulate_inputs(simulations):
 
     # copy each run's table with the command and netlist that made it
     INPUTS.mkdir(parents=True, exist_ok=True)
-    for bench, corner, files, _ in jobs():
+    for bench, corner, (name,), _ in jobs():
         result = results[(bench, corner)]
         made = (f"`{FULL_COMMAND}`: signoff sim {config.relative_to(ROOT)} {bench} --corner {corner}, "
                 f"on {result['netlist']}")
-        if bench == "gain_law":
-            copy_input(result["folder"] / "gain_law.txt", INPUTS / f"gain_law_{corner}.txt", made)
-        elif bench == "dac":
-            copy_input(result["folder"] / "dac_output.txt", INPUTS / f"dac_output_{corner}.txt", made,
-                       [f"dac_string_ua = {result['figures']['dac_string_ua']:.6g}"])
-        else:
-            copy_input(result["folder"] / "resistor_law.txt", INPUTS / "resistor_law_tt.txt", made)
+        notes = [f"dac_string_ua = {result['figures']['dac_string_ua']:.6g}"] if bench == "dac" else []
+        target = INPUTS / name.replace(".txt", f"_{corner}.txt")
+        target.write_text("".join(f"* {line}\n" for line in [f"Made by {made}", *notes])
+                          + (result["folder"] / name).read_text())
+        progress(f"dac_taps: wrote {shown(target)}")
 
 
 def main():

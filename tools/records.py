@@ -129,12 +129,18 @@ class Runs:
         if not cells.exists():
             raise RunFailed(f"{cells} was not written")
         text = cells.read_text()
-        if ".subckt coeva_core" not in text:
+
+        # name only the cells that the run simulated, since signoff writes no others
+        present = [cell for cell in self.cells if f".subckt {cell} " in text]
+        if not present:
             return "kit resistors alone"
-        extracted = [cell for cell in self.cells if f"* {cell}, extracted" in text]
-        if extracted == self.drawn:
+        extracted = [cell for cell in present if f"* {cell}, extracted" in text]
+        if extracted == self.drawn == present:
             return self.netlist
-        return "extracted " + (", ".join(extracted) if extracted else "none") + ", other cells schematic"
+        schematic = [cell for cell in present if cell not in extracted]
+        parts = ([f"{', '.join(extracted)} extracted"] if extracted else []) + (
+            [f"{', '.join(schematic)} from the schematic"] if schematic else [])
+        return ", ".join(parts)
 
     def checked_run(self, folder, files, names):
         if not folder.is_dir():
