@@ -6,8 +6,12 @@ S {}
 E {}
 T {coeva_control: control pair and drive loads} 380 -940 0 0 0.5 0.5 {}
 T {5.2 kohm load, common-mode
-drop D of about 0.38 V} 660 -690 0 0 0.22 0.22 {}
-T {5.2 kohm load, matches RC1} 1040 -690 0 1 0.22 0.22 {}
+drop D of about 0.38 V; two
+parallel pairs of 45.3 um units
+in series, four times one unit's
+area at its resistance, for a
+small null offset} 640 -760 0 0 0.22 0.22 {}
+T {5.2 kohm load, matches RC1A to RC1D} 1060 -760 0 1 0.22 0.22 {}
 T {5.4 kohm shunt, full-scale drive
 2A near 0.27 V, D - A about 0.25 V} 880 -520 0 0 0.22 0.22 {}
 T {lvt, wide and short for a low
@@ -22,19 +26,37 @@ T {matches RE1} 1060 -290 0 1 0.22 0.22 {}
 T {one common tail, 8 times the bias
 branch's tracking current (110 to 170 uA
 over the corners), lvt and wide for a low Vdsat} 1000 -150 0 0 0.22 0.22 {}
-N 520 -690 520 -780 {}
-N 1180 -690 1180 -780 {}
-N 520 -630 520 -560 {}
+N 460 -740 460 -780 {}
+N 580 -740 580 -780 {}
+N 460 -680 460 -660 {}
+N 460 -660 460 -640 {}
+N 580 -680 580 -660 {}
+N 580 -660 580 -640 {}
+N 460 -660 520 -660 {}
+N 520 -660 580 -660 {}
+N 460 -580 460 -560 {}
+N 580 -580 580 -560 {}
+N 1240 -740 1240 -780 {}
+N 1120 -740 1120 -780 {}
+N 1240 -680 1240 -660 {}
+N 1240 -660 1240 -640 {}
+N 1120 -680 1120 -660 {}
+N 1120 -660 1120 -640 {}
+N 1240 -660 1180 -660 {}
+N 1180 -660 1120 -660 {}
+N 1240 -580 1240 -560 {}
+N 1120 -580 1120 -560 {}
 N 520 -560 520 -450 {}
-N 1180 -630 1180 -560 {}
 N 1180 -560 1180 -450 {}
-N 520 -560 820 -560 {}
-N 880 -560 1180 -560 {}
-N 500 -660 480 -660 {}
-N 1200 -660 1220 -660 {}
+N 520 -560 580 -560 {}
+N 580 -560 820 -560 {}
+N 880 -560 1120 -560 {}
+N 1120 -560 1180 -560 {}
 N 850 -540 850 -520 {}
-N 520 -560 380 -560 {}
-N 1180 -560 1320 -560 {}
+N 520 -560 460 -560 {}
+N 460 -560 380 -560 {}
+N 1180 -560 1240 -560 {}
+N 1240 -560 1320 -560 {}
 N 380 -420 480 -420 {}
 N 1320 -420 1220 -420 {}
 N 520 -420 560 -420 {}
@@ -55,8 +77,10 @@ N 850 -130 890 -130 {}
 N 890 -130 890 -70 {}
 N 890 -70 850 -70 {}
 N 850 -100 850 -70 {}
-N 380 -780 520 -780 {}
-N 520 -780 1180 -780 {}
+N 380 -780 460 -780 {}
+N 460 -780 580 -780 {}
+N 580 -780 1120 -780 {}
+N 1120 -780 1240 -780 {}
 N 380 -40 850 -40 {}
 N 850 -70 850 -40 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -420 0 0 {name=M7
@@ -87,14 +111,56 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 520 -660 0 0 {name=RC1
+C {sky130_fd_pr/res_high_po.sym} 460 -710 0 0 {name=RC1A
 W=2.85
 L=45.3
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/res_high_po.sym} 1180 -660 0 1 {name=RC2
+C {sky130_fd_pr/res_high_po.sym} 580 -710 0 0 {name=RC1B
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 460 -610 0 0 {name=RC1C
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 580 -610 0 0 {name=RC1D
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1240 -710 0 1 {name=RC2A
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1120 -710 0 1 {name=RC2B
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1240 -610 0 1 {name=RC2C
+W=2.85
+L=45.3
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1120 -610 0 1 {name=RC2D
 W=2.85
 L=45.3
 model=res_high_po
@@ -136,8 +202,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -660 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -660 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -710 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 -710 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 -710 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -710 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -610 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 -610 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 -610 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -610 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -660 3 0 {name=l24 sig_type=std_logic lab=rc1_mid}
+C {devices/lab_pin.sym} 1180 -660 3 0 {name=l25 sig_type=std_logic lab=rc2_mid}
 C {devices/lab_pin.sym} 850 -520 3 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 380 -560 0 1 {name=p4 lab=drive_n}
 C {devices/opin.sym} 1320 -560 0 0 {name=p5 lab=drive_p}

@@ -27,9 +27,15 @@ set degeneration_rows [list \
     [list dummy $degeneration_length vss vss]]
 set load_rows [list \
     [list dummy $load_length vss vss] \
-    [list RC2 $load_length vdd drive_p] \
+    [list RC2D $load_length rc2_mid drive_p] \
+    [list RC2C $load_length rc2_mid drive_p] \
+    [list RC2B $load_length rc2_mid vdd] \
+    [list RC2A $load_length rc2_mid vdd] \
     [list RS $shunt_length drive_n drive_p] \
-    [list RC1 $load_length drive_n vdd] \
+    [list RC1A $load_length vdd rc1_mid] \
+    [list RC1B $load_length vdd rc1_mid] \
+    [list RC1C $load_length drive_n rc1_mid] \
+    [list RC1D $load_length drive_n rc1_mid] \
     [list dummy $load_length vss vss]]
 
 # Spacings in um
@@ -184,17 +190,28 @@ puts "coeva_control: loads"
 set load_y $y
 set load_top [resistor_rows $load_rows $load_y]
 
-# Take the vdd heads out to the vdd rails, and strap the rails over the block
-# Both rails run the same span, so that each passes two drive heads of its side
-foreach index {1 3} side {left right} {
-    set center_y [expr {$load_y + $index * $resistor_pitch + $resistor_width / 2}]
-    set head_x [expr {($load_length - 0.16) / 2 + 1.08}]
-    if {$side eq "left"} {
-        wire vdd m2 [expr {-$vdd_x - 0.3}] [expr {$center_y - 0.5}] -$head_x [expr {$center_y + 0.5}]
-    } else {
-        wire vdd m2 $head_x [expr {$center_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$center_y + 0.5}]
+# Take the vdd heads out to the vdd rails, and join each load's middle heads
+foreach net {vdd rc1_mid rc2_mid} {
+    foreach pad [lsearch -all -inline -index 0 $wires $net] {
+        lassign $pad name layer x1 y1 x2 y2
+        set center_y [expr {($y1 + $y2) / 2}]
+        if {$net ne "vdd"} {
+            lappend middle_pads($net) $pad
+        } elseif {$x1 < 0} {
+            wire vdd m2 [expr {-$vdd_x - 0.3}] [expr {$center_y - 0.5}] $x1 [expr {$center_y + 0.5}]
+        } else {
+            wire vdd m2 $x2 [expr {$center_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$center_y + 0.5}]
+        }
     }
 }
+foreach net {rc1_mid rc2_mid} {
+    set pads [lsort -real -index 3 $middle_pads($net)]
+    lassign [lindex $pads 0] name layer x1 bottom x2
+    wire $net m2 $x1 $bottom $x2 [lindex $pads end 5]
+}
+
+# Strap the rails over the block
+# Both rails run the same span, so that each passes three drive heads of its side
 set rail_bottom [expr {$load_y + $resistor_pitch + $resistor_width / 2 - 0.5}]
 set strap_y [expr {$load_top + 0.8}]
 wire vdd m2 [expr {-$vdd_x - 0.3}] $rail_bottom [expr {-$vdd_x + 0.3}] [expr {$strap_y + 1.2}]
