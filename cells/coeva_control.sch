@@ -21,8 +21,12 @@ mode, which leaves room for RE;
 T {matched to M7} 1040 -440 0 1 0.22 0.22 {}
 T {2.7 kohm degeneration, so the pair
 is not fully switched at 0.6 V
-and the drive still rises there} 640 -300 0 0 0.22 0.22 {}
-T {matches RE1} 1060 -290 0 1 0.22 0.22 {}
+and the drive still rises there;
+two parallel pairs of 24 um units
+in series, four times one unit's
+area at its resistance, for a
+small null offset} 640 -330 0 0 0.22 0.22 {}
+T {matches RE1A to RE1D} 1060 -330 0 1 0.22 0.22 {}
 T {one common tail, 8 times the bias
 branch's tracking current (110 to 170 uA
 over the corners), lvt and wide for a low Vdsat} 1000 -150 0 0 0.22 0.22 {}
@@ -62,15 +66,27 @@ N 1320 -420 1220 -420 {}
 N 520 -420 560 -420 {}
 N 1180 -420 1140 -420 {}
 N 520 -390 520 -340 {}
-N 520 -340 520 -300 {}
+N 460 -340 520 -340 {}
+N 520 -340 580 -340 {}
+N 460 -330 460 -340 {}
+N 580 -330 580 -340 {}
+N 460 -270 520 -270 {}
+N 520 -270 580 -270 {}
+N 460 -210 460 -200 {}
+N 580 -210 580 -200 {}
 N 1180 -390 1180 -340 {}
-N 1180 -340 1180 -300 {}
-N 500 -270 480 -270 {}
-N 1200 -270 1220 -270 {}
-N 520 -240 520 -200 {}
-N 520 -200 850 -200 {}
-N 850 -200 1180 -200 {}
-N 1180 -200 1180 -240 {}
+N 1120 -340 1180 -340 {}
+N 1180 -340 1240 -340 {}
+N 1120 -330 1120 -340 {}
+N 1240 -330 1240 -340 {}
+N 1120 -270 1180 -270 {}
+N 1180 -270 1240 -270 {}
+N 1120 -210 1120 -200 {}
+N 1240 -210 1240 -200 {}
+N 460 -200 580 -200 {}
+N 580 -200 850 -200 {}
+N 850 -200 1120 -200 {}
+N 1120 -200 1240 -200 {}
 N 850 -200 850 -160 {}
 N 380 -130 810 -130 {}
 N 850 -130 890 -130 {}
@@ -174,14 +190,56 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/res_high_po.sym} 520 -270 0 0 {name=RE1
+C {sky130_fd_pr/res_high_po.sym} 460 -300 0 0 {name=RE1A
 W=2.85
 L=24
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/res_high_po.sym} 1180 -270 0 1 {name=RE2
+C {sky130_fd_pr/res_high_po.sym} 580 -300 0 0 {name=RE1B
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 460 -240 0 0 {name=RE1C
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 580 -240 0 0 {name=RE1D
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1240 -300 0 1 {name=RE2A
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1120 -300 0 1 {name=RE2B
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1240 -240 0 1 {name=RE2C
+W=2.85
+L=24
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/res_high_po.sym} 1120 -240 0 1 {name=RE2D
 W=2.85
 L=24
 model=res_high_po
@@ -221,8 +279,16 @@ C {devices/lab_pin.sym} 560 -420 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -420 0 0 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l10 sig_type=std_logic lab=e_p}
 C {devices/lab_pin.sym} 1180 -340 0 1 {name=l11 sig_type=std_logic lab=e_n}
-C {devices/lab_pin.sym} 480 -270 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -300 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 -300 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 -300 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -300 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 -240 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 -240 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 -240 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -240 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -270 1 0 {name=l32 sig_type=std_logic lab=re1_mid}
+C {devices/lab_pin.sym} 1180 -270 1 0 {name=l33 sig_type=std_logic lab=re2_mid}
 C {devices/lab_pin.sym} 850 -200 1 0 {name=l14 sig_type=std_logic lab=tail}
 C {devices/ipin.sym} 380 -130 0 0 {name=p15 lab=bias_control}
 C {devices/iopin.sym} 380 -780 0 1 {name=p16 lab=vdd}

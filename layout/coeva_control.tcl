@@ -22,8 +22,14 @@ set pair_top {dummy M8 M7 M7 M8 dummy}
 # Resistor rows bottom up: name, length, left head net, right head net
 set degeneration_rows [list \
     [list dummy $degeneration_length vss vss] \
-    [list RE2 $degeneration_length tail e_n] \
-    [list RE1 $degeneration_length e_p tail] \
+    [list RE2A $degeneration_length re2_mid e_n] \
+    [list RE2B $degeneration_length re2_mid e_n] \
+    [list RE2C $degeneration_length re2_mid tail] \
+    [list RE2D $degeneration_length re2_mid tail] \
+    [list RE1D $degeneration_length tail re1_mid] \
+    [list RE1C $degeneration_length tail re1_mid] \
+    [list RE1B $degeneration_length e_p re1_mid] \
+    [list RE1A $degeneration_length e_p re1_mid] \
     [list dummy $degeneration_length vss vss]]
 set load_rows [list \
     [list dummy $load_length vss vss] \
@@ -83,6 +89,14 @@ proc net_span {net} {
     return [list $bottom $top]
 }
 
+# Join the head pads of a net, which sit in one column, with a metal2 bar
+proc join_heads {net} {
+    global wires
+    set pads [lsort -real -index 3 [lsearch -all -inline -index 0 $wires $net]]
+    lassign [lindex $pads 0] name layer x1 bottom x2
+    wire $net m2 $x1 $bottom $x2 [lindex $pads end 5]
+}
+
 # Count the units of each device, so each unit gets its share of fingers
 set unit_count [dict create]
 foreach row [list $tail_row $pair_bottom $pair_top] {
@@ -134,16 +148,20 @@ puts "coeva_control: degeneration"
 set degeneration_y 0
 set y [resistor_rows $degeneration_rows $degeneration_y]
 
-# Take each tail head out to its own riser column
-foreach index {1 2} side {left right} {
-    set center_y [expr {$degeneration_y + $index * $resistor_pitch + $resistor_width / 2}]
-    set head_x [expr {($degeneration_length - 0.16) / 2 + 1.08}]
-    if {$side eq "left"} {
-        wire tail m2 [expr {-$tail_x - 0.4}] [expr {$center_y - 0.5}] -$head_x [expr {$center_y + 0.5}]
+# Take the tail heads out to the riser column of their side, and join each
+# degeneration resistor's middle heads
+foreach pad [lsearch -all -inline -index 0 $wires tail] {
+    lassign $pad name layer x1 y1 x2 y2
+    set center_x [expr {($x1 + $x2) / 2}]
+    set center_y [expr {($y1 + $y2) / 2}]
+    if {$center_x < 0} {
+        wire tail m2 [expr {-$tail_x - 0.4}] [expr {$center_y - 0.5}] $center_x [expr {$center_y + 0.5}]
     } else {
-        wire tail m2 $head_x [expr {$center_y - 0.5}] [expr {$tail_x + 0.4}] [expr {$center_y + 0.5}]
+        wire tail m2 $center_x [expr {$center_y - 0.5}] [expr {$tail_x + 0.4}] [expr {$center_y + 0.5}]
     }
 }
+join_heads re1_mid
+join_heads re2_mid
 tap_strip [expr {$y + $block_gap / 2}]
 set y [expr {$y + $block_gap + 0.4}]
 
@@ -191,24 +209,17 @@ set load_y $y
 set load_top [resistor_rows $load_rows $load_y]
 
 # Take the vdd heads out to the vdd rails, and join each load's middle heads
-foreach net {vdd rc1_mid rc2_mid} {
-    foreach pad [lsearch -all -inline -index 0 $wires $net] {
-        lassign $pad name layer x1 y1 x2 y2
-        set center_y [expr {($y1 + $y2) / 2}]
-        if {$net ne "vdd"} {
-            lappend middle_pads($net) $pad
-        } elseif {$x1 < 0} {
-            wire vdd m2 [expr {-$vdd_x - 0.3}] [expr {$center_y - 0.5}] $x1 [expr {$center_y + 0.5}]
-        } else {
-            wire vdd m2 $x2 [expr {$center_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$center_y + 0.5}]
-        }
+foreach pad [lsearch -all -inline -index 0 $wires vdd] {
+    lassign $pad name layer x1 y1 x2 y2
+    set center_y [expr {($y1 + $y2) / 2}]
+    if {$x1 < 0} {
+        wire vdd m2 [expr {-$vdd_x - 0.3}] [expr {$center_y - 0.5}] $x1 [expr {$center_y + 0.5}]
+    } else {
+        wire vdd m2 $x2 [expr {$center_y - 0.5}] [expr {$vdd_x + 0.3}] [expr {$center_y + 0.5}]
     }
 }
-foreach net {rc1_mid rc2_mid} {
-    set pads [lsort -real -index 3 $middle_pads($net)]
-    lassign [lindex $pads 0] name layer x1 bottom x2
-    wire $net m2 $x1 $bottom $x2 [lindex $pads end 5]
-}
+join_heads rc1_mid
+join_heads rc2_mid
 
 # Strap the rails over the block
 # Both rails run the same span, so that each passes three drive heads of its side
