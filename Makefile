@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard cells/*.sch cells/*.sym)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures dac-taps dac-taps-table datasheet-rows layout layout-plot pytest signoff test clean
+.PHONY: all model model-bench netlists benches $(BENCHES) gain-curve operating-point crossings model-records datasheet-figures dac-taps dac-taps-table code-records datasheet-rows layout layout-plot pytest signoff test clean
 
 all: netlists layout model
 
@@ -67,6 +67,10 @@ dac-taps: netlists layout
 # refit the taps from the committed inputs in doc/dac_taps alone
 dac-taps-table:
 	$(PYTHON) tools/dac_taps.py --inputs-only
+
+# record the gain against code at the five corners and plot it for the README
+code-records: netlists layout
+	$(PYTHON) tools/code_records.py
 
 # tabulate every row of the last sign-off run for the datasheet
 RUN ?= the last sign-off run in build/signoff
