@@ -90,7 +90,7 @@ def code_table(curves):
     header = ["code"] + [f"{corner} (mV, dB)" for corner in CORNERS]
     rows = []
     for code in curves["tt"][0]:
-        rows.append([str(code)] + [f"{1e3 * curves[corner][2][code]:8.3f} {curves[corner][1][code]:8.3f}"
+        rows.append([str(code)] + [f"{abs(1e3 * curves[corner][2][code]) if code == 0 else 1e3 * curves[corner][2][code]:8.3f} {curves[corner][1][code]:8.3f}"
                                    for corner in CORNERS])
     return table(header, rows)
 
