@@ -130,6 +130,89 @@ Near the null the gain in V/V rises in proportion to the control, so the gain in
 
    Gain against control at the five corners, extracted cells (solid) and model (dashed), and the model's error. Made by ``make model-records`` on 2026-12-24.
 
+Gain-code mode
+--------------
+
+``coeva_coded`` (``cells/coeva_coded.spice``) sets the gain from a code in 1 dB steps. It holds the VGA's four cells, wired exactly as in ``coeva``, and the control DAC ``coeva_dac``, which drives control_p and control_n from one of 34 selects. Its pins are in the order of this table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+   * - in_p, in_n
+     - input
+     - as for ``coeva``
+   * - select_0 to select_33
+     - input
+     - one-hot, 0 V or vdd, code 0 (null) to code 33 (top)
+   * - out_p, out_n
+     - output
+     - as for ``coeva``
+   * - iref
+     - input
+     - 20 uA, as for ``coeva``
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V, 0 V
+
+Hold exactly one select high. Select_0 puts both control pins on the centre of a res_high_po string, which is the null, and select_k puts control_p on tap +k and control_n on tap -k through transmission gates, each driven by an inverter of the DAC's own. When you change the code, take the old select low and then the new one high after a gap (10 ns was simulated), so that two taps are never joined. During the gap the pins hold their charge. The logic that turns a code into the selects is not part of this release, so your logic must make the one-hot selects and the gap.
+
+The string runs on two copies of the bias cell's tracking current (31 to 44 uA over the corners), through res_high_po of the tracking resistor's width, so every tap follows the knee of the gain law across the corners. Its centre stands on a replica of the control input stack with a margin, which keeps the control tail at least 103 mV from triode (``make operating-point``). The DAC draws 96 uA at tt. Its taps were fitted by ``make dac-taps`` to the mean of the five corners' gain laws (``doc/dac_taps.txt``), with code 33 at 0.5 V differential at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 1 (mV)
+     - Code 33 (mV)
+     - Gain at code 33 (dB)
+     - Code 1 to 33 (dB)
+     - Smallest step (dB)
+     - Largest step (dB)
+   * - tt
+     - 13.08
+     - 503.8
+     - 5.47
+     - 32.07
+     - 0.994
+     - 1.010
+   * - ss_cold
+     - 11.69
+     - 450.1
+     - 6.28
+     - 31.63
+     - 0.848
+     - 1.003
+   * - ss_hot
+     - 14.59
+     - 562.3
+     - 5.39
+     - 32.41
+     - 0.996
+     - 1.063
+   * - ff_hot
+     - 13.53
+     - 521.3
+     - 4.10
+     - 32.28
+     - 0.996
+     - 1.137
+   * - ff_cold
+     - 11.30
+     - 434.8
+     - 5.50
+     - 31.49
+     - 0.862
+     - 1.004
+
+The table comes from ``make code-records`` on 2026-12-24 (``doc/code_records.txt``), on the VGA's extracted cells with the DAC from its schematic. The steps shrink near code 33 at the cold corners and grow at the hot ones, because the quad's switching there departs from the mean law that the taps follow. A step settles to within 0.1 dB of gain 17 ns after the new select rises (code 32 to 33 at tt), and the step out of code 0 in 10 ns (the mode's settling rows). The DAC is not drawn in this release.
+
+.. figure:: code_gain.png
+
+   Gain at 100 MHz against code at the five corners, and the step from each code to the next, with the mode's 1.0 +/- 0.5 dB. Made by ``make code-records`` on 2026-12-24.
+
 Specification rows
 ------------------
 
@@ -253,7 +336,7 @@ The noise figures are an estimate from ngspice ``.noise``, referred to the diffe
 Offset
 ------
 
-The untrimmed differential output offset is set mainly by the quad's mismatch. Its change from the null to full control is at most 7.6 mV in 30 fixed-seed mismatch samples at tt, against the limit of 15 mV.
+The untrimmed differential output offset is set mainly by the quad's mismatch. Its change from the null to full control is at most 9.6 mV in 30 fixed-seed mismatch samples at tt (sample 5), against the limit of 15 mV.
 
 .. figure:: offset_samples.png
 
@@ -300,8 +383,8 @@ Every leaf cell is drawn by a short Magic script (``make layout``) and passes DR
      - 2.03 %
      - 5.90 % (ss_cold)
    * - coeva_control
-     - 4469 um2
-     - 255 fF
+     - 6843 um2
+     - 295 fF
      - full-scale drive over 1.41 times the square root of 1.5 times the quad's zero-drive overdrive, at least 1.0
      - 1.24
      - 1.02 (ff_hot)
@@ -342,3 +425,5 @@ Open items
 ----------
 
 Two planted faults patch a schematic that the whole VGA's rows no longer simulate, because the rows run on the extracted cells: a quad drain labelled with the wrong load in the quad schematic, and a control degeneration resistor drawn short in the control schematic. LVS in each block's configuration refuses the patched schematic, and the same slips drawn in the layouts are caught by the rows (function_typical and model_gain). Both cases are listed in ``signoff/pending``, so ``signoff run signoff/coeva.toml`` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
+
+The gain-code DAC is not drawn, so the mode's rows simulate its schematic, and the gain logic that makes its selects is not built. Both are listed in ``signoff/pending``. The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.

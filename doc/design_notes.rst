@@ -219,3 +219,53 @@ Failures met
 - ``wrdata`` refuses single values under ``wr_singlescale``, so the block decks print their operating points and the bench reads the printed values.
 - A trial of the planted control fault patched the schematic in the working tree, and other runs started in that tree at the time simulated the patched control interface. Fault trials now run in a copy, and the datasheet records script copies the netlists and the layout before it starts.
 - ``signoff sim`` empties a bench's whole run folder at each call, so one corner's run removed the last one's. The records scripts give each bench and corner a folder of its own with ``--out``.
+
+Gain-code mode
+--------------
+
+The gain-code mode adds ``coeva_dac``, a res_high_po string with 33 taps on each side of its centre, and ``coeva_coded``, the VGA with the DAC on its control pins. Figures named "block run" come from ``signoff sim signoff/coeva.toml dac`` at the five corners, and figures named "code run" from ``signoff sim signoff/coeva.toml code`` (and ``code_settle`` at tt), all of 2026-12-24 with the VGA's four cells extracted and the DAC from its schematic. Scratch runs are plain ngspice decks on the same netlists and are not kept.
+
+Transmission gates too slow at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first switches were nfet_01v8 and pfet_01v8 transmission gates at L = 0.15 um. At ss_cold and 1.71 V both halves sit near threshold with the pin at 0.96 V, so a gate of 8 um had 55 kohm of on-resistance and the pin's time constant was 34 to 38 ns (41 to 45 ns at 4 um), against the 9 ns budget (scratch runs). A wider gate adds the same share of off-switch capacitance to every pin, so width does not help. The pfet half is now pfet_01v8_lvt 4/0.35 beside an nfet_01v8 of 4/0.15, which gives at most 4.5 kohm at the centre and 6.4 kohm on the low pin at ss_cold, and a worst time constant of 7.5 ns there, on the step from code 32 to 33. The pins behave as about 0.7 to 0.8 pF, above the 0.5 to 0.6 pF that the COEVA architecture (section Gain-code mode) estimated, because the 33 off gates on each pin add more than estimated.
+
+Control tail at the edge of triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the centre tap on the replica of the control input stack alone (an lvt diode of 60/1 over four units of the control degeneration), the centre came out at 0.77 V and the control tail 1 mV inside triode at tt (scratch run). The replica puts the pins exactly where the tail just saturates, so it needs the margin that the architecture names. A 9.8 kohm res_high_po (RM, 2.85/85) under the replica now puts the centre at 0.91 to 0.98 V, and the tail keeps at least 103 mV from triode at code 0 and 121 mV at the top code, both at ff_hot (``make operating-point``). A margin resistor of 95 um gave 120 mV but left the string's top current source only 170 mV from triode at ss_hot, so 85 um was taken.
+
+Taps sized on the schematic bias current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tap table was sized for a string current of 38.8 uA, the bias cell's schematic figure, while the extracted bias cell gives 37.9 uA at tt, so every code read 1.4 % low. The taps were then fitted again by ``make dac-taps`` from each corner's own block run on the extracted bias and control cells.
+
+Fixed voltage ratio per code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut spaced its taps by 1 dB in voltage (12.6 mV times 1.122 to the power k - 1), which gives 1 dB steps only where the gain is proportional to the control. Near the top the quad switches and the steps shrank to 0.61 dB at ss_cold and 0.62 dB at ff_cold, at code 33 (code run), inside the 0.5 dB floor by only 0.11 dB. The taps now come from the mean of the five corners' gain laws, each in the DAC's own scale from its block run (``make dac-taps``), and the code run gives steps of 0.848 dB (ss_cold) to 1.137 dB (ff_hot). The refit also pulls code 1 from 12.4 to 13.1 mV at tt.
+
+Short resistor segments
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In the kit's res_high_po model the head's temperature coefficient is about -4.3e-4 /K and the body's +5.14e-4 /K, so a short segment that is mostly head does not scale with the tracking resistor. The first cut used units down to 1 um, and its per-code scale departed from the corner's scale by up to 0.43 % at ff_cold (block run). Every unit is now at least 2 um long, with up to 18 units in parallel for the finest segment.
+
+Null under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+Code 1 sits about 32 dB below full gain, so the mode needs the worst of the 30 samples' nulls at least 42 dB below full gain, against 41.6 dB (sample 9) in the last release. Scratch runs of the 30 samples with one group's mismatch left out at a time showed that the quad sets the worst samples and that the control degeneration resistors were a larger term than the loads. In sample 9 the quad gave 6.1 of the residual's 8.3 thousandths of full gain, and the null stayed at 41.63 dB with every load's mismatch left out. The COEVA architecture (section Matching budgets) overstates the loads' term, because the shunt divides the load mismatch before it reaches the drive. The shunt, the gm pair and the gm tails add nothing. Two of three allowed attempts were used:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst of 30 at tt
+   * - 1
+     - RC1 and RC2 each built from four 2.85/45.3 units (two parallel pairs in series), four times the area at the same resistance
+     - 44.25 dB (sample 19)
+   * - 2, kept
+     - Attempt 1, and RE1 and RE2 each from four 2.85/24 units in the same form
+     - 44.51 dB (sample 1)
+
+Each figure is ``signoff sim signoff/coeva.toml gain_control --corner tt --samples 30``. The drive margin of the control interface is unchanged (1.018 at ff_hot), its area grew from 4469 to 6843 um2, and its drive wiring from 48.9 to 53.2 fF per side. Note that the fixed seeds are drawn in the order of the devices, so any change in the number of devices draws every sample again. One added dummy resistor moved sample 9 from 41.6 to 63.7 dB, so part of the gain from 41.6 to 44.5 dB is a new draw and not the design. With the quad's term as it is, a fresh draw reaches 42 dB about two times in three (estimate from the attributed terms). The lasting lever is the quad's area in the core, which was not changed. Netgen merges parallel kit resistors and ignores the kit's mult, so the units are separate schematic instances.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
+The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The second review also found R14 and R15 in the plan of the gain-code mode, and a third review, of that mode from the specification and the architecture alone, found R16 to R20. R20 concerns the gain logic, which is not in this release. The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
 
 The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 2026-12-24 with all four cells drawn and extracted, the run behind the results table of the README, unless another run is named.
 
@@ -18,12 +18,12 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - offset_shift at tt, worst of 30 samples, near 17 mV, because the offset budget took half the quad's DC slope.
      - serious
      - The quad term is budgeted with the full DC slope. The core runs at 1.2 mA with a quad of 72/0.7 (50 um2), a gm pair of 200/0.6 and tails of 600/1.5.
-     - offset_shift row, 30 fixed-seed samples at tt, in CI (7.60 mV, sample 11)
+     - offset_shift row, 30 fixed-seed samples at tt, in CI (9.59 mV, sample 5)
    * - R2
      - gain_range_mismatch at tt near 22 to 25 dB, because split control tails put their mismatch into the drive.
      - serious
-     - One control tail and a 2.7 kohm res_high_po in each source. The control devices are 240/1 (240 um2).
-     - gain_range_mismatch row, 30 samples at tt, in CI (41.6 dB, sample 9)
+     - One control tail and a 2.7 kohm res_high_po in each source, each made of four units since R16. The control devices are 240/1 (240 um2).
+     - gain_range_mismatch row, 30 samples at tt, in CI (44.5 dB, sample 1)
    * - R3
      - Control at 0.6 V switches the control pair fully, so resistor loads alone give twice the common-mode drop as drive and move the drive common mode.
      - serious
@@ -79,6 +79,36 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - serious
      - The budget is a window of 0.8 to 1.3 GHz, with the extracted well junction. The floor protects bandwidth_full and the ceiling keeps the output pole dominant over the quad's movement. The followers run at about 250 uA into 0.5 pF.
      - buffer_pole row of the buffers' own configuration at tt, ss_cold and ff_hot (``signoff run signoff/coeva_buffer.toml``, 2026-12-24: 980, 1131 and 851 MHz)
+   * - R14
+     - A single log-spaced string at about 7 uA gives a tap resistance near 136 kohm at the low codes, and about 100 ns to settle to 0.1 dB.
+     - serious
+     - The string runs at 31 to 44 uA, and its fine segments are up to 18 kit units in parallel.
+     - code_settle_step and code_settle_zero at tt, in CI (see R19)
+   * - R15
+     - A DAC common mode made as a current through res_high_po, or as vdd/2, puts the control tail in triode at a 1.71 V corner.
+     - serious
+     - The centre tap stands on a replica of the control input stack (an lvt device of 60/1 at the control pair's density over four units of its degeneration) with a 9.8 kohm margin resistor.
+     - the operating-point record (``make operating-point``, 2026-12-24: the control tail at least 103 mV from triode with the DAC at code 0 and at code 33 at ss_cold, tt, ss_hot and ff_hot), and every code row at the five corners
+   * - R16
+     - Code 1 sits about 32 dB below full gain, and the worst of the 30 samples put the null 41.6 dB below full at tt, so a feedthrough of opposite sign would stretch the steps from code 1 to 2 and 2 to 3 to about 1.6 and 1.5 dB.
+     - serious
+     - The control loads and degeneration resistors are each four units at the same resistance, four times the area (two attempts, recorded in the design notes). The worst sample's null is 44.5 dB below full (sample 1). The quad, not the loads, sets the worst samples, so the margin rests partly on the draw.
+     - code_step_mismatch and code_monotonic_mismatch, 30 samples at tt, in CI (largest departure from 1 dB 0.334 dB in sample 1, smallest step 0.803 dB in sample 6), and gain_range_mismatch (44.5 dB, sample 1)
+   * - R17
+     - A string fed from the fixed reference scales its taps with the resistor corner, which spreads the steps to 0.43 to 1.49 dB and takes the gain at the top code to 3.0 dB at ff_hot.
+     - serious
+     - The string runs on two copies of the bias cell's tracking current through res_high_po of the tracking resistor's width. The DAC's block run gives scales of 0.895 (ss_cold) to 1.111 (ss_hot) against tt, and the taps are fitted by ``make dac-taps`` to the mean of the five corners' gain laws in that scale.
+     - code_step and code_range at the five corners, in CI (steps 0.848 dB at ss_cold to 1.137 dB at ff_hot, range at least 31.5 dB at ff_cold)
+   * - R18
+     - Checking 32 steps to 0.1 dB in one transient would take 17 to 34 CPU minutes a run, 1.2 to 2.5 hours for the five corners and 30 samples on 8 cores.
+     - serious
+     - The code bench holds the selects static through the DAC's own inverters and takes an operating point and one 100 MHz AC point per code, plus two AC sweeps for the bandwidth. Only the settling rows use a transient, 1.2 us long, at tt.
+     - CI's run time (the code bench takes 30 to 50 s a run)
+   * - R19
+     - A step out of code 0 must settle to 1.15 % of code 1's level, 4.5 time constants, and the off switches on each pin add to the pin's capacitance.
+     - minor
+     - The budget of at most 9 ns for the tap's Thevenin resistance and the switch's on-resistance into the pin counts the off switches. The transmission gates pair an nfet_01v8 of 4/0.15 with a pfet_01v8_lvt of 4/0.35, and the worst time constant is 7.5 ns at ss_cold (scratch transient).
+     - code_settle_step and code_settle_zero at tt, in CI (17.1 ns for code 32 to 33, 10.1 ns out of code 0, against 50 ns)
    * - B1
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor

@@ -21,6 +21,7 @@ SOURCES = {
     "buffer_pole": "buffers alone, extracted",
 }
 WHOLE_VGA = "whole VGA, all cells extracted"
+CODED = "coeva_coded, VGA cells extracted, DAC from its schematic"
 BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 
 
@@ -87,6 +88,10 @@ def where_text(spec, figures):
     return "tt" if corners == ["tt"] else f"{len(corners)} corners"
 
 
+def source(name):
+    return SOURCES.get(name, CODED if name.startswith("code_") else WHOLE_VGA)
+
+
 def table(configurations):
     """RST list-table lines for every row of the configurations, each (specs, values) in turn."""
     lines = [".. list-table::", "   :header-rows: 1", "",
@@ -102,7 +107,7 @@ def table(configurations):
             label = f"{name} (stretch)" if spec.get("stretch") else name
             lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {least:.4g}",
                       f"     - {middle:.4g}", f"     - {greatest:.4g}", f"     - {spec.get('unit', '')}",
-                      f"     - {where_text(spec, figures)}", f"     - {SOURCES.get(name, WHOLE_VGA)}"]
+                      f"     - {where_text(spec, figures)}", f"     - {source(name)}"]
     return lines
 
 
@@ -118,7 +123,9 @@ def main(argv=None):
     try:
         print(f"datasheet rows: reading {arguments.vga_values} and the block runs in {arguments.runs}",
               file=sys.stderr)
-        configurations = [(read_specs(ROOT / "signoff/coeva.limits.toml"), read_values(arguments.vga_values))]
+        vga_values = read_values(arguments.vga_values)
+        configurations = [(read_specs(ROOT / "signoff/coeva.limits.toml"), vga_values),
+                          (read_specs(ROOT / "signoff/coeva.toml"), vga_values)]
         configurations += [(read_specs(ROOT / f"signoff/{block}.toml"),
                             read_values(arguments.runs / block / "spec" / "values.csv")) for block in BLOCKS]
         rows = table(configurations)

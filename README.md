@@ -2,6 +2,8 @@
 
 COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-24, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
+A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The DAC is not drawn yet, and the logic that writes the code is not part of this release.
+
 ```
                          iref (20 uA)
                            |
@@ -17,7 +19,7 @@ COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on
 
 ## Results
 
-The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. The rows of the gain-code mode run on `coeva_coded`, with the same four extracted cells and the DAC from its schematic, since the DAC is not drawn yet, so signoff marks them "met on the schematic". Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -26,14 +28,14 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fou
 | gain_full, 100 MHz, 20 mV peak | at least 3 dB | 6.11 dB | 4.82 dB | ff_hot | whole VGA, all four cells extracted | met |
 | gain_monotonic, smallest rise per 25 mV step | at least 0 dB | 0.122 dB | 0.031 dB | ff_cold | whole VGA, all four cells extracted | met |
 | gain_range, full over zero control | at least 30 dB | 92.4 dB | 90.8 dB | ss_hot | whole VGA, all four cells extracted | met |
-| gain_range_mismatch, worst of 30 samples | at least 26 dB | 41.6 dB | 41.6 dB | tt sample 9 | whole VGA, all four cells extracted | met |
+| gain_range_mismatch, worst of 30 samples | at least 26 dB | 44.5 dB | 44.5 dB | tt sample 1 | whole VGA, all four cells extracted | met |
 | bandwidth_full | at least 300 MHz | 901 MHz | 749 MHz | ff_hot | whole VGA, all four cells extracted | met |
 | bandwidth_reduced, 20 dB below full | at least 300 MHz | 996 MHz | 806 MHz | ff_hot | whole VGA, all four cells extracted | met |
 | bandwidth_match | at most 15 % | 10.6 % | 12.3 % | ss_cold | whole VGA, all four cells extracted | met |
 | bandwidth_full_stretch | at least 500 MHz | 901 MHz | 749 MHz | ff_hot | whole VGA, all four cells extracted | met (stretch) |
 | output_cm_shift | at most 20 mV | 0.042 mV | 0.076 mV | ss_hot | whole VGA, all four cells extracted | met |
 | input_p1db, 100 MHz | at least 200 mV | 400 mV | 359 mV | ff_cold | whole VGA, all four cells extracted | met |
-| offset_shift, worst of 30 samples | at most 15 mV | 7.60 mV | 7.60 mV | tt sample 11 | whole VGA, all four cells extracted | met |
+| offset_shift, worst of 30 samples | at most 15 mV | 9.59 mV | 9.59 mV | tt sample 5 | whole VGA, all four cells extracted | met |
 | power, tt only | at most 14 mW | 3.59 mW | 3.59 mW | tt | whole VGA, all four cells extracted | met |
 | model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.013 dB | 0.034 dB | ss_cold | model against the whole VGA, all four cells extracted | met |
 | im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -56.6 dBc | -55.0 dBc | ff_hot | model | met (stretch) |
@@ -41,10 +43,25 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fou
 | drive_margin, full-scale drive over the quad's need (the control interface's own row) | at least 1.0 | 1.24 | 1.02 | ff_hot | control interface alone, extracted | met |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1818 MHz | 1650 MHz | ff_hot | core alone, extracted | met |
 | buffer_pole, output pole into 0.5 pF (the buffers' own row) | 800 to 1300 MHz | 980 MHz | 851 and 1131 MHz | ff_hot, ss_cold | buffers alone, extracted | met |
+| code_step, largest departure of a step from 1 dB, code 1 to 33 | at most 0.5 dB | 0.010 dB | 0.152 dB | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_step_mismatch, worst of 30 samples | at most 0.5 dB | 0.334 dB | 0.334 dB | tt sample 1 | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_monotonic, smallest rise per code, code 0 to 33 | at least 0 dB | 0.994 dB | 0.848 dB | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_monotonic_mismatch, worst of 30 samples | at least 0 dB | 0.803 dB | 0.803 dB | tt sample 6 | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_range, code 33 over code 1 | at least 30 dB | 32.1 dB | 31.5 dB | ff_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_range_null, code 33 over code 0 | at least 30 dB | 91.7 dB | 90.6 dB | ss_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_bandwidth_top, at code 33 | at least 300 MHz | 909 MHz | 755 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_bandwidth_reduced, at code 13 (20 dB below code 33) | at least 300 MHz | 997 MHz | 806 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_bandwidth_match | at most 15 % | 9.66 % | 11.2 % | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_settle_step, one step to 0.1 dB after a 10 ns gap, tt only | at most 50 ns | 17.1 ns | 17.1 ns | tt | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_settle_zero, out of code 0 to 0.1 dB, tt only | at most 50 ns | 10.1 ns | 10.1 ns | tt | coeva_coded, VGA cells extracted, DAC schematic | met |
 
-Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 4469 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's four planted faults, the two drawn in the layouts are caught: a quad drain strapped to the wrong load, and the control interface's degeneration slip, which moves model_gain. The same two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every cell drawn and the model bench (`make crossings` on 2026-12-24).
+Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's five planted faults, three are caught: a quad drain strapped to the wrong load and the control interface's degeneration slip, both drawn in the layouts, and two adjacent DAC taps swapped in the DAC schematic, which code_monotonic catches. The first two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24).
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted cells give a finite null, set by the small asymmetry of their wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
+
+![Gain against code, coeva_coded at the five corners](doc/code_gain.png)
+
+The gain at 100 MHz against code above, and the step from each code to the next, were made by `make code-records` at the five corners (`doc/code_records.txt`), on the VGA's extracted cells with the DAC from its schematic. The DAC's taps were fitted by `make dac-taps` to the mean of the five corners' gain laws, each in the DAC's own scale from its block run (`doc/dac_taps.txt`).
 
 ![Gain against control, transistors and model](doc/model_gain_control.png)
 
@@ -89,14 +106,15 @@ make test
 | `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make dac-taps` | runs the gain law (`benches/gain_law.sp`) and the DAC's block run at the five corners and one res_high_po at tt (at most 3 at once), copies them into `doc/dac_taps/`, and fits the DAC's taps, segment resistors and predicted steps into `doc/dac_taps.txt` (not part of CI). `make dac-taps-table` refits from the committed inputs alone |
+| `make code-records` | runs the code bench on `coeva_coded` at the five corners and writes the gain and control at every code into `doc/code_records.txt` and the plot `doc/code_gain.png` (not part of CI, about a minute) |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level. Every leaf cell is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the drawing procedures of `draw.tcl`: wires, vias, tap rings, risers and the transistor rows of the core and the control interface), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level, and `cells/coeva_coded.spice` the hand-written top level of the gain-code mode. The DAC's tap resistors are typed into `cells/coeva_dac.sch` from the segment table of `doc/dac_taps.txt`. Every leaf cell of the VGA is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the drawing procedures of `draw.tcl`: wires, vias, tap rings, risers and the transistor rows of the core and the control interface), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf schematics and symbols, the top level |
+| `cells/` | leaf schematics and symbols, the two top levels |
 | `layout/` | the Magic scripts that draw each cell, and their shared drawing procedures |
 | `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
 | `model/` | the Verilog-A model, its fit and the model bench |
@@ -112,4 +130,4 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 
 ## Logic
 
-COEVA has no logic in this release, so no logic bench, reset test or digital flow is built. A digitally stepped AGC loop around the cell is left to a later release.
+COEVA has no logic in this release, so no logic bench, reset test or digital flow is built. In the gain-code mode the benches drive the DAC's 34 selects directly, one-hot with a break-before-make gap, at the supply's level with 50 ps edges. The gain logic that will make those selects from a serial port and step inputs is listed in `signoff/pending`, and a digitally stepped AGC loop around the cell is left to a later release.
