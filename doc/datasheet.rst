@@ -133,7 +133,25 @@ Near the null the gain in V/V rises in proportion to the control, so the gain in
 Gain-code mode
 --------------
 
-``coeva_coded`` (``cells/coeva_coded.spice``) sets the gain from a code in 1 dB steps. It holds the VGA's four cells, wired exactly as in ``coeva``, and the control DAC ``coeva_dac``, which drives control_p and control_n from one of 34 selects. Its pins are in the order of this table.
+``coeva_coded`` (``cells/coeva_coded.spice``) sets the gain from a code in 1 dB steps. It holds the VGA's four cells, wired exactly as in ``coeva``, and the control DAC ``coeva_dac``, which drives control_p and control_n from one of 34 selects. The mode adds these cells to the four of the VGA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Drawn
+   * - coeva_dac
+     - a differential res_high_po string on two copies of the bias cell's tracking current, 33 taps on each side of a centre that stands on an lvt replica of the control input stack with a margin resistor, and 34 switch cells
+     - no
+   * - coeva_dac_switch
+     - one inverter and two transmission gates (nfet_01v8 4/0.15 with pfet_01v8_lvt 4/0.35), which join tap +k to control_p and tap -k to control_n while its select is high
+     - no, inside coeva_dac
+   * - coeva_coded
+     - hand-written SPICE: the VGA's four cells as in ``coeva``, the DAC on the control pins, and 10 fF of estimated wiring on each control pin
+     - no
+
+The bias cell brings out its tracking gate as a fifth output, bias_track, which only the DAC uses. ``coeva_dac`` has its pins in the order select_0 to select_33, control_p, control_n, bias_track, vdd, vss, and ``coeva_coded`` in the order of this table.
 
 .. list-table::
    :header-rows: 1
