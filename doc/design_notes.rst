@@ -269,3 +269,8 @@ Code 1 sits about 32 dB below full gain, so the mode needs the worst of the 30 s
      - 44.51 dB (sample 1)
 
 Each figure is ``signoff sim signoff/coeva.toml gain_control --corner tt --samples 30``. The drive margin of the control interface is unchanged (1.018 at ff_hot), its area grew from 4469 to 6843 um2, and its drive wiring from 48.9 to 53.2 fF per side. Note that the fixed seeds are drawn in the order of the devices, so any change in the number of devices draws every sample again. One added dummy resistor moved sample 9 from 41.6 to 63.7 dB, so part of the gain from 41.6 to 44.5 dB is a new draw and not the design. With the quad's term as it is, a fresh draw reaches 42 dB about two times in three (estimate from the attributed terms). The lasting lever is the quad's area in the core, which was not changed. Netgen merges parallel kit resistors and ignores the kit's mult, so the units are separate schematic instances.
+
+Records of the mode
+~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so while the DAC has no layout. The VGA's four cells are still simulated from their extractions there.
