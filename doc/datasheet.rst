@@ -300,7 +300,7 @@ At ss_hot the load-node pole at full gain is 1.25 GHz, not far above the output 
 Linearity
 ---------
 
-The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differential at tt and 359 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which gives the same points within 1 mV. On the extracted cells, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.9 to 57.2 dB below each tone over the corners. The model gives 55.0 to 57.4 dB, within 0.96 dB of the transistors at every corner (``make model-records`` on 2026-12-24).
+The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differential at tt and 359 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which gives the same points within 1 mV. On the extracted cells, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.9 to 57.2 dB below each tone over the corners. The model gives 55.0 to 57.4 dB, within 0.95 dB of the transistors at every corner (``make model-records`` on 2026-12-24).
 
 .. figure:: compression.png
 

@@ -274,3 +274,5 @@ Records of the mode
 ~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so while the DAC has no layout. The VGA's four cells are still simulated from their extractions there.
+
+``make model-records`` and ``make datasheet-figures`` were also rerun on the control interface built from units (2026-12-24). The model records moved by at most 0.01 dB, and the IM3 gap at ss_hot is now 0.95 dB (-55.79 against -56.74 dBc). The datasheet's offset record is a new draw of the 30 samples, with the worst change 9.59 mV in sample 5.
