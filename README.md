@@ -71,7 +71,7 @@ The curves above were made by `make model-records` at the five corners. The soli
 |---|---|---|---|
 | ![Drawn core](doc/coeva_core_layout.png) | ![Drawn control interface](doc/coeva_control_layout.png) | ![Drawn bias network](doc/coeva_bias_layout.png) | ![Drawn buffers](doc/coeva_buffer_layout.png) |
 
-The four drawn cells above were plotted by `make layout-plot`, each on its own scale (the core is 46 by 121 um). From the bottom up, the core holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies. The control interface holds its degeneration resistors between end dummies, the tail, the control pair in two rows about the gate channel (ABBA over BAAB, with dummies) and the loads with the shunt centred between them, and drive_p and drive_n rise on two mirrored risers. The bias network holds its pfet mirrors interdigitated in one n-well, then each nfet diode between dummies, the reference pair and the tracking branch with the replica between the two halves of the tracking device, and the tracking resistor on the left. The buffers hold each follower in its own isolated p-well, inside a deep n-well whose ring is at vdd, above its sink, and the two halves mirror about the axis. Every cell sits inside a ring of substrate taps.
+The four drawn cells above were plotted by `make layout-plot`, each on its own scale (the core is 46 by 121 um). From the bottom up, the core holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies. The control interface holds its degeneration resistors (four units each) between end dummies, the tail, the control pair in two rows about the gate channel (ABBA over BAAB, with dummies) and the loads (four units each) with the shunt centred between them, and drive_p and drive_n rise on two mirrored risers. The bias network holds its pfet mirrors interdigitated in one n-well, then each nfet diode between dummies, the reference pair and the tracking branch with the replica between the two halves of the tracking device, and the tracking resistor on the left. The buffers hold each follower in its own isolated p-well, inside a deep n-well whose ring is at vdd, above its sink, and the two halves mirror about the axis. Every cell sits inside a ring of substrate taps.
 
 ## Getting started
 
