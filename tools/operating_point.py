@@ -80,22 +80,6 @@ def header(corner):
     return "\n".join(lines)
 
 
-def dac_top():
-    """The top level with the DAC on the control pins, from cells/coeva.spice."""
-    text = (ROOT / "cells/coeva.spice").read_text()
-    selects = " ".join(f"select_{code}" for code in range(CODES))
-    replacements = [
-        (".subckt coeva in_p in_n control_p control_n out_p out_n iref vdd vss",
-         f".subckt coeva_driven in_p in_n out_p out_n iref {selects} vdd vss"),
-        (".ends coeva", f"xdac {selects} control_p control_n bias_track vdd vss coeva_dac\n.ends coeva_driven"),
-    ]
-    for old, new in replacements:
-        if text.count(old) != 1:
-            raise RuntimeError(f"cells/coeva.spice holds '{old}' {text.count(old)} times where 1 is expected")
-        text = text.replace(old, new)
-    return text
-
-
 def deck(corner, control=None, code=None):
     netlists = "\n".join(f".include {ROOT}/build/xschem/plain/{cell}.spice" for cell in CELLS)
     prints = []
@@ -112,10 +96,10 @@ def deck(corner, control=None, code=None):
 vctln control_n 0 {0.9 - control / 2}
 xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva"""
     else:
-        top = dac_top()
+        top = f".include {ROOT}/cells/coeva_coded.spice"
         selects = " ".join(f"select_{index}" for index in range(CODES))
         sources = [f"vsel{index} select_{index} 0 {corner['vdd'] if index == code else 0}" for index in range(CODES)]
-        controls = "\n".join(sources) + f"\nxdut in_p in_n out_p out_n iref {selects} vdd 0 coeva_driven"
+        controls = "\n".join(sources) + f"\nxdut in_p in_n {selects} out_p out_n iref vdd 0 coeva_coded"
         prints += ["print v(xdut.control_p)", "print v(xdut.control_n)"]
     return f"""* operating point at {corner['name']}
 {header(corner)}
