@@ -1,8 +1,9 @@
 * COEVA gain against code at 100 MHz
 .include ../cells/coeva_coded.spice
 
-* supply and reference
+* supplies, the VGA's and the logic's, and reference
 vdd vdd 0 {vdd}
+vdvdd dvdd 0 {vdd}
 iref vdd iref 20u
 
 * input, 100 ohm per side at 1.0 V
@@ -90,7 +91,7 @@ xdut in_p in_n
 + select_9 select_10 select_11 select_12 select_13 select_14 select_15 select_16
 + select_17 select_18 select_19 select_20 select_21 select_22 select_23 select_24
 + select_25 select_26 select_27 select_28 select_29 select_30 select_31 select_32
-+ select_33 out_p out_n iref vdd 0 coeva_coded
++ select_33 out_p out_n iref vdd 0 dvdd 0 coeva_coded
 
 .control
 set num_threads=1
@@ -100,7 +101,7 @@ save out_p out_n xdut.control_p xdut.control_n
 let codes = 34
 let top = codes - 1
 let reduced = top - 20
-let level = @vdd[dc]
+let level = @vdvdd[dc]
 let gains = vector(codes)
 let controls = vector(codes)
 let code_numbers = vector(codes)

@@ -8,7 +8,7 @@
 + select_9 select_10 select_11 select_12 select_13 select_14 select_15 select_16
 + select_17 select_18 select_19 select_20 select_21 select_22 select_23 select_24
 + select_25 select_26 select_27 select_28 select_29 select_30 select_31 select_32
-+ select_33 out_p out_n iref vdd vss
++ select_33 out_p out_n iref vdd vss dvdd dvss
 xbias iref bias_gm bias_control bias_buffer bias_track vdd vss coeva_bias
 xcontrol control_p control_n drive_p drive_n bias_control vdd vss coeva_control
 xcore in_p in_n drive_p drive_n load_p load_n bias_gm vdd vss coeva_core
@@ -19,6 +19,11 @@ xdac
 + select_17 select_18 select_19 select_20 select_21 select_22 select_23 select_24
 + select_25 select_26 select_27 select_28 select_29 select_30 select_31 select_32
 + select_33 control_p control_n bias_track vdd vss coeva_dac
+
+* The gain logic runs from its own supply pair, dvdd and dvss, and drives
+* the selects at that level. Its cells come from the digital flow, so in
+* SPICE the benches place it beside this subcircuit, and no device here
+* sits on dvdd or dvss.
 
 * estimated wire loads between the cells
 cwire_load_p load_p vss 15f

@@ -99,7 +99,7 @@ xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva"""
         top = f".include {ROOT}/cells/coeva_coded.spice"
         selects = " ".join(f"select_{index}" for index in range(CODES))
         sources = [f"vsel{index} select_{index} 0 {corner['vdd'] if index == code else 0}" for index in range(CODES)]
-        controls = "\n".join(sources) + f"\nxdut in_p in_n {selects} out_p out_n iref vdd 0 coeva_coded"
+        controls = "\n".join(sources) + f"\nxdut in_p in_n {selects} out_p out_n iref vdd 0 dvdd 0 coeva_coded\nvdvdd dvdd 0 {corner['vdd']}"
         prints += ["print v(xdut.control_p)", "print v(xdut.control_n)"]
     return f"""* operating point at {corner['name']}
 {header(corner)}
