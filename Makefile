@@ -72,6 +72,77 @@ dac-taps-table:
 code-records: netlists layout
 	$(PYTHON) tools/code_records.py
 
+# LOGIC-TESTBENCH-TARGETS (run the gain logic's testbench in Icarus and in Verilator)
+LOGIC_TB_SOURCES := rtl/coeva_gain.sv tb/coeva_gain_tb.sv
+
+.PHONY: logic-icarus logic-verilator
+
+# compile the gain logic and its testbench afresh in Icarus, then run them
+logic-icarus:
+	rm -rf build/logic_tb/icarus
+	mkdir -p build/logic_tb/icarus
+	iverilog -g2012 -s coeva_gain_tb -o build/logic_tb/icarus/coeva_gain_tb.vvp $(LOGIC_TB_SOURCES)
+	vvp -n build/logic_tb/icarus/coeva_gain_tb.vvp
+
+# compile the gain logic and its testbench afresh in Verilator, then run them
+# The build's own report goes to a log, because its summary line holds
+# name=value pairs that would read as figures.
+logic-verilator:
+	rm -rf build/logic_tb/verilator
+	mkdir -p build/logic_tb/verilator
+	verilator --binary --timing --no-sched-zero-delay --build-jobs 1 --top-module coeva_gain_tb \
+		--Mdir build/logic_tb/verilator -o coeva_gain_tb $(LOGIC_TB_SOURCES) \
+		> build/logic_tb/verilator/build.log 2>&1 || { cat build/logic_tb/verilator/build.log; exit 1; }
+	build/logic_tb/verilator/coeva_gain_tb +verilator+quiet
+
+# LOGIC-FLOW-TARGETS (take the gain logic through the OpenROAD flow on sky130hd)
+GAIN_FLOW_ORFS = env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
+GAIN_FLOW_REPORTS := build/flow/reports/sky130hd/coeva_gain/base
+GAIN_FLOW_TIMING := $(GAIN_FLOW_REPORTS)/corner_slow.rpt $(GAIN_FLOW_REPORTS)/corner_fast.rpt
+
+.PHONY: flow flow-figures
+
+# take the gain logic from its RTL to GDS, then time it one corner at a time
+flow: $(GAIN_FLOW_TIMING)
+
+$(GAIN_FLOW_TIMING) &: rtl/coeva_gain.sv $(wildcard flow/*)
+	rm -rf build/flow
+	mkdir -p build/flow
+	@echo "flow: RTL to GDS on sky130hd, log in build/flow/flow.log" >&2
+	@/usr/bin/time -v -o build/flow/time.txt $(GAIN_FLOW_ORFS) finish >build/flow/flow.log 2>&1 \
+		|| { tail -n 20 build/flow/flow.log >&2; echo "flow: failed, see build/flow/flow.log" >&2; exit 1; }
+	@for corner in slow fast; do \
+		echo "flow: routed timing at the $$corner corner" >&2; \
+		TIMING_CORNER=$$corner $(GAIN_FLOW_ORFS) run RUN_SCRIPT=$(CURDIR)/flow/corner_timing.tcl \
+			RUN_LOG_NAME_STEM=corner_$$corner >>build/flow/flow.log 2>&1 || exit 1; \
+		test -s $(GAIN_FLOW_REPORTS)/corner_$$corner.rpt \
+			|| { echo "flow: no timing report at the $$corner corner" >&2; exit 1; }; \
+	done
+	@grep -E "Elapsed|User time|System time" build/flow/time.txt >&2
+
+# print the routed block's figures
+flow-figures: $(GAIN_FLOW_TIMING)
+	@$(PYTHON) -m measure.flow build/flow
+
+# LOGIC-COSIM-TARGETS (compile the gain logic for the mixed-signal bench)
+COSIM := build/cosim/coeva_gain_cosim
+
+.PHONY: logic-cosim code-logic
+
+logic-cosim: $(COSIM)
+
+$(COSIM): benches/coeva_gain_cosim.sv rtl/coeva_gain.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s coeva_gain_cosim -o $@ $^
+
+# run the mixed-signal bench of the gain logic at one corner
+code-logic: netlists layout $(COSIM)
+	$(SIGNOFF) sim signoff/coeva.toml code_logic --corner $(CORNER)
+
+# every sign-off run reads the compiled logic
+signoff crossings: $(COSIM)
+
 # tabulate every row of the last sign-off run for the datasheet
 RUN ?= the last sign-off run in build/signoff
 datasheet-rows:

@@ -19,9 +19,15 @@ SOURCES = {
     "drive_margin": "control interface alone, extracted",
     "core_bandwidth": "core alone, extracted",
     "buffer_pole": "buffers alone, extracted",
+    "logic_icarus_failures": "gain logic RTL, testbench in Icarus",
+    "logic_icarus_checks": "gain logic RTL, testbench in Icarus",
+    "logic_verilator_failures": "gain logic RTL, testbench in Verilator",
+    "logic_verilator_checks": "gain logic RTL, testbench in Verilator",
 }
+ROUTED = "gain logic routed on sky130hd, flow's slow and fast corners"
 WHOLE_VGA = "whole VGA, all cells extracted"
 CODED = "coeva_coded, VGA cells extracted, DAC from its schematic"
+DRIVEN = "coeva_coded driven by the gain logic in Icarus, VGA cells extracted, DAC from its schematic"
 BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
 
 
@@ -89,6 +95,10 @@ def where_text(spec, figures):
 
 
 def source(name):
+    if name.startswith("logic_"):
+        return SOURCES.get(name, ROUTED)
+    if name.startswith("code_settle") or name == "code_readback":
+        return DRIVEN
     return SOURCES.get(name, CODED if name.startswith("code_") else WHOLE_VGA)
 
 
