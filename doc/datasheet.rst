@@ -80,7 +80,7 @@ Operating conditions
 
 The five corners of the sign-off are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, slow passives), ss_hot (1.71 V, 85 C, slow passives), ff_hot (1.71 V, 85 C, fast passives) and ff_cold (1.89 V, -40 C, fast passives).
 
-Every row was also run at eight crossings that these corners leave out: slow devices with fast passives when cold, fast devices with slow passives when hot, fast and slow devices at 1.89 V and 85 C, and the skewed sf and fs processes at 1.71 V and both temperature ends. Every row is met there too. The least full gain is still that of ff_hot, the least gain step is 0.028 dB (slow devices, fast passives, -40 C) and the least full-gain bandwidth is 745 MHz (sf, 1.71 V, 85 C). Each drawn block's own row is met there as well, the control interface's drive margin by the least, at 1.007 (fs, 1.71 V, 85 C). The record is ``doc/crossings.txt``, made by ``make crossings`` on 2026-12-24.
+Every row was also run at eight crossings that these corners leave out: slow devices with fast passives when cold, fast devices with slow passives when hot, fast and slow devices at 1.89 V and 85 C, and the skewed sf and fs processes at 1.71 V and both temperature ends. Every row is met there too. The least full gain is still that of ff_hot, the least gain step is 0.028 dB (slow devices, fast passives, -40 C) and the least full-gain bandwidth is 745 MHz (sf, 1.71 V, 85 C). Each drawn block's own row is met there as well, the control interface's drive margin by the least, at 1.007 (fs, 1.71 V, 85 C). The record is ``doc/crossings.txt``, made by ``make crossings`` on 2026-12-24. The gain logic's rows and the mixed-signal bench of the gain-code mode came later and were not run at the crossings.
 
 Controlling the gain
 --------------------
@@ -133,7 +133,17 @@ Near the null the gain in V/V rises in proportion to the control, so the gain in
 Gain-code mode
 --------------
 
-``coeva_coded`` (``cells/coeva_coded.spice``) sets the gain from a code in 1 dB steps. It holds the VGA's four cells, wired exactly as in ``coeva``, and the control DAC ``coeva_dac``, which drives control_p and control_n from one of 34 selects. The mode adds these cells to the four of the VGA.
+``coeva_coded`` (``cells/coeva_coded.spice``) sets the gain from a code in 1 dB steps. It holds the VGA's four cells, wired exactly as in ``coeva``, and the control DAC ``coeva_dac``, which drives control_p and control_n from one of 34 selects. The gain logic ``coeva_gain`` (section Gain logic) makes the selects from a serial port and two step inputs. The mode adds these cells to the four of the VGA.
+
+::
+
+                          dvdd, dvss                             vdd, vss
+                              |                                      |
+   sclk, sdata, slatch --+  +------------+  select_0 to 33  +-----------+  control_p/n  +-------+
+   step_up, step_down ---+->| coeva_gain |----------------->| coeva_dac |-------------->| coeva |--> out_p/n
+   clk, reset_n ---------+  +------------+                  +-----------+               +-------+
+                                  |                               ^
+                                  +--> code[5:0]                  bias_track from coeva_bias
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +184,13 @@ The bias cell brings out its tracking gate as a fifth output, bias_track, which 
    * - vdd, vss
      - supply
      - 1.71 to 1.89 V, 0 V
+   * - dvdd, dvss
+     - supply
+     - the gain logic's own pair, 1.71 to 1.89 V and 0 V, at which the selects swing
 
-Hold exactly one select high. Select_0 puts both control pins on the centre of a res_high_po string, which is the null, and select_k puts control_p on tap +k and control_n on tap -k through transmission gates, each driven by an inverter of the DAC's own. When you change the code, take the old select low and then the new one high after a gap (10 ns was simulated), so that two taps are never joined. During the gap the pins hold their charge. The logic that turns a code into the selects is not part of this release, so your logic must make the one-hot selects and the gap.
+No device inside ``coeva_coded`` sits on dvdd or dvss. They are the supply of the gain logic, whose cells come from the digital flow and which the benches place beside the subcircuit, so the logic's switching current stays off the VGA's vdd and vss.
+
+Hold exactly one select high. Select_0 puts both control pins on the centre of a res_high_po string, which is the null, and select_k puts control_p on tap +k and control_n on tap -k through transmission gates, each driven by an inverter of the DAC's own. When you change the code, take the old select low and then the new one high after a gap (10 ns was simulated), so that two taps are never joined. During the gap the pins hold their charge. The gain logic makes the one-hot selects and this gap for you.
 
 The string runs on two copies of the bias cell's tracking current (31 to 44 uA over the corners), through res_high_po of the tracking resistor's width, so every tap follows the knee of the gain law across the corners. Its centre stands on a replica of the control input stack with a margin, which keeps the control tail at least 103 mV from triode (``make operating-point``). The DAC draws 96 uA at tt. Its taps were fitted by ``make dac-taps`` to the mean of the five corners' gain laws (``doc/dac_taps.txt``), with code 33 at 0.5 V differential at tt.
 
@@ -225,16 +240,133 @@ The string runs on two copies of the bias cell's tracking current (31 to 44 uA o
      - 0.862
      - 1.004
 
-The table comes from ``make code-records`` on 2026-12-24 (``doc/code_records.txt``), on the VGA's extracted cells with the DAC from its schematic. The steps shrink near code 33 at the cold corners and grow at the hot ones, because the quad's switching there departs from the mean law that the taps follow. A step settles to within 0.1 dB of gain 17 ns after the new select rises (code 32 to 33 at tt), and the step out of code 0 in 10 ns (the mode's settling rows). The DAC is not drawn in this release.
+The table comes from ``make code-records`` on 2026-12-25 (``doc/code_records.txt``), on the VGA's extracted cells with the DAC from its schematic. The steps shrink near code 33 at the cold corners and grow at the hot ones, because the quad's switching there departs from the mean law that the taps follow. The settling from the logic's own make edge is given in section Gain logic. The DAC is not drawn in this release.
 
 .. figure:: code_gain.png
 
-   Gain at 100 MHz against code at the five corners, and the step from each code to the next, with the mode's 1.0 +/- 0.5 dB. Made by ``make code-records`` on 2026-12-24.
+   Gain at 100 MHz against code at the five corners, and the step from each code to the next, with the mode's 1.0 +/- 0.5 dB. Made by ``make code-records`` on 2026-12-25.
+
+Gain logic
+----------
+
+``coeva_gain`` (``rtl/coeva_gain.sv``, synthesisable SystemVerilog) holds a six-bit code register and turns it into the DAC's 34 selects. A three-wire serial port writes the code, and two step inputs move it by one. The selects and code[] come straight from flops, clocked by clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the logic's clock, 10 to 100 MHz
+   * - reset_n
+     - input
+     - low asserts reset at once, and its release is synchronised to clk. Reset gives code 0 with every select open, and select_0 closes one clk period after the release
+   * - sclk, sdata
+     - input
+     - serial data, six bits with the most significant first, shifted on the rising edge of sclk (up to 25 MHz, independent of clk)
+   * - slatch
+     - input
+     - its rising edge copies the six shifted bits into a holding register, in the serial port's own clocking, and asks for that code
+   * - step_up, step_down
+     - input
+     - each rising edge moves the code up or down by one
+   * - select[33:0]
+     - output
+     - one-hot to ``coeva_coded``'s select_0 to select_33, or none during a change
+   * - code[5:0]
+     - output
+     - the code in force, for your AGC and for test
+   * - dvdd, dvss
+     - supply
+     - 1.71 to 1.89 V and 0 V, apart from the VGA's vdd and vss (pins of the RTL only when USE_POWER_PINS is defined)
+
+The codes run from 0 (the null) to 33 (full gain).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - New code
+   * - serial write of 0 to 33
+     - the code written. A write of the code in force changes nothing
+   * - serial write of 34 to 63
+     - 33, clamped as the holding register is loaded
+   * - step_up
+     - one up, and 33 stays 33. From code 0 it gives code 1
+   * - step_down
+     - one down, and 1 stays 1. Code 0 stays 0, so a step down never raises the gain from the null
+   * - a step while a word is shifted in
+     - the step acts on the code in force, and the latched word then overrides it
+
+Each slatch, step_up and step_down edge toggles a flop of its own, and only those toggles, and the holding register once its toggle has been seen, cross into the clk domain, through two-stage synchronisers. Every select opens on the third rising clk edge after the event (the break), and the new select closes on the fourth (the make), when code[] changes too. The gap of one clk period (10 ns at 100 MHz, 100 ns at 10 MHz) keeps two taps from ever being joined, and the control pins hold their charge through it. Keep events on one input at least four clk periods apart (400 ns at 10 MHz), and keep clk running for five periods after the last event. You may then stop clk, and the state holds with exactly one select closed. With clk stopped and the inputs idle, nothing in the logic toggles.
+
+The serial write was timed and simulated with these figures. The flow's constraints take sdata as changing within 10 ns of the falling edge of sclk, and slatch as rising half an sclk period after the last rising edge of sclk. The next word may be shifted in at once, because the holding register keeps the last one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - sclk period
+     - at least 40 ns (25 MHz)
+   * - sdata change after the falling edge of sclk
+     - 0 to 10 ns
+   * - slatch rise after the last rising edge of sclk
+     - at least 20 ns
+   * - slatch high
+     - 40 ns in the testbench and the mixed-signal bench
+   * - step_up or step_down high
+     - 20 ns in the testbench and the mixed-signal bench
+   * - one slatch, step_up or step_down rise to the next on the same pin
+     - at least four clk periods
+
+A self-checking testbench (``tb/coeva_gain_tb.sv``, ``make logic-icarus`` and ``make logic-verilator``) holds a reference model of the code and checks every clk cycle, over the cases above, clk stopped and restarted, resets at 10 and 100 MHz, and 2400 steps and writes from a seeded random sequence. The logic went through the kit's stock OpenROAD flow on sky130hd (``make flow``, ``flow/config.mk``) at a 100 MHz clk, with sclk, slatch, step_up and step_down declared as clocks of their own and a 5 % derate. The block has 424 standard cells (99 of them taps) on a core of 7370 um2, with 3.06 ns of setup slack at the slow corner (ss, 1.60 V, 100 C) and 0.124 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), and no DRC or antenna violation after routing (``signoff run signoff/coeva.toml`` of 2026-12-25, the run behind the table of rows).
+
+Settling from the logic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The mixed-signal bench (``benches/code_logic.sp``) runs the RTL in ngspice through d_cosim with Icarus at a 100 MHz clk. Its selects reach the DAC through bridges at dvdd with 50 ps edges and 200 ohm of output resistance, with the VGA's four cells extracted and the DAC from its schematic. The bench resets the logic, steps it, writes it through the serial port and reads code[] back after each of ten operations. Settling is the time from the make edge, where the closing select crosses dvdd/2, until the differential drive stays within 0.1 dB of gain of its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt (ns)
+     - ss_cold (ns)
+     - Limit (ns)
+   * - code 0 to 1 (code_settle_zero)
+     - 10.1
+     - 19.8
+     - 50
+   * - code 1 to 2
+     - 6.0
+     - 11.1
+     - 50
+   * - code 32 to 33
+     - 17.1
+     - 20.4
+     - 50
+   * - code 2 to 22, serial write (code_settle_jump)
+     - 14.7
+     - 26.0
+     - 100
+
+The larger of the two single steps is the code_settle_step row. Every code read back (0, 1, 2, 22, 32, 33, 33, 32, 0, 1) matched the code written or stepped to at both corners (code_readback). The figures come from ``signoff run signoff/coeva.toml`` of 2026-12-25, the run behind the table of rows.
+
+Gain at each code
+~~~~~~~~~~~~~~~~~
+
+The table gives the differential control and the gain at 100 MHz at every code and at the five corners, as ``make code-records`` wrote it on 2026-12-25 (``doc/code_records.txt``), with the VGA's four cells extracted and the DAC from its schematic. Each column pair is the control in mV and the gain in dB.
+
+.. literalinclude:: code_records.txt
+   :start-after: Differential control and gain at each code
 
 Specification rows
 ------------------
 
-The table gives every row of the specification with its limit and its least, typical and greatest figure. The typical figure is the one at tt, or the median where the row runs 30 fixed-seed mismatch samples at tt. Each figure comes from ``signoff run`` on ``signoff/coeva.toml`` and on the four block configurations, run on 2026-12-24 on the project as released here, as the table's generator states. Every row is met. The stretch rows are printed and gate nothing.
+The table gives every row of the specification with its limit and its least, typical and greatest figure. The typical figure is the one at tt, or the median where the row runs 30 fixed-seed mismatch samples at tt. Each figure comes from ``signoff run`` on ``signoff/coeva.toml`` and on the four block configurations, run on 2026-12-25 on the project as released here, as the table's generator states. Every row is met. The stretch rows are printed and gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -363,7 +495,7 @@ The untrimmed differential output offset is set mainly by the quad's mismatch. I
 Stability and start-up
 ----------------------
 
-COEVA contains no feedback amplifier and no self-biased block. Every bias comes from the 20 uA reference through mirrors. The control tail's branch (a replica of a quad device at its zero-drive density, and a wider device over a res_high_po that turns the difference of their gate-source voltages into current) is fed from that reference and holds no loop, so it has no second operating point and no start-up row applies. A later change that adds a loop, such as a common-mode feedback or a digitally stepped AGC, must add those rows with it. This release contains no logic.
+COEVA contains no feedback amplifier and no self-biased block. Every bias comes from the 20 uA reference through mirrors. The control tail's branch (a replica of a quad device at its zero-drive density, and a wider device over a res_high_po that turns the difference of their gate-source voltages into current) is fed from that reference and holds no loop, so it has no second operating point and no start-up row applies. A later change that adds a loop, such as a common-mode feedback or a digitally stepped AGC, must add those rows with it. The gain logic holds no loop either. It starts from its reset, which the testbench checks for unknown outputs in Icarus.
 
 Behavioural model
 -----------------
@@ -444,4 +576,4 @@ Open items
 
 Two planted faults patch a schematic that the whole VGA's rows no longer simulate, because the rows run on the extracted cells: a quad drain labelled with the wrong load in the quad schematic, and a control degeneration resistor drawn short in the control schematic. LVS in each block's configuration refuses the patched schematic, and the same slips drawn in the layouts are caught by the rows (function_typical and model_gain). Both cases are listed in ``signoff/pending``, so ``signoff run signoff/coeva.toml`` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
 
-The gain-code DAC is not drawn, so the mode's rows simulate its schematic, and the gain logic that makes its selects is not built. Both are listed in ``signoff/pending``. The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.
+The gain-code DAC is not drawn, so the mode's rows simulate its schematic. It is listed in ``signoff/pending``. The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.

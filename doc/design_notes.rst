@@ -276,3 +276,30 @@ Records of the mode
 ``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so while the DAC has no layout. The VGA's four cells are still simulated from their extractions there.
 
 ``make model-records`` and ``make datasheet-figures`` were also rerun on the control interface built from units (2026-12-24). The model records moved by at most 0.01 dB, and the IM3 gap at ss_hot is now 0.95 dB (-55.79 against -56.74 dBc). The datasheet's offset record is a new draw of the 30 samples, with the worst change 9.59 mV in sample 5.
+
+Gain logic
+----------
+
+The gain logic adds ``coeva_gain`` in ``rtl/coeva_gain.sv``, its testbench, its flow on sky130hd and the mixed-signal bench ``benches/code_logic.sp``. Figures named "testbench run" come from ``signoff sim signoff/coeva.toml logic_icarus`` and ``logic_verilator``, "flow run" from ``signoff sim signoff/coeva.toml logic_flow``, and "logic bench" from ``signoff sim signoff/coeva.toml code_logic`` at tt and ss_cold, all of 2026-12-25. The testbench found no fault in the first cut of the RTL. Six scratch mutants of the RTL (no reset of code, a gap of two periods, a step down that wraps at 0, no clamp, code changing at the break, and the live shift register read in place of the holding register) were each caught in Icarus.
+
+Forty output bits in one d_cosim port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first wrapper for d_cosim brought select[33:0] and code[5:0] out as one 40-bit output vector. Icarus's shim for d_cosim carries at most 32 bits per port, so the selects landed on the wrong nodes, and ngspice then ran at full load without progress at 432.5 ns of the transient until the scratch run was ended. The wrapper now has one 7-bit input and two 20-bit outputs, and the deck lists all 40 outputs in one bracket, in port order. ``tests/test_coded.py`` holds every port of the wrapper to 32 bits at most.
+
+Command benches run once for each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``no_corners`` on the testbench's command benches and no corners on their rows, ``signoff sim`` ran each command once for each of the five corners, five at a time in the same build folder. The runs collided there, with "vpi error: bad global property" and syntax errors from vvp. Each logic row now names ``corners = ["tt"]``, with the reason that no kit corner bears on the RTL or on the flow's own corners, so each command runs once. The testbench and flow figures are therefore listed at tt in the sign-off tables, although neither depends on a kit corner.
+
+The flow's own findings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The routed block meets its rows with margin (flow run): 3.06 ns of setup slack at the slow corner, which is the Liberty of ss, 1.60 V and 100 C, below the specification's 1.71 V, and 0.124 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), with no DRC or antenna violation. The worst setup path runs from the target register to the selects, and the worst hold check is the removal check from the reset synchroniser. A scratch copy of the constraints without sclk, slatch and sdata left the setup slack unchanged, and only check_setup showed 13 unclocked register pins and 14 unconstrained endpoints, so the row logic_timing_checks holds check_setup's warnings at zero. Both corners are timed with the one extraction of the routed block (6_final.spef), because the platform has one rule set for parasitics.
+
+The padding of the tie cell that the flow's notes give against npc.2 changed nothing here, and a scratch Magic full DRC on the flow's GDS found no npc.2 error. That scratch check reported 85 licon.8a markers, each at a dfrtp_1 instance. They were not looked into further, and no row reads Magic's or KLayout's DRC of the flow's GDS.
+
+The logic bench
+~~~~~~~~~~~~~~~
+
+The logic starts with every select open until select_0 closes after reset, so the operating point finds the DAC's control pins floating and ngspice needs gmin stepping. It completes, and code 0 has settled well before the first step. The step is capped at 200 ps. Against 50 ps every settling figure moved by at most 0.01 ns at tt and at ss_cold, for about half the CPU time.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The second review also found R14 and R15 in the plan of the gain-code mode, and a third review, of that mode from the specification and the architecture alone, found R16 to R20. R20 concerns the gain logic, which is not in this release. The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
+The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The second review also found R14 and R15 in the plan of the gain-code mode, and a third review, of that mode from the specification and the architecture alone, found R16 to R20. A fourth review, of the plan of the gain logic and the drawn DAC, found R21 to R27. R20 to R23, R25 and R26 concern the gain logic, which this release adds. R24 and R27 concern the drawn DAC, which is not in this release. The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
 
-The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 2026-12-24 with all four cells drawn and extracted, the run behind the results table of the README, unless another run is named.
+The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with all four cells drawn and extracted, unless another run is named. The rows of the gain logic and its mixed-signal bench (R14, R19 to R26) are quoted from the run of 2026-12-25, the others from the run of 2026-12-24, whose figures the run of 2026-12-25 repeated.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - A single log-spaced string at about 7 uA gives a tap resistance near 136 kohm at the low codes, and about 100 ns to settle to 0.1 dB.
      - serious
      - The string runs at 31 to 44 uA, and its fine segments are up to 18 kit units in parallel.
-     - code_settle_step and code_settle_zero at tt, in CI (see R19)
+     - code_settle_step, code_settle_zero and code_settle_jump at tt and ss_cold, from the logic's make edge in the mixed-signal bench, in CI (see R19)
    * - R15
      - A DAC common mode made as a current through res_high_po, or as vdd/2, puts the control tail in triode at a 1.71 V corner.
      - serious
@@ -108,7 +108,37 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` of 20
      - A step out of code 0 must settle to 1.15 % of code 1's level, 4.5 time constants, and the off switches on each pin add to the pin's capacitance.
      - minor
      - The budget of at most 9 ns for the tap's Thevenin resistance and the switch's on-resistance into the pin counts the off switches. The transmission gates pair an nfet_01v8 of 4/0.15 with a pfet_01v8_lvt of 4/0.35, and the worst time constant is 7.5 ns at ss_cold (scratch transient).
-     - code_settle_step and code_settle_zero at tt, in CI (17.1 ns for code 32 to 33, 10.1 ns out of code 0, against 50 ns)
+     - code_settle_step and code_settle_zero at tt and ss_cold, from the logic's make edge in the mixed-signal bench, in CI (17.1 and 20.4 ns for code 32 to 33, 10.1 and 19.8 ns out of code 0, against 50 ns; 14.7 and 26.0 ns for the 20-code jump, against 100 ns)
+   * - R20
+     - A six-bit register holds codes 34 to 63, which have no tap, so a serial write of 63 would leave both control pins floating.
+     - minor
+     - A written code above 33 is clamped to 33 as the holding register is loaded.
+     - the logic testbench, which writes 34 and 63 and steps both ways after 63 (logic_icarus_failures and logic_verilator_failures, in CI: no failure in 97462 checks in Icarus and 97459 in Verilator)
+   * - R21
+     - With clk at 10 MHz and sclk at 25 MHz the synchroniser acts 200 to 300 ns after slatch rises, when a shift register on sclk may already hold the next word, so code 33 arrives as 2 or 3. A latch or step pulse shorter than one clk period could be missed, and two steps within two periods counted as one.
+     - serious
+     - slatch loads a holding register in the serial port's own clocking. slatch, step_up and step_down each toggle a flop on their own rising edge, and only those toggles cross into the clk domain, through two-stage synchronisers. Events on one input are at least four clk periods apart.
+     - the logic testbench, with back-to-back words at 25 MHz and 40 ns latch pulses against clk at 10 and 100 MHz, and 2400 seeded random events (logic_icarus_failures and logic_verilator_failures, in CI)
+   * - R22
+     - If code[] changed at the break, a receiver that stops clk once code[] shows the new code would stop it with every select open, and the control pins would drift on leakage.
+     - serious
+     - code[] changes at the make edge, and clk must run for five periods after the last input event.
+     - the logic testbench, which stops clk in the step in which code[] changes and checks for 1 us that exactly one select is closed and that it is the one for code[] (in CI)
+   * - R23
+     - A step down at code 0 that saturated at code 1 would raise the gain from the null to about 32 dB below full, and in six-bit arithmetic 0 minus 1 is 63, which the clamp would make full gain.
+     - serious
+     - A step down at code 0 keeps code 0, and a step up from code 0 gives code 1.
+     - the logic testbench, which steps down at code 0 and steps both ways after writing 63 (in CI), and the mixed-signal bench, which steps out of code 0 and reads the code back (code_readback_errors at tt and ss_cold, in CI)
+   * - R25
+     - If only clk is declared, the flow reports no negative slack at 100 MHz while the serial port, the holding register and the toggle flops are not timed at all.
+     - minor
+     - The constraints declare sclk, slatch, step_up and step_down as clocks of their own and bound every crossing into clk by a max delay of one clk period. check_setup must find no unclocked register and no unconstrained endpoint.
+     - logic_setup_slack, logic_hold_slack and logic_timing_checks of the routed block, in CI (3.06 ns at the slow corner, 0.124 ns at the fast corner, no check_setup warning)
+   * - R26
+     - An asynchronous reset that closed select_0 while select_k opened would join two taps for a moment.
+     - minor
+     - The selects come straight from flops. Reset opens every select at once, and select_0 closes one clk period after the synchronised release.
+     - the logic testbench, which resets from power-up and again mid-run at 10 and 100 MHz (in CI), and the mixed-signal bench, which starts from reset
    * - B1
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor

@@ -2,7 +2,7 @@
 
 COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-24, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
-A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The DAC is not drawn yet, and the logic that writes the code is not part of this release.
+A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The gain logic `coeva_gain` (`rtl/coeva_gain.sv`) writes the code from a three-wire serial port or moves it by one from two step inputs, and makes the one-hot selects with a break before make of one clock period. It is taken through the kit's stock OpenROAD flow on sky130hd. The DAC is not drawn yet.
 
 ```
                          iref (20 uA)
@@ -17,9 +17,21 @@ A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coev
  1.0 V CM +------------------------------------------------+            +--------------+    0.5 pF each
 ```
 
+The gain-code mode, `coeva_coded`, puts the VGA behind the DAC and the logic:
+
+```
+                        dvdd, dvss                             vdd, vss
+                            |                                      |
+ sclk, sdata, slatch --+  +------------+  select_0 to 33  +-----------+  control_p/n  +-------+
+ step_up, step_down ---+->| coeva_gain |----------------->| coeva_dac |-------------->| coeva |--> out_p/n
+ clk, reset_n ---------+  +------------+                  +-----------+               +-------+
+                                |                               ^
+                                +--> code[5:0]                  bias_track from coeva_bias
+```
+
 ## Results
 
-The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-24 on the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. The rows of the gain-code mode run on `coeva_coded`, with the same four extracted cells and the DAC from its schematic, since the DAC is not drawn yet, so signoff marks them "met on the schematic". Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-25 by `.ci/run` on a fresh clone of the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. The rows of the gain-code mode run on `coeva_coded`, with the same four extracted cells and the DAC from its schematic, since the DAC is not drawn yet, so signoff marks them "met on the schematic". The settling and readback rows run the gain logic's RTL in Icarus through d_cosim in front of those cells. The logic's rows come from its testbench in Icarus and Verilator and from its flow on sky130hd, which times the routed block at its own slow and fast corners, so they run once and signoff lists them at tt. Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -52,10 +64,18 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fou
 | code_bandwidth_top, at code 33 | at least 300 MHz | 909 MHz | 755 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
 | code_bandwidth_reduced, at code 13 (20 dB below code 33) | at least 300 MHz | 997 MHz | 806 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
 | code_bandwidth_match | at most 15 % | 9.66 % | 11.2 % | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_settle_step, one step to 0.1 dB after a 10 ns gap, tt only | at most 50 ns | 17.1 ns | 17.1 ns | tt | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_settle_zero, out of code 0 to 0.1 dB, tt only | at most 50 ns | 10.1 ns | 10.1 ns | tt | coeva_coded, VGA cells extracted, DAC schematic | met |
+| code_settle_step, larger of steps 1 to 2 and 32 to 33 to 0.1 dB from the logic's make edge | at most 50 ns | 17.1 ns | 20.4 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
+| code_settle_zero, out of code 0 to 0.1 dB from the make edge | at most 50 ns | 10.1 ns | 19.8 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
+| code_settle_jump, serial write of code 2 to 22 | at most 100 ns | 14.7 ns | 26.0 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
+| code_readback, codes read back from code[] that differ from those written, of 10 | at most 0 | 0 | 0 | tt, ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
+| logic_icarus_failures and logic_icarus_checks, logic testbench | at most 0; at least 2000 | 0 of 97462 | | RTL | gain logic RTL, Icarus | met |
+| logic_verilator_failures and logic_verilator_checks, logic testbench | at most 0; at least 2000 | 0 of 97459 | | RTL | gain logic RTL, Verilator | met |
+| logic_setup_slack, 100 MHz, 5 % derate | at least 0 ns | | 3.06 ns | slow (ss, 1.60 V, 100 C) | gain logic routed on sky130hd | met |
+| logic_hold_slack | at least 0 ns | | 0.124 ns | fast (ff, 1.95 V, -40 C) | gain logic routed on sky130hd | met |
+| logic_route_drc and logic_antenna, violations after routing | at most 0 | | 0 and 0 | | gain logic routed on sky130hd | met |
+| logic_timing_checks, check_setup warnings (unclocked registers, unconstrained endpoints) | at most 0 | | 0 | slow and fast | gain logic routed on sky130hd | met |
 
-Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's five planted faults, three are caught: a quad drain strapped to the wrong load and the control interface's degeneration slip, both drawn in the layouts, and two adjacent DAC taps swapped in the DAC schematic, which code_monotonic catches. The first two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24).
+Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's seven planted faults, five are caught: a quad drain strapped to the wrong load and the control interface's degeneration slip, both drawn in the layouts, two adjacent DAC taps swapped in the DAC schematic, which code_monotonic catches, and two slips in the gain logic, a dropped break before make and a step_up synchroniser bypassed, which the logic testbench catches in Icarus (logic_icarus_failures). The gain logic on sky130hd has 424 standard cells (99 of them taps) on a core of 7370 um2. The first two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24). The crossings predate the gain logic, and its rows and the mixed-signal bench were not run there.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted cells give a finite null, set by the small asymmetry of their wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -75,7 +95,7 @@ The four drawn cells above were plotted by `make layout-plot`, each on its own s
 
 ## Getting started
 
-You need the SKY130 PDK in `$PDK_ROOT`, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+You need the SKY130 PDK in `$PDK_ROOT`, ngspice (with d_cosim and the Icarus library that it loads), OpenVAF, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, GNU make and Python 3.11 with pip. The sign-off command `signoff` must also be on your `PATH`, because the project needs it to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 Install the Python packages and run the whole VGA at typical, which prints and plots its gain against control into `doc/gain_control.png` (transistors, all cells extracted, tt):
 
@@ -107,6 +127,9 @@ make test
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make dac-taps` | runs the gain law (`benches/gain_law.sp`) and the DAC's block run at the five corners and one res_high_po at tt (at most 3 at once), copies them into `doc/dac_taps/`, and fits the DAC's taps, segment resistors and predicted steps into `doc/dac_taps.txt` (not part of CI). `make dac-taps-table` refits from the committed inputs alone |
 | `make code-records` | runs the code bench on `coeva_coded` at the five corners and writes the gain and control at every code into `doc/code_records.txt` and the plot `doc/code_gain.png` (not part of CI, about a minute) |
+| `make logic-icarus`, `make logic-verilator` | compile the gain logic and its testbench afresh and run them, printing `logic_failures` and `logic_checks` |
+| `make flow` | takes the gain logic from its RTL through the OpenROAD flow on sky130hd into `build/flow/` (about 2 minutes), then times the routed block at the slow and fast corners one at a time; `make flow-figures` prints its figures |
+| `make logic-cosim` | compiles the gain logic with its d_cosim wrapper for the mixed-signal bench into `build/cosim/`; `make code-logic` runs that bench at `CORNER` |
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
@@ -116,9 +139,12 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 |---|---|
 | `cells/` | leaf schematics and symbols, the two top levels |
 | `layout/` | the Magic scripts that draw each cell, and their shared drawing procedures |
-| `benches/` | one ngspice testbench for each bench, the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
+| `rtl/` | the gain logic in SystemVerilog |
+| `tb/` | the gain logic's self-checking testbench |
+| `flow/` | the gain logic's OpenROAD flow configuration, constraints and timing script |
+| `benches/` | one ngspice testbench for each bench (with the mixed-signal bench's d_cosim wrapper), the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
 | `model/` | the Verilog-A model, its fit and the model bench |
-| `measure/` | measurements that the transient benches and the datasheet's records run |
+| `measure/` | measurements that the transient benches, the flow bench and the datasheet's records run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, self-made inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `tools/` | netlisting, the operating-point, crossings, model and datasheet records, and plots |
@@ -130,4 +156,4 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 
 ## Logic
 
-COEVA has no logic in this release, so no logic bench, reset test or digital flow is built. In the gain-code mode the benches drive the DAC's 34 selects directly, one-hot with a break-before-make gap, at the supply's level with 50 ps edges. The gain logic that will make those selects from a serial port and step inputs is listed in `signoff/pending`, and a digitally stepped AGC loop around the cell is left to a later release.
+The gain logic `coeva_gain` is synthesisable SystemVerilog in `rtl/coeva_gain.sv`. Its self-checking testbench, `tb/coeva_gain_tb.sv`, holds a reference model of the code and checks every clk cycle, and runs in Icarus (`make logic-icarus`) and in Verilator (`make logic-verilator`) from a fixed seed. It prints the number of failed checks and of checks made. `make flow` takes the logic through the OpenROAD flow scripts under `$FLOW_HOME` on sky130hd (`flow/config.mk`, `flow/constraints.sdc`) into `build/flow/`, and `make flow-figures` prints the routed block's slack at the slow and fast corners, its DRC and antenna counts, its cell count and its core area. The mixed-signal bench `benches/code_logic.sp` runs the same RTL in ngspice through d_cosim with Icarus (`make logic-cosim` compiles it) in front of the DAC and the extracted VGA cells. The datasheet's section Gain logic gives the ports, the serial write's timing and the figures. A digitally stepped AGC loop around the cell is left to a later release.
