@@ -360,7 +360,8 @@ Gain at each code
 
 The table gives the differential control and the gain at 100 MHz at every code and at the five corners, as ``make code-records`` wrote it on 2026-12-25 (``doc/code_records.txt``), with the VGA's four cells extracted and the DAC from its schematic. Each column pair is the control in mV and the gain in dB.
 
-.. literalinclude:: code_records.txt
+.. include:: code_records.txt
+   :literal:
    :start-after: Differential control and gain at each code
 
 Specification rows
