@@ -72,7 +72,7 @@ dac-taps-table:
 code-records: netlists layout
 	$(PYTHON) tools/code_records.py
 
-# LOGIC-TESTBENCH-TARGETS (run the gain logic's testbench in Icarus and in Verilator)
+# gain logic testbench
 LOGIC_TB_SOURCES := rtl/coeva_gain.sv tb/coeva_gain_tb.sv
 
 .PHONY: logic-icarus logic-verilator
@@ -95,7 +95,7 @@ logic-verilator:
 		> build/logic_tb/verilator/build.log 2>&1 || { cat build/logic_tb/verilator/build.log; exit 1; }
 	build/logic_tb/verilator/coeva_gain_tb +verilator+quiet
 
-# LOGIC-FLOW-TARGETS (take the gain logic through the OpenROAD flow on sky130hd)
+# gain logic flow on sky130hd
 GAIN_FLOW_ORFS = env -u MAKEFLAGS -u MFLAGS TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) \
 	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow
 GAIN_FLOW_REPORTS := build/flow/reports/sky130hd/coeva_gain/base
@@ -125,7 +125,7 @@ $(GAIN_FLOW_TIMING) &: rtl/coeva_gain.sv $(wildcard flow/*)
 flow-figures: $(GAIN_FLOW_TIMING)
 	@$(PYTHON) -m measure.flow build/flow
 
-# LOGIC-COSIM-TARGETS (compile the gain logic for the mixed-signal bench)
+# gain logic for the mixed-signal bench
 COSIM := build/cosim/coeva_gain_cosim
 
 .PHONY: logic-cosim code-logic
