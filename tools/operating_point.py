@@ -55,6 +55,21 @@ DAC_DEVICES = [
 ]
 RESISTANCE = {"nom": "typical", "high": "high", "low": "low"}
 
+# the control tail at code 0 in 30 mismatch samples at ss_hot, on a copy of the VGA's configuration
+MISMATCH_TITLE = "# Control tail at code 0 under mismatch"
+MISMATCH_RUN = ["signoff", "sim", "build/dac_op/coeva.toml", "dac_centre", "--corner", "ss_hot",
+                "--samples", "30", "--schematic", "-j", "2", "--out", "build/dac_op/run"]
+MISMATCH_BENCH = """
+[[bench]]
+name = "dac_centre"
+deck = "benches/dac_centre.sp"
+[[spec]]
+name = "dac_centre_tail_margin"
+figure = "dac_centre.tail_margin_mv"
+min = 50
+samples = 30
+"""
+
 
 def corner_table():
     limits = tomllib.loads((ROOT / "signoff/coeva.limits.toml").read_text())
@@ -172,11 +187,42 @@ def report(corner, setting, devices, values):
     return rows, worst, min(margins)
 
 
+def mismatch():
+    (ROOT / "build/dac_op").mkdir(parents=True, exist_ok=True)
+    (ROOT / MISMATCH_RUN[2]).write_text((ROOT / "signoff/coeva.toml").read_text() + MISMATCH_BENCH)
+    print("operating point: " + " ".join(MISMATCH_RUN), file=sys.stderr, flush=True)
+
+    # The exit code is not read, because an unmet row is a reading to record; each sample's figure is checked.
+    subprocess.run(MISMATCH_RUN, cwd=ROOT)
+    readings = []
+    for sample in range(1, 31):
+        log = ROOT / f"build/dac_op/run/spec/dac_centre/ss_hot_sample_{sample}/run.log"
+        text = log.read_text() if log.exists() else ""
+        values = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+        if "tail_margin_mv" not in values:
+            raise RuntimeError(f"no tail_margin_mv in {log}")
+        readings.append((values["tail_margin_mv"], sample, values))
+    (margin, sample, worst), greatest = min(readings), max(readings)[0]
+    return [MISMATCH_TITLE, f"# Made by `python3 tools/operating_point.py --mismatch`, which runs `{' '.join(MISMATCH_RUN)}`",
+            "# on signoff/coeva.toml with the bench dac_centre (benches/dac_centre.sp) and a 30-sample row added.", "",
+            f"ss_hot, DAC code 0 on the whole VGA, input +{INPUT_PEAK * 1e3:.0f} mV peak, 30 mismatch samples",
+            f"  control tail Vds - Vdsat: least {margin:.1f} mV (sample {sample}), greatest {greatest:.1f} mV",
+            f"  sample {sample}: centre {worst['centre_v']:.3f} V, tail {worst['tail_ua']:.1f} uA, string top "
+            f"{worst['string_top_ua']:.2f} uA, bottom {worst['string_bottom_ua']:.2f} uA"]
+
+
 def main():
     parser = argparse.ArgumentParser(description="Print Vds - Vdsat and Vgs - Vth of each stacked device.")
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--output", type=Path)
+    parser.add_argument("--mismatch", action="store_true", help="also run the control tail at code 0 in mismatch")
     arguments = parser.parse_args()
+
+    # keep the mismatch section of an earlier record unless it is run again
+    previous = arguments.output.read_text() if arguments.output and arguments.output.exists() else ""
+    kept = previous[previous.find(MISMATCH_TITLE):] if MISMATCH_TITLE in previous else ""
+    if arguments.mismatch:
+        kept = "\n".join(mismatch()) + "\n"
 
     table = corner_table()
     lines = ["# Operating point of the stacked devices",
@@ -201,7 +247,7 @@ def main():
     lines.append("Devices out of saturation: " + ("; ".join(summary) if summary else "none"))
     margin, where = min(smallest)
     lines.append(f"Smallest Vds - Vdsat of a conducting device: {margin * 1e3:.0f} mV ({where})")
-    text = "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n" + ("\n" + kept if kept else "")
     if arguments.output:
         arguments.output.write_text(text)
     print(text, end="")
