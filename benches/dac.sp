@@ -87,9 +87,16 @@ xcontrol control_p control_n drive_p drive_n bias_control vdd 0 coeva_control
 cdrive_p drive_p 0 0.3p
 cdrive_n drive_n 0 0.3p
 
+* Read the string current from the drop across segment 33, which carries all of it on
+* each side, over this copy's resistance, because the drawn DAC's devices can't be probed.
+* It must stay the size of RP33 and RN33 in the schematic.
+vsegment segment 0 1
+xsegment segment 0 0 sky130_fd_pr__res_high_po w=2.85 l=7.25 mult=1
+
 .control
 set num_threads=1
-save control_p control_n xcontrol.tail xdac.centre vdd vdd_dac#branch
+save control_p control_n xcontrol.tail xdac.centre vdd vdd_dac#branch vsegment#branch
++ xdac.tap_p32 xdac.tap_p33 xdac.tap_n32 xdac.tap_n33
 
 * make the results in the constant plot, before the first analysis
 * Each starts at -1, so a figure that no analysis set can't pass for a reading.
@@ -126,8 +133,9 @@ while k < codes
     let dac_centre_v = v(xdac.centre)
     let dac_tail_vds_null_v = v(xcontrol.tail)
     let dac_supply_ua = -1e6 * i(vdd_dac)
-    let string_top = abs(@m.xdac.xps1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdac.xps2.msky130_fd_pr__pfet_01v8[id])
-    let string_bottom = abs(@m.xdac.xmn.msky130_fd_pr__nfet_01v8[id])
+    let conductance = abs(i(vsegment))
+    let string_top = (v(xdac.tap_p33) - v(xdac.tap_p32)) * conductance
+    let string_bottom = (v(xdac.tap_n32) - v(xdac.tap_n33)) * conductance
   end
   if k = codes - 1
     let dac_tail_vds_top_v = v(xcontrol.tail)

@@ -153,10 +153,10 @@ Gain-code mode
      - Drawn
    * - coeva_dac
      - a differential res_high_po string on two copies of the bias cell's tracking current, 33 taps on each side of a centre that stands on an lvt replica of the control input stack with a margin resistor, and 34 switch cells
-     - no
+     - yes, 48832 um2
    * - coeva_dac_switch
      - one inverter and two transmission gates (nfet_01v8 4/0.15 with pfet_01v8_lvt 4/0.35), which join tap +k to control_p and tap -k to control_n while its select is high
-     - no, inside coeva_dac
+     - yes, 6.6 by 10.3 um, inside coeva_dac
    * - coeva_coded
      - hand-written SPICE: the VGA's four cells as in ``coeva``, the DAC on the control pins, and 10 fF of estimated wiring on each control pin
      - no
@@ -205,46 +205,60 @@ The string runs on two copies of the bias cell's tracking current (31 to 44 uA o
      - Smallest step (dB)
      - Largest step (dB)
    * - tt
-     - 13.08
-     - 503.8
-     - 5.47
-     - 32.07
-     - 0.994
-     - 1.010
+     - 13.15
+     - 506.3
+     - 5.50
+     - 32.05
+     - 0.983
+     - 1.009
    * - ss_cold
-     - 11.69
-     - 450.1
-     - 6.28
-     - 31.63
-     - 0.848
+     - 11.75
+     - 452.3
+     - 6.31
+     - 31.61
+     - 0.837
      - 1.003
    * - ss_hot
-     - 14.59
-     - 562.3
-     - 5.39
-     - 32.41
+     - 14.66
+     - 564.7
+     - 5.42
+     - 32.40
      - 0.996
-     - 1.063
+     - 1.056
    * - ff_hot
-     - 13.53
-     - 521.3
-     - 4.10
-     - 32.28
+     - 13.60
+     - 523.9
+     - 4.13
+     - 32.27
      - 0.996
-     - 1.137
+     - 1.128
    * - ff_cold
-     - 11.30
-     - 434.8
-     - 5.50
-     - 31.49
-     - 0.862
+     - 11.36
+     - 437.4
+     - 5.53
+     - 31.46
+     - 0.850
      - 1.004
 
-The table comes from ``make code-records`` on 2026-12-25 (``doc/code_records.txt``), on the VGA's extracted cells with the DAC from its schematic. The steps shrink near code 33 at the cold corners and grow at the hot ones, because the quad's switching there departs from the mean law that the taps follow. The settling from the logic's own make edge is given in section Gain logic. The DAC is not drawn in this release.
+The table comes from ``make code-records`` on 2026-12-25 (``doc/code_records.txt``), with the VGA's four cells and the DAC extracted. The steps shrink near code 33 at the cold corners and grow at the hot ones, because the quad's switching there departs from the mean law that the taps follow. The settling from the logic's own make edge is given in section Gain logic.
 
 .. figure:: code_gain.png
 
    Gain at 100 MHz against code at the five corners, and the step from each code to the next, with the mode's 1.0 +/- 0.5 dB. Made by ``make code-records`` on 2026-12-25.
+
+The drawn DAC (``layout/coeva_dac.tcl``) is 326 by 150 um (48832 um2). Its string is one array of res_high_po stripes, a column for each segment, with the plus and minus units of each segment interleaved in the same column and a dummy at both ends of every column. The 34 switch cells stand in a row under the string, each under its tap's pair of bars, and control_p and control_n run along that row as a pair of metal3 buses of equal length to the pins on the left edge. The replica stands left of the centre, and the current sources and the sink mirror stand right of the top taps. The selects and bias_track leave at the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC pin
+     - Capacitance
+   * - select_0 to select_33
+     - 12.4 fF each, the switch's inverter and gate (AC at 10 MHz at tt)
+   * - control_p, control_n
+     - 156 fF each of extracted wiring, beside the junctions of the 34 switches
+
+On its own, with the bias cell and 1.198 pF on each pin for the control pair, the extracted DAC settles to 0.1 dB in at most 35.0 ns out of code 0 and 37.7 ns on its slowest step (code 32 to 33), both at ss_cold, against 50 ns (``signoff run signoff/coeva_dac.toml``, 2026-12-25). The pin load is the largest that the extracted control interface presents, at full control. At the null it is 0.55 pF.
 
 Gain logic
 ----------
@@ -327,7 +341,7 @@ A self-checking testbench (``tb/coeva_gain_tb.sv``, ``make logic-icarus`` and ``
 Settling from the logic
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The mixed-signal bench (``benches/code_logic.sp``) runs the RTL in ngspice through d_cosim with Icarus at a 100 MHz clk. Its selects reach the DAC through bridges at dvdd with 50 ps edges and 200 ohm of output resistance, with the VGA's four cells extracted and the DAC from its schematic. The bench resets the logic, steps it, writes it through the serial port and reads code[] back after each of ten operations. Settling is the time from the make edge, where the closing select crosses dvdd/2, until the differential drive stays within 0.1 dB of gain of its final value.
+The mixed-signal bench (``benches/code_logic.sp``) runs the RTL in ngspice through d_cosim with Icarus at a 100 MHz clk. Its selects reach the DAC through bridges at dvdd with 50 ps edges and 200 ohm of output resistance, with the VGA's four cells and the DAC extracted. The bench resets the logic, steps it, writes it through the serial port and reads code[] back after each of ten operations. Settling is the time from the make edge, where the closing select crosses dvdd/2, until the differential drive stays within 0.1 dB of gain of its final value.
 
 .. list-table::
    :header-rows: 1
@@ -337,20 +351,20 @@ The mixed-signal bench (``benches/code_logic.sp``) runs the RTL in ngspice throu
      - ss_cold (ns)
      - Limit (ns)
    * - code 0 to 1 (code_settle_zero)
-     - 10.1
-     - 19.8
+     - 11.5
+     - 23.1
      - 50
    * - code 1 to 2
-     - 6.0
-     - 11.1
+     - 6.9
+     - 12.7
      - 50
    * - code 32 to 33
-     - 17.1
-     - 20.4
+     - 20.5
+     - 24.6
      - 50
    * - code 2 to 22, serial write (code_settle_jump)
-     - 14.7
-     - 26.0
+     - 18.6
+     - 31.4
      - 100
 
 The larger of the two single steps is the code_settle_step row. Every code read back (0, 1, 2, 22, 32, 33, 33, 32, 0, 1) matched the code written or stepped to at both corners (code_readback). The figures come from ``signoff run signoff/coeva.toml`` of 2026-12-25, the run behind the table of rows.
@@ -358,7 +372,7 @@ The larger of the two single steps is the code_settle_step row. Every code read 
 Gain at each code
 ~~~~~~~~~~~~~~~~~
 
-The table gives the differential control and the gain at 100 MHz at every code and at the five corners, as ``make code-records`` wrote it on 2026-12-25 (``doc/code_records.txt``), with the VGA's four cells extracted and the DAC from its schematic. Each column pair is the control in mV and the gain in dB.
+The table gives the differential control and the gain at 100 MHz at every code and at the five corners, as ``make code-records`` wrote it on 2026-12-25 (``doc/code_records.txt``), with the VGA's four cells and the DAC extracted. Each column pair is the control in mV and the gain in dB.
 
 .. include:: code_records.txt
    :literal:
@@ -367,7 +381,7 @@ The table gives the differential control and the gain at 100 MHz at every code a
 Specification rows
 ------------------
 
-The table gives every row of the specification with its limit and its least, typical and greatest figure. The typical figure is the one at tt, or the median where the row runs 30 fixed-seed mismatch samples at tt. Each figure comes from ``signoff run`` on ``signoff/coeva.toml`` and on the four block configurations, run on 2026-12-25 on the project as released here, as the table's generator states. Every row is met. The stretch rows are printed and gate nothing.
+The table gives every row of the specification with its limit and its least, typical and greatest figure. The typical figure is the one at tt, or the median where the row runs 30 fixed-seed mismatch samples at tt. Each figure comes from ``signoff run`` on ``signoff/coeva.toml`` and on the five block configurations, run on 2026-12-25 on the project as released here, as the table's generator states. Every row is met. The stretch rows are printed and gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -551,8 +565,14 @@ Every leaf cell is drawn by a short Magic script (``make layout``) and passes DR
      - output pole into 0.5 pF, 800 to 1300 MHz
      - 980 MHz
      - 851 MHz (ff_hot) and 1131 MHz (ss_cold)
+   * - coeva_dac
+     - 48832 um2
+     - 2284 fF
+     - settling to 0.1 dB out of code 0, and of the slowest step, on 1.198 pF per pin, at most 50 ns
+     - 14.6 and 31.7 ns
+     - 35.0 and 37.7 ns (ss_cold)
 
-The figures come from ``signoff run`` on each block's configuration, 2026-12-24. The control interface's margin is thin at ff_hot, where the quad's overdrive is highest, and the whole VGA's full gain there (gain_full) is where it shows.
+The figures come from ``signoff run`` on each block's configuration, 2026-12-24, and on the DAC's, 2026-12-25. The control interface's margin is thin at ff_hot, where the quad's overdrive is highest, and the whole VGA's full gain there (gain_full) is where it shows.
 
 Each follower sits in its own p-well, isolated by a deep n-well whose ring is tied to vdd, with its body strapped to its source. Magic extracts that well's junction to the deep n-well as capacitance only, about 9.5 fF from each output to vdd, while the kit's diode model gives 25 fF at the working reverse bias at tt (20 to 29 fF over the corners). With the kit's value the output pole is about 4 % lower (961 against 999 MHz at tt, on the buffers' own bench), so expect the full-gain bandwidth to be a few percent below the figures here.
 
@@ -572,9 +592,13 @@ Each follower sits in its own p-well, isolated by a deep n-well whose ring is ti
 
    The drawn buffers. Each follower sits at the top in its own isolated p-well, above its sink, and the two halves mirror about the axis.
 
+.. figure:: coeva_dac_layout.png
+
+   The drawn DAC. The string array tapers from segment 2 (38 rows) on the left to segment 33 on the right, with the centre replica to its left, the current sources and sink mirror to its right and the row of 34 switch cells under it, inside a ring of substrate taps.
+
 Open items
 ----------
 
-Two planted faults patch a schematic that the whole VGA's rows no longer simulate, because the rows run on the extracted cells: a quad drain labelled with the wrong load in the quad schematic, and a control degeneration resistor drawn short in the control schematic. LVS in each block's configuration refuses the patched schematic, and the same slips drawn in the layouts are caught by the rows (function_typical and model_gain). Both cases are listed in ``signoff/pending``, so ``signoff run signoff/coeva.toml`` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
+Three planted faults patch a schematic that the whole VGA's rows no longer simulate, because the rows run on the extracted cells: a quad drain labelled with the wrong load in the quad schematic, a control degeneration resistor drawn short in the control schematic, and two DAC switches given each other's taps in the DAC schematic. LVS in each block's configuration refuses the patched schematic, and the same slips drawn in the layouts are caught by the rows (function_typical, model_gain and code_monotonic). The three cases are listed in ``signoff/pending``, so ``signoff run signoff/coeva.toml`` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
 
-The gain-code DAC is not drawn, so the mode's rows simulate its schematic. It is listed in ``signoff/pending``. The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.
+The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.

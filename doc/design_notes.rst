@@ -303,3 +303,110 @@ The logic bench
 ~~~~~~~~~~~~~~~
 
 The logic starts with every select open until select_0 closes after reset, so the operating point finds the DAC's control pins floating and ngspice needs gmin stepping. It completes, and code 0 has settled well before the first step. The step is capped at 200 ps. Against 50 ps every settling figure moved by at most 0.01 ns at tt and at ss_cold, for about half the CPU time.
+
+Drawn DAC
+---------
+
+``layout/coeva_dac.tcl`` draws the DAC on the shared procedures, with the tap switch in ``layout/dac_switch.tcl`` and the current sources and the centre replica in ``layout/dac_sources.tcl``. The string is one array of 2.85 um res_high_po stripes, one column per segment from the centre out, with the plus units on even rows and the minus units on odd rows of the same column, and a dummy stripe at both ends of every column. Facing heads of two columns therefore always share a polarity and are bridged on metal1 row by row, and each tap's two bars on metal2 run down over the taller column's heads to its switch. Figures named "DAC run" come from ``signoff run signoff/coeva_dac.toml`` and figures named "mode run" from ``signoff run signoff/coeva.toml``, both of 2026-12-25 with every cell drawn and extracted.
+
+Strap budget
+~~~~~~~~~~~~
+
+The extraction holds capacitance only, so the resistance outside the resistors was worked out from the script's geometry, with the cut counts read from ``build/layout/coeva_dac.gds`` and the kit's values in Magic's technology file (metal1 and metal2 0.125 ohm/sq, metal3 0.047 ohm/sq, mcon 9.3 ohm, via1 4.5 ohm and via2 3.41 ohm a cut). A tap is sensed where its switch meets the bar, and no DC current flows there, so each step counts the path from the sense point of the tap below to that of its own tap.
+
+- The bridge between two facing heads is 0.6 um of metal1 between head metals 2.81 um wide and 2.045 um long. With the current spread over both heads it counts as 1.98 um, or 0.088 ohm a row.
+- Each head's own contact array, which the kit's generator draws, holds 48 mcon cuts (0.194 ohm). The kit's res_high_po model has a head term, which is taken here to end at the head's local interconnect, so the two arrays of a unit are counted as well.
+- From segment 3 out every unit of a segment faces a unit of the segment below, so a step adds (2 x 0.194 + 0.088) ohm over its units. The rows that only the taller column has reach their bar through 14 via1 cuts (0.32 ohm), which carries no current at the sense point and only a share of a unit's current elsewhere.
+- Segment 1 has 3 units and segment 2 has 18, so the first gap is widened to 6 um and its two bars are 2.5 um of metal2 under metal3 (0.0137 ohm/um together), with 49 via1 cuts on each row and 36 via2 cuts on every other row. The current gathers from 120 um of bar into the three middle rows, so the bar's end, where switch 1 senses, sits above its middle by the string current times 0.205 ohm (r l / 4, with l = 60 um from the middle to each end). Step 1 takes that and its own heads and vias (0.40 ohm), and step 2 loses a third of it against the mean of its units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps
+     - Units
+     - Segment (ohm)
+     - Straps and vias drawn (ohm)
+     - With the heads' contacts (ohm)
+     - Share of the segment
+   * - 1
+     - 3
+     - 171.2
+     - 0.27
+     - 0.40
+     - 0.23 %
+   * - 2
+     - 18
+     - 20.9
+     - 0.013
+     - 0.035
+     - 0.17 %
+   * - 3 to 21
+     - 16 to 3
+     - 23.4 to 176.2
+     - 0.006 to 0.029
+     - 0.030 to 0.159
+     - 0.09 to 0.13 %
+   * - 22 to 28
+     - 2
+     - 195.4 to 356.7
+     - 0.044
+     - 0.238
+     - 0.07 to 0.12 %
+   * - 29 to 33
+     - 1
+     - 399.5 to 969.1
+     - 0.088
+     - 0.476
+     - 0.05 to 0.12 %
+
+The straps and vias that the script draws stay within the budget of 0.4 ohm, 2 % of the smallest segment, at every step, with 0.013 ohm on that segment itself. Counted with the generator's own head contacts, the five single-unit steps come to 0.48 ohm. That is above 0.4 ohm but at most 0.12 % of their own segments, which moves a 1 dB step by about 0.001 dB. A unit's two contact arrays alone are 0.39 ohm, so only more units per segment would bring those steps under 0.4 ohm. The segment resistances are the schematic's figures at tt.
+
+Rail strap on a head
+~~~~~~~~~~~~~~~~~~~~
+
+A scratch LVS of the string alone, with a strap joining the two vss rails at the array's right end, found tap_p33 shorted to tap_n33 and to vss. The strap had been drawn against the outer heads' metal1. It now stands 1 um clear of the heads.
+
+Second GDS write in one Magic session
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In Magic 8.3.629 a second ``gds write`` in one session dropped the resistor implant (86/20), so every res_high_po extracted as res_generic_po and LVS failed (scratch runs, on a bare resistor too). Each layout script writes its GDS once.
+
+Generators under a lambda snap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Called under a lambda snap, the kit's generators drew other device shapes, and ``sky130::mcon_draw`` drew no contacts. The switch cell is drawn with internal units and snap and restores the caller's. The generator also staggers the gate contacts of a two-finger 0.15 um nfet, so the two fingers of NP and NN are joined by a poly bar.
+
+Pin capacitance above the estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An AC run of the extracted control interface with the extracted bias cell (scratch configuration, 1 MHz, 0.9 V common mode) gave 538 to 549 fF on each control pin at the null, as the COEVA architecture (section Gain-code mode) estimates, but up to 1056 fF at tt, 1198 fF at ss_cold and 967 fF at ff_hot at full control. The pin of the device that is turning off grows, because its source follows the tail that the other pin moves the other way. The DAC's bench loads each pin with 1.198 pF and the 10 fF wire estimate.
+
+Settling on the drawn DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic the DAC's own bench gave 31.8 ns out of code 0 and 32.8 ns for the slowest step (32 to 33) at ss_cold. The DAC run gives 35.0 ns and 37.7 ns there, against 50 ns, because the extraction adds 2284 fF of wiring, most of it on the control buses along the 250 um switch row and on the tap bars. In the mode run the settling from the logic's make edge moved from 19.8 to 23.1 ns out of code 0, from 20.4 to 24.6 ns for the steps, and from 26.0 to 31.4 ns for the serial jump, all at ss_cold.
+
+Code rows on the drawn DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every level of the mode run came out about 0.5 % above the schematic's, because the drawn current sources give 0.5 % more current. The DAC's block run at tt gives a string current of 38.10 uA on the drawn DAC against 37.92 uA on its schematic, and code 1 at 13.145 against 13.079 mV. The schematic's devices carry source and drain series resistance (nrs and nrd of 0.29 um over W), and the extracted devices carry none. A scratch copy of the schematic without it gave 13.208 mV, so that resistance accounts for the change and more. The taps scale together, and the steps move only because the codes slide a little along the gain law. The least step at ss_cold fell from 0.848 to 0.837 dB, and the largest departure from 1 dB rose from 0.152 to 0.163 dB (``make code-records``). The taps were not fitted again, because every code row keeps its margin and a refit would change each segment by about 0.5 %, two grid steps of the layout.
+
+Block run on the drawn DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's block run (``benches/dac.sp``), which ``make dac-taps`` reads, took the string current from device probes of PS1, PS2 and MN, and ngspice refused them on the drawn DAC, whose devices are renumbered by the extraction. The bench now divides the drop across segment 33 on each side, which carries the whole string current, by the current of a copy of that segment in the bench. On the schematic the two readings agree to within 1e-8 (37.917938 uA at tt). ``tests/test_dac_layout.py`` holds the copy, and the layout's segment table, to the schematic's sizes, because LVS does not compare resistor bodies.
+
+Centre under mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+At code 0 at ss_hot, in 30 mismatch samples on the schematic with the DAC driving the pins of the whole VGA, the control tail keeps at least 65.9 mV from triode (sample 13) and at most 166.0 mV, against 117.0 mV without mismatch (``python3 tools/operating_point.py --mismatch``, 2026-12-25, in ``doc/operating_point.txt``). In sample 13 the string's top copy gives 36.26 uA and its bottom sink 39.20 uA, and the centre sits at 0.933 V.
+
+DAC schematic fault no longer reaches the rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the DAC drawn, every row simulates its extraction, so the planted schematic fault that gives switches 5 and 6 each other's taps no longer reaches code_monotonic. It stays as a listed miss. LVS in the DAC's configuration refuses that schematic, and the same slip drawn in the layout (the select pins of codes 5 and 6 exchanged) fails code_monotonic in the mode run and LVS in the DAC run.
+
+Area
+~~~~
+
+The DAC is 48832 um2 (DAC run), of which the string array takes about 257 by 133 um. Its columns taper from 38 rows at segment 2 to 4 rows at segment 33, and the space above and below the short columns is left open, because the bars and the dummies' ties run through it. A string folded into two bands would roughly halve the array and was not tried in this release.

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The second review also found R14 and R15 in the plan of the gain-code mode, and a third review, of that mode from the specification and the architecture alone, found R16 to R20. A fourth review, of the plan of the gain logic and the drawn DAC, found R21 to R27. R20 to R23, R25 and R26 concern the gain logic, which this release adds. R24 and R27 concern the drawn DAC, which is not in this release. The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
+The plan of COEVA was reviewed before any circuit was drawn, by working concrete failing cases through it by hand: headroom and range at the worst corner, the gain, matching and bandwidth budgets, and the sign of the gain. A second review of the plan, with the built design's figures in hand, covered the control law, the model and the buffer-pole budget (R11 to R13). The second review also found R14 and R15 in the plan of the gain-code mode, and a third review, of that mode from the specification and the architecture alone, found R16 to R20. A fourth review, of the plan of the gain logic and the drawn DAC, found R21 to R27. R20 to R23, R25 and R26 concern the gain logic, which this release adds. R24 and R27 concern the drawn DAC, which this release also adds. The change of the control law was then reviewed once more, from the specification and the architecture alone, with scratch simulations of the bias and control cells at the corners and the supply ends (B1 to B3). Each finding gives the case that failed, its severity, the fix now in the design and the test or run that covers it.
 
-The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with all four cells drawn and extracted, unless another run is named. The rows of the gain logic and its mixed-signal bench (R14, R19 to R26) are quoted from the run of 2026-12-25, the others from the run of 2026-12-24, whose figures the run of 2026-12-25 repeated.
+The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with every cell drawn and extracted, unless another run is named. The rows of the gain logic, its mixed-signal bench and the drawn DAC (R14, R19 to R27) are quoted from the runs of 2026-12-25 with the DAC drawn, the others from the run of 2026-12-24, whose figures the runs of 2026-12-25 repeated.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +93,12 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with 
      - Code 1 sits about 32 dB below full gain, and the worst of the 30 samples put the null 41.6 dB below full at tt, so a feedthrough of opposite sign would stretch the steps from code 1 to 2 and 2 to 3 to about 1.6 and 1.5 dB.
      - serious
      - The control loads and degeneration resistors are each four units at the same resistance, four times the area (two attempts, recorded in the design notes). The worst sample's null is 44.5 dB below full (sample 1). The quad, not the loads, sets the worst samples, so the margin rests partly on the draw.
-     - code_step_mismatch and code_monotonic_mismatch, 30 samples at tt, in CI (largest departure from 1 dB 0.334 dB in sample 1, smallest step 0.803 dB in sample 6), and gain_range_mismatch (44.5 dB, sample 1)
+     - code_step_mismatch and code_monotonic_mismatch, 30 samples at tt, in CI (largest departure from 1 dB 0.342 dB in sample 1, smallest step 0.801 dB in sample 6, on the drawn DAC), and gain_range_mismatch (44.5 dB, sample 1)
    * - R17
      - A string fed from the fixed reference scales its taps with the resistor corner, which spreads the steps to 0.43 to 1.49 dB and takes the gain at the top code to 3.0 dB at ff_hot.
      - serious
      - The string runs on two copies of the bias cell's tracking current through res_high_po of the tracking resistor's width. The DAC's block run gives scales of 0.895 (ss_cold) to 1.111 (ss_hot) against tt, and the taps are fitted by ``make dac-taps`` to the mean of the five corners' gain laws in that scale.
-     - code_step and code_range at the five corners, in CI (steps 0.848 dB at ss_cold to 1.137 dB at ff_hot, range at least 31.5 dB at ff_cold)
+     - code_step and code_range at the five corners, in CI (steps 0.837 dB at ss_cold to 1.128 dB at ff_hot, range at least 31.5 dB at ff_cold, on the drawn DAC)
    * - R18
      - Checking 32 steps to 0.1 dB in one transient would take 17 to 34 CPU minutes a run, 1.2 to 2.5 hours for the five corners and 30 samples on 8 cores.
      - serious
@@ -108,7 +108,7 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with 
      - A step out of code 0 must settle to 1.15 % of code 1's level, 4.5 time constants, and the off switches on each pin add to the pin's capacitance.
      - minor
      - The budget of at most 9 ns for the tap's Thevenin resistance and the switch's on-resistance into the pin counts the off switches. The transmission gates pair an nfet_01v8 of 4/0.15 with a pfet_01v8_lvt of 4/0.35, and the worst time constant is 7.5 ns at ss_cold (scratch transient).
-     - code_settle_step and code_settle_zero at tt and ss_cold, from the logic's make edge in the mixed-signal bench, in CI (17.1 and 20.4 ns for code 32 to 33, 10.1 and 19.8 ns out of code 0, against 50 ns; 14.7 and 26.0 ns for the 20-code jump, against 100 ns)
+     - code_settle_step and code_settle_zero at tt and ss_cold, from the logic's make edge in the mixed-signal bench, in CI, on the drawn DAC (20.5 and 24.6 ns for the steps, 11.5 and 23.1 ns out of code 0, against 50 ns; 18.6 and 31.4 ns for the 20-code jump, against 100 ns)
    * - R20
      - A six-bit register holds codes 34 to 63, which have no tap, so a serial write of 63 would leave both control pins floating.
      - minor
@@ -129,6 +129,11 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with 
      - serious
      - A step down at code 0 keeps code 0, and a step up from code 0 gives code 1.
      - the logic testbench, which steps down at code 0 and steps both ways after writing 63 (in CI), and the mixed-signal bench, which steps out of code 0 and reads the code back (code_readback_errors at tt and ss_cold, in CI)
+   * - R24
+     - With capacitance-only extraction and LVS holding the drawn resistors to the schematic's, the drawn DAC's DC taps equal the schematic's at every corner, so a row of DC taps could not fail on the layout. Near the centre a 1 dB step is about 20 ohm of string, so 1 ohm of strap or via is 5 % of a step, which no run sees.
+     - serious
+     - The string's current runs on metal1 bridges between facing heads of the same polarity, and its straps and vias are worked out from the layout script's geometry against 2 % of the smallest segment (0.4 ohm). The DAC's own row is a transient on the extracted DAC, loaded by the control pair's input capacitance, which the drawn wiring moves.
+     - the strap budget in the design notes (section Drawn DAC: at most 0.27 ohm of drawn straps and vias at any step, 0.013 ohm on the smallest segment), and dac_settle_zero and dac_settle_step of ``signoff/coeva_dac.toml`` at tt, ss_cold and ff_hot, in CI (35.0 and 37.7 ns at ss_cold on the extracted DAC, against 31.8 and 32.8 ns on its schematic and 50 ns)
    * - R25
      - If only clk is declared, the flow reports no negative slack at 100 MHz while the serial port, the holding register and the toggle flops are not timed at all.
      - minor
@@ -139,6 +144,11 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with 
      - minor
      - The selects come straight from flops. Reset opens every select at once, and select_0 closes one clk period after the synchronised release.
      - the logic testbench, which resets from power-up and again mid-run at 10 and 100 MHz (in CI), and the mixed-signal bench, which starts from reset
+   * - R27
+     - The centre's 20 kohm turns a mismatch between the string's top pfet copy and its bottom sink into common mode at about 20 mV per uA, and the control tail's margin from triode at code 0 had been worked out at ss_hot without mismatch.
+     - minor
+     - None needed. The margin resistor under the replica leaves 117 mV without mismatch.
+     - one operating point at code 0 at ss_hot in the 30 samples with the DAC driving the pins (``python3 tools/operating_point.py --mismatch``, 2026-12-25, on the schematics): at least 65.9 mV (sample 13, with 36.26 uA from the top copy against 39.20 uA into the sink)
    * - B1
      - The drive at 0.6 V follows process and the resistor corner but only part of temperature. At every -40 C case 2A is 2.7 to 3.0 times the quad's zero-drive Vov, and at every 85 C case 1.8 to 1.9 times. The smallest step is 0.027 to 0.037 dB cold and 0.18 dB hot, and gain_full falls to 4.52 dB with slow devices, fast passives, 1.71 V and 85 C.
      - minor

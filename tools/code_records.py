@@ -20,8 +20,7 @@ from tools.records import RunFailed, Runs, table
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 CELLS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
-DRAWN = CELLS[:-1]
-NETLIST = "coeva_bias, coeva_control, coeva_core, coeva_buffer extracted, coeva_dac from the schematic"
+NETLIST = "coeva_bias, coeva_control, coeva_core, coeva_buffer and coeva_dac extracted"
 FIGURES = ["code_top_db", "code_range_db", "code_null_db", "code_one_mv", "code_top_mv",
            "code_step_min_db", "code_step_max_db", "code_step_error_db",
            "code_bw_top_mhz", "code_bw_reduced_mhz", "code_bw_spread_pct"]
@@ -97,7 +96,7 @@ def code_table(curves):
 
 def main():
     started = time.monotonic()
-    runs = Runs("coeva_code", ROOT / "build" / "records" / "code", "code_records", CELLS, NETLIST, drawn=DRAWN)
+    runs = Runs("coeva_code", ROOT / "build" / "records" / "code", "code_records", CELLS, NETLIST, drawn=CELLS)
     runs.take_snapshot()
     config = runs.write_config(BENCHES)
     jobs = [("code_record", corner, ["code_gain.txt"], FIGURES) for corner in CORNERS]

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ["coeva", "coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
+CONFIGS = ["coeva", "coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
 
 # process, supply, temperature and passives that the ranges allow and the five corners leave out
 CROSSINGS = [
@@ -90,9 +90,9 @@ def main():
     text = ["# Crossings outside the five corners",
             "# Made by `make crossings` (tools/crossings.py): `signoff run` on each configuration of signoff/,",
             "# written into build/crossings/ with these corners added. Not part of CI.",
-            "# The netlist column is signoff's. Every configuration simulates the VGA's cells as their extracted",
-            "# layouts, and the gain-code DAC, which is not drawn, from its schematic. The pending list does not",
-            "# apply to these configurations' names.", ""]
+            "# The netlist column is signoff's. Every configuration simulates its cells as their extracted",
+            "# layouts, the gain-code DAC's included. The pending list does not apply to these configurations'",
+            "# names.", ""]
     for crossing in CROSSINGS:
         name, process, vdd, temp, passives = crossing
         text.append(f"# {name}: {process}, {vdd} V, {temp} C, passives {passives}")

@@ -86,9 +86,8 @@ def control_search(bench, corner, result):
                         f"gain where {REDUCED_DB} dB is wanted")
 
 
-# the DAC is listed in the configuration but not drawn, so only its netlist is copied
 RUNS = Runs(NAME, ROOT / "build" / "datasheet", "datasheet_figures", CELLS + ["coeva_dac"], NETLIST,
-            samples={"offset": OFFSET_SAMPLES}, check=control_search, drawn=CELLS)
+            samples={"offset": OFFSET_SAMPLES}, check=control_search, drawn=CELLS + ["coeva_dac"])
 
 
 # Plots

@@ -19,6 +19,8 @@ SOURCES = {
     "drive_margin": "control interface alone, extracted",
     "core_bandwidth": "core alone, extracted",
     "buffer_pole": "buffers alone, extracted",
+    "dac_settle_zero": "DAC alone on the bias cell, extracted",
+    "dac_settle_step": "DAC alone on the bias cell, extracted",
     "logic_icarus_failures": "gain logic RTL, testbench in Icarus",
     "logic_icarus_checks": "gain logic RTL, testbench in Icarus",
     "logic_verilator_failures": "gain logic RTL, testbench in Verilator",
@@ -26,9 +28,9 @@ SOURCES = {
 }
 ROUTED = "gain logic routed on sky130hd, flow's slow and fast corners"
 WHOLE_VGA = "whole VGA, all cells extracted"
-CODED = "coeva_coded, VGA cells extracted, DAC from its schematic"
-DRIVEN = "coeva_coded driven by the gain logic in Icarus, VGA cells extracted, DAC from its schematic"
-BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer"]
+CODED = "coeva_coded, all five cells extracted"
+DRIVEN = "coeva_coded driven by the gain logic in Icarus, all five cells extracted"
+BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
 
 
 class RowsError(Exception):

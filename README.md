@@ -2,7 +2,7 @@
 
 COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-24, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
-A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The gain logic `coeva_gain` (`rtl/coeva_gain.sv`) writes the code from a three-wire serial port or moves it by one from two step inputs, and makes the one-hot selects with a break before make of one clock period. It is taken through the kit's stock OpenROAD flow on sky130hd. The DAC is not drawn yet.
+A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The gain logic `coeva_gain` (`rtl/coeva_gain.sv`) writes the code from a three-wire serial port or moves it by one from two step inputs, and makes the one-hot selects with a break before make of one clock period. It is taken through the kit's stock OpenROAD flow on sky130hd. The DAC is drawn, with its string's plus and minus units interleaved in one array of res_high_po stripes and its 34 switches in a row under it.
 
 ```
                          iref (20 uA)
@@ -31,7 +31,7 @@ The gain-code mode, `coeva_coded`, puts the VGA behind the DAC and the logic:
 
 ## Results
 
-The figures below come from `signoff run` on `signoff/coeva.toml` and on the four block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml` and `coeva_buffer.toml`), run on 2026-12-25 by `.ci/run` on a fresh clone of the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. The rows of the gain-code mode run on `coeva_coded`, with the same four extracted cells and the DAC from its schematic, since the DAC is not drawn yet, so signoff marks them "met on the schematic". The settling and readback rows run the gain logic's RTL in Icarus through d_cosim in front of those cells. The logic's rows come from its testbench in Icarus and Verilator and from its flow on sky130hd, which times the routed block at its own slow and fast corners, so they run once and signoff lists them at tt. Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row), or of 30 fixed-seed mismatch samples at tt where the row says so.
+The figures below come from `signoff run` on `signoff/coeva.toml` and on the five block configurations (`signoff/coeva_bias.toml`, `coeva_control.toml`, `coeva_core.toml`, `coeva_buffer.toml` and `coeva_dac.toml`), run on 2026-12-25 by `.ci/run` on a fresh clone of the project as released here, with the behavioural model in place. They are the same run as the table of `doc/datasheet.rst`, the datasheet, which is the user guide to COEVA. Every row of the whole VGA runs with all four leaf cells (bias, control interface, core and buffers) as their drawn layouts, extracted with capacitance, and only the wire estimates between the cells in `cells/coeva.spice`. The rows of the gain-code mode run on `coeva_coded`, with the same four extracted cells and the drawn DAC, extracted with capacitance too. The settling and readback rows run the gain logic's RTL in Icarus through d_cosim in front of those cells. The logic's rows come from its testbench in Icarus and Verilator and from its flow on sky130hd, which times the routed block at its own slow and fast corners, so they run once and signoff lists them at tt. Each block's own row runs on that cell alone, extracted. The tt column is the typical corner (1.8 V, 27 C). The worst column is the worst of the five corners (three for a block's own row and for the DAC's), or of 30 fixed-seed mismatch samples at tt where the row says so.
 
 | Row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -55,19 +55,20 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fou
 | drive_margin, full-scale drive over the quad's need (the control interface's own row) | at least 1.0 | 1.24 | 1.02 | ff_hot | control interface alone, extracted | met |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1818 MHz | 1650 MHz | ff_hot | core alone, extracted | met |
 | buffer_pole, output pole into 0.5 pF (the buffers' own row) | 800 to 1300 MHz | 980 MHz | 851 and 1131 MHz | ff_hot, ss_cold | buffers alone, extracted | met |
-| code_step, largest departure of a step from 1 dB, code 1 to 33 | at most 0.5 dB | 0.010 dB | 0.152 dB | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_step_mismatch, worst of 30 samples | at most 0.5 dB | 0.334 dB | 0.334 dB | tt sample 1 | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_monotonic, smallest rise per code, code 0 to 33 | at least 0 dB | 0.994 dB | 0.848 dB | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_monotonic_mismatch, worst of 30 samples | at least 0 dB | 0.803 dB | 0.803 dB | tt sample 6 | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_range, code 33 over code 1 | at least 30 dB | 32.1 dB | 31.5 dB | ff_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_range_null, code 33 over code 0 | at least 30 dB | 91.7 dB | 90.6 dB | ss_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_bandwidth_top, at code 33 | at least 300 MHz | 909 MHz | 755 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_bandwidth_reduced, at code 13 (20 dB below code 33) | at least 300 MHz | 997 MHz | 806 MHz | ff_hot | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_bandwidth_match | at most 15 % | 9.66 % | 11.2 % | ss_cold | coeva_coded, VGA cells extracted, DAC schematic | met |
-| code_settle_step, larger of steps 1 to 2 and 32 to 33 to 0.1 dB from the logic's make edge | at most 50 ns | 17.1 ns | 20.4 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
-| code_settle_zero, out of code 0 to 0.1 dB from the make edge | at most 50 ns | 10.1 ns | 19.8 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
-| code_settle_jump, serial write of code 2 to 22 | at most 100 ns | 14.7 ns | 26.0 ns | ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
-| code_readback, codes read back from code[] that differ from those written, of 10 | at most 0 | 0 | 0 | tt, ss_cold | coeva_coded driven by the gain logic, VGA cells extracted, DAC schematic | met |
+| dac_settle_zero and dac_settle_step, to 0.1 dB out of code 0 and on the slowest step, 1.198 pF per pin (the DAC's own rows) | at most 50 ns | 14.6 and 31.7 ns | 35.0 and 37.7 ns | ss_cold | DAC alone on the bias cell, extracted | met |
+| code_step, largest departure of a step from 1 dB, code 1 to 33 | at most 0.5 dB | 0.017 dB | 0.163 dB | ss_cold | coeva_coded, all five cells extracted | met |
+| code_step_mismatch, worst of 30 samples | at most 0.5 dB | 0.342 dB | 0.342 dB | tt sample 1 | coeva_coded, all five cells extracted | met |
+| code_monotonic, smallest rise per code, code 0 to 33 | at least 0 dB | 0.983 dB | 0.837 dB | ss_cold | coeva_coded, all five cells extracted | met |
+| code_monotonic_mismatch, worst of 30 samples | at least 0 dB | 0.801 dB | 0.801 dB | tt sample 6 | coeva_coded, all five cells extracted | met |
+| code_range, code 33 over code 1 | at least 30 dB | 32.1 dB | 31.5 dB | ff_cold | coeva_coded, all five cells extracted | met |
+| code_range_null, code 33 over code 0 | at least 30 dB | 91.8 dB | 90.6 dB | ss_hot | coeva_coded, all five cells extracted | met |
+| code_bandwidth_top, at code 33 | at least 300 MHz | 908 MHz | 755 MHz | ff_hot | coeva_coded, all five cells extracted | met |
+| code_bandwidth_reduced, at code 13 (20 dB below code 33) | at least 300 MHz | 997 MHz | 806 MHz | ff_hot | coeva_coded, all five cells extracted | met |
+| code_bandwidth_match | at most 15 % | 9.70 % | 11.3 % | ss_cold | coeva_coded, all five cells extracted | met |
+| code_settle_step, larger of steps 1 to 2 and 32 to 33 to 0.1 dB from the logic's make edge | at most 50 ns | 20.5 ns | 24.6 ns | ss_cold | coeva_coded driven by the gain logic, all five cells extracted | met |
+| code_settle_zero, out of code 0 to 0.1 dB from the make edge | at most 50 ns | 11.5 ns | 23.1 ns | ss_cold | coeva_coded driven by the gain logic, all five cells extracted | met |
+| code_settle_jump, serial write of code 2 to 22 | at most 100 ns | 18.6 ns | 31.4 ns | ss_cold | coeva_coded driven by the gain logic, all five cells extracted | met |
+| code_readback, codes read back from code[] that differ from those written, of 10 | at most 0 | 0 | 0 | tt, ss_cold | coeva_coded driven by the gain logic, all five cells extracted | met |
 | logic_icarus_failures and logic_icarus_checks, logic testbench | at most 0; at least 2000 | 0 of 97462 | | RTL | gain logic RTL, Icarus | met |
 | logic_verilator_failures and logic_verilator_checks, logic testbench | at most 0; at least 2000 | 0 of 97459 | | RTL | gain logic RTL, Verilator | met |
 | logic_setup_slack, 100 MHz, 5 % derate | at least 0 ns | | 3.06 ns | slow (ss, 1.60 V, 100 C) | gain logic routed on sky130hd | met |
@@ -75,13 +76,13 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fou
 | logic_route_drc and logic_antenna, violations after routing | at most 0 | | 0 and 0 | | gain logic routed on sky130hd | met |
 | logic_timing_checks, check_setup warnings (unclocked registers, unconstrained endpoints) | at most 0 | | 0 | slow and fast | gain logic routed on sky130hd | met |
 
-Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core) and 1152 um2 (buffers). Of the whole VGA's seven planted faults, five are caught: a quad drain strapped to the wrong load and the control interface's degeneration slip, both drawn in the layouts, two adjacent DAC taps swapped in the DAC schematic, which code_monotonic catches, and two slips in the gain logic, a dropped break before make and a step_up synchroniser bypassed, which the logic testbench catches in Icarus (logic_icarus_failures). The gain logic on sky130hd has 424 standard cells (99 of them taps) on a core of 7370 um2. The first two slips made in the schematics are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24). The crossings predate the gain logic, and its rows and the mixed-signal bench were not run there.
+Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core), 1152 um2 (buffers) and 48832 um2 (DAC). Of the whole VGA's eight planted faults, five are caught: a quad drain strapped to the wrong load, the control interface's degeneration slip and the select pins of two adjacent DAC codes exchanged, all three drawn in the layouts, and two slips in the gain logic, a dropped break before make and a step_up synchroniser bypassed, which the logic testbench catches in Icarus (logic_icarus_failures). The gain logic on sky130hd has 424 standard cells (99 of them taps) on a core of 7370 um2. The three slips made in the schematics (the quad's, the control interface's and two DAC switches given each other's taps) are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24). The crossings predate the gain logic, and its rows and the mixed-signal bench were not run there.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted cells give a finite null, set by the small asymmetry of their wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
 ![Gain against code, coeva_coded at the five corners](doc/code_gain.png)
 
-The gain at 100 MHz against code above, and the step from each code to the next, were made by `make code-records` at the five corners (`doc/code_records.txt`), on the VGA's extracted cells with the DAC from its schematic. The DAC's taps were fitted by `make dac-taps` to the mean of the five corners' gain laws, each in the DAC's own scale from its block run (`doc/dac_taps.txt`).
+The gain at 100 MHz against code above, and the step from each code to the next, were made by `make code-records` at the five corners on 2026-12-25 (`doc/code_records.txt`), with the VGA's four cells and the DAC extracted. The DAC's taps were fitted by `make dac-taps` to the mean of the five corners' gain laws, each in the DAC's own scale from its block run (`doc/dac_taps.txt`).
 
 ![Gain against control, transistors and model](doc/model_gain_control.png)
 
@@ -91,7 +92,9 @@ The curves above were made by `make model-records` at the five corners. The soli
 |---|---|---|---|
 | ![Drawn core](doc/coeva_core_layout.png) | ![Drawn control interface](doc/coeva_control_layout.png) | ![Drawn bias network](doc/coeva_bias_layout.png) | ![Drawn buffers](doc/coeva_buffer_layout.png) |
 
-The four drawn cells above were plotted by `make layout-plot`, each on its own scale (the core is 46 by 121 um). From the bottom up, the core holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies. The control interface holds its degeneration resistors (four units each) between end dummies, the tail, the control pair in two rows about the gate channel (ABBA over BAAB, with dummies) and the loads (four units each) with the shunt centred between them, and drive_p and drive_n rise on two mirrored risers. The bias network holds its pfet mirrors interdigitated in one n-well, then each nfet diode between dummies, the reference pair and the tracking branch with the replica between the two halves of the tracking device, and the tracking resistor on the left. The buffers hold each follower in its own isolated p-well, inside a deep n-well whose ring is at vdd, above its sink, and the two halves mirror about the axis. Every cell sits inside a ring of substrate taps.
+![Drawn gain-code DAC](doc/coeva_dac_layout.png)
+
+The drawn cells above were plotted by `make layout-plot`, each on its own scale (the core is 46 by 121 um, the DAC 326 by 150 um). From the bottom up, the core holds the tails in a two-dimensional common centroid, the degeneration resistor on the axis, the gm pair, the quad in two rows (ABBA over BAAB, with a dummy at each end of each row) and the loads between end dummies. The control interface holds its degeneration resistors (four units each) between end dummies, the tail, the control pair in two rows about the gate channel (ABBA over BAAB, with dummies) and the loads (four units each) with the shunt centred between them, and drive_p and drive_n rise on two mirrored risers. The bias network holds its pfet mirrors interdigitated in one n-well, then each nfet diode between dummies, the reference pair and the tracking branch with the replica between the two halves of the tracking device, and the tracking resistor on the left. The buffers hold each follower in its own isolated p-well, inside a deep n-well whose ring is at vdd, above its sink, and the two halves mirror about the axis. The DAC holds its string as one array of res_high_po stripes, one column for each segment from the centre out, with the plus units on even rows and the minus units on odd rows of the same column and a dummy at both ends of every column, so a gradient moves both halves alike. Its centre replica stands to the left, its current sources and sink mirror to the right, and its 34 switch cells in a row under the string, with control_p and control_n as a pair of buses along that row. Every cell sits inside a ring of substrate taps.
 
 ## Getting started
 
@@ -133,7 +136,7 @@ make test
 | `make datasheet-rows RUN="..."` | writes the datasheet's table of rows, `doc/datasheet_rows.rst`, from the last sign-off run in `build/signoff/`, naming the run as given |
 | `make signoff` | runs `signoff run` on each configuration and prints `signoff/pending` |
 
-The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level, and `cells/coeva_coded.spice` the hand-written top level of the gain-code mode. The DAC's tap resistors are typed into `cells/coeva_dac.sch` from the segment table of `doc/dac_taps.txt`. Every leaf cell of the VGA is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl` and `coeva_buffer.tcl`, which share the drawing procedures of `draw.tcl`: wires, vias, tap rings, risers and the transistor rows of the core and the control interface), and LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
+The xschem schematics in `cells/` are the design source. You change a size by editing the schematic (in xschem, or in its text), and each device carries the reason for its size beside it. `cells/coeva.spice` is the hand-written top level, and `cells/coeva_coded.spice` the hand-written top level of the gain-code mode. The DAC's tap resistors are typed into `cells/coeva_dac.sch` from the segment table of `doc/dac_taps.txt`. Every leaf cell is also drawn, by its own script in `layout/` (`coeva_bias.tcl`, `coeva_control.tcl`, `coeva_core.tcl`, `coeva_buffer.tcl` and `coeva_dac.tcl`, which share the drawing procedures of `draw.tcl`: wires, vias, tap rings, risers and the transistor rows of the core and the control interface). The DAC's script places the tap switch of `dac_switch.tcl` and the current sources and replica of `dac_sources.tcl`. LVS in each block's configuration holds the layout to the schematic, so a size changed in one must be changed in the other.
 
 | Folder | Contents |
 |---|---|
