@@ -160,14 +160,7 @@ proc dac_draw_sources {} {
     ring_metal -$well_half $well_bottom $well_half $well_top
 
     # tie the pfet dummies and sources to the well ring
-    foreach strap $dummy_straps {
-        lassign $strap left right bottom top
-        if {$left < 0} {
-            rect m1 -$well_half $bottom $right $top
-        } else {
-            rect m1 $left $bottom $well_half $top
-        }
-    }
+    strap_dummies $well_half
     dac_track_to_ring vdd $well_half
     set pfet_wires $wires
     set wires [concat $mirror_wires $pfet_wires]

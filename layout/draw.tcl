@@ -215,17 +215,23 @@ proc mos_row {row y side tracks} {
     return [list $edge $placed $track_y]
 }
 
-# Tie the dummy straps and the vss tracks out to the tap ring on both sides
-proc tie_to_ring {} {
-    global dummy_straps wires ring_half
+# Run each dummy strap out to the ring side of its half, half from the axis
+proc strap_dummies {half} {
+    global dummy_straps
     foreach strap $dummy_straps {
         lassign $strap left right bottom top
         if {$left < 0} {
-            rect m1 -$ring_half $bottom $right $top
+            rect m1 -$half $bottom $right $top
         } else {
-            rect m1 $left $bottom $ring_half $top
+            rect m1 $left $bottom $half $top
         }
     }
+}
+
+# Tie the dummy straps and the vss tracks out to the tap ring on both sides
+proc tie_to_ring {} {
+    global wires ring_half
+    strap_dummies $ring_half
     foreach item [lsearch -all -inline -index 0 $wires vss] {
         lassign $item net layer x1 y1 x2 y2
         rect m2 -$ring_half $y1 $ring_half $y2
