@@ -95,6 +95,11 @@ xdut in_p in_n
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, since the direct Newton iteration from zero fails on
+* this circuit at every code and only wastes its iteration limit. It saved about a third
+* of the run and left every figure unchanged at tt.
+option noopiter
 save out_p out_n xdut.control_p xdut.control_n
 
 * results live in the const plot, so they outlive each analysis

@@ -80,7 +80,7 @@ Operating conditions
 
 The five corners of the sign-off are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, slow passives), ss_hot (1.71 V, 85 C, slow passives), ff_hot (1.71 V, 85 C, fast passives) and ff_cold (1.89 V, -40 C, fast passives).
 
-Every row was also run at eight crossings that these corners leave out: slow devices with fast passives when cold, fast devices with slow passives when hot, fast and slow devices at 1.89 V and 85 C, and the skewed sf and fs processes at 1.71 V and both temperature ends. Every row is met there too. The least full gain is still that of ff_hot, the least gain step is 0.028 dB (slow devices, fast passives, -40 C) and the least full-gain bandwidth is 745 MHz (sf, 1.71 V, 85 C). Each drawn block's own row is met there as well, the control interface's drive margin by the least, at 1.007 (fs, 1.71 V, 85 C). The record is ``doc/crossings.txt``, made by ``make crossings`` on 2026-12-24. The gain logic's rows and the mixed-signal bench of the gain-code mode came later and were not run at the crossings.
+Every row was also run at eight crossings that these corners leave out: slow devices with fast passives when cold, fast devices with slow passives when hot, fast and slow devices at 1.89 V and 85 C, and the skewed sf and fs processes at 1.71 V and both temperature ends. Every row is met there too. The least full gain is still that of ff_hot, the least gain step is 0.028 dB (slow devices, fast passives, -40 C) and the least full-gain bandwidth is 745 MHz (sf, 1.71 V, 85 C). Each drawn block's own row is met there as well, the control interface's drive margin by the least, at 1.007 (fs, 1.71 V, 85 C). The gain-code mode's largest departure of a step from 1 dB there is 0.130 dB (fs, 1.71 V, -40 C), inside the 0.163 dB of ss_cold, and the DAC alone settles out of code 0 in at most 38.1 ns (slow devices, fast passives, -40 C). The record is ``doc/crossings.txt``, made by ``make crossings`` on 2026-12-25 with every cell drawn, the DAC's included. The gain logic's rows and the mixed-signal bench run only at their own corners, so the crossings add nothing to them.
 
 Controlling the gain
 --------------------
@@ -390,7 +390,7 @@ Frequency response
 
 The output pole of the followers into 0.5 pF, near 1 GHz, dominates the response. The next poles are those of the load nodes and the quad sources, and both move with gain. At full gain each load sees one fully-on quad device, cascoded by the gm pair, while at the null it sees two devices at half current, whose output resistance is lower. The load-node impedance therefore falls and its pole rises as the gain is turned down. The bandwidth at 20 dB below full gain is the higher of the two at every corner, by 10.6 % at tt and by at most 12.3 % at ss_cold (bandwidth_match in the table above), and the corners fall in the same order by this spread as by the rise of the load-node pole.
 
-The table gives the differential impedance of the load nodes at 1 MHz and its -3 dB pole, from an AC test current between load_p and load_n with the input at rest. It was made by ``make datasheet-figures`` on 2026-12-24 on the extracted cells, and ``doc/datasheet_figures.txt`` also gives the control setting 20 dB below full gain, whose figures are within 0.2 % of the null's.
+The table gives the differential impedance of the load nodes at 1 MHz and its -3 dB pole, from an AC test current between load_p and load_n with the input at rest. It was made by ``make datasheet-figures`` on 2026-12-25 on the extracted cells, and ``doc/datasheet_figures.txt`` also gives the control setting 20 dB below full gain, whose figures are within 0.2 % of the null's.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +442,7 @@ At ss_hot the load-node pole at full gain is 1.25 GHz, not far above the output 
 
 .. figure:: frequency_response.png
 
-   Gain from the differential source EMF to the differential output, at full gain and at 20 dB below, at the five corners, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-24.
+   Gain from the differential source EMF to the differential output, at full gain and at 20 dB below, at the five corners, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-25.
 
 Linearity
 ---------
@@ -451,7 +451,7 @@ The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differe
 
 .. figure:: compression.png
 
-   Output against input amplitude at 100 MHz and full gain, at tt and ff_cold, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-24.
+   Output against input amplitude at 100 MHz and full gain, at tt and ff_cold, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-25.
 
 .. figure:: model_im3.png
 
@@ -460,7 +460,7 @@ The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differe
 Output level, swing and noise
 -----------------------------
 
-The rows do not cover the following figures, which a user of an IF VGA needs. They come from ``make datasheet-figures`` on 2026-12-24, on the extracted cells, and ``doc/datasheet_figures.txt`` gives each of them at every corner.
+The rows do not cover the following figures, which a user of an IF VGA needs. They come from ``make datasheet-figures`` on 2026-12-25, on the extracted cells, and ``doc/datasheet_figures.txt`` gives each of them at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ The untrimmed differential output offset is set mainly by the quad's mismatch. I
 
 .. figure:: offset_samples.png
 
-   Change of the untrimmed output offset over the control range in 30 mismatch samples at tt, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-24.
+   Change of the untrimmed output offset over the control range in 30 mismatch samples at tt, on the extracted cells. Made by ``make datasheet-figures`` on 2026-12-25.
 
 Stability and start-up
 ----------------------

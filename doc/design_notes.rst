@@ -273,7 +273,7 @@ Each figure is ``signoff sim signoff/coeva.toml gain_control --corner tt --sampl
 Records of the mode
 ~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so while the DAC has no layout. The VGA's four cells are still simulated from their extractions there.
+``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so for a hand-written top level. The VGA's four cells are still simulated from their extractions there.
 
 ``make model-records`` and ``make datasheet-figures`` were also rerun on the control interface built from units (2026-12-24). The model records moved by at most 0.01 dB, and the IM3 gap at ss_hot is now 0.95 dB (-55.79 against -56.74 dBc). The datasheet's offset record is a new draw of the 30 samples, with the worst change 9.59 mV in sample 5.
 
@@ -406,7 +406,17 @@ DAC schematic fault no longer reaches the rows
 
 With the DAC drawn, every row simulates its extraction, so the planted schematic fault that gives switches 5 and 6 each other's taps no longer reaches code_monotonic. It stays as a listed miss. LVS in the DAC's configuration refuses that schematic, and the same slip drawn in the layout (the select pins of codes 5 and 6 exchanged) fails code_monotonic in the mode run and LVS in the DAC run.
 
+Simulation time of the drawn DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted DAC holds 435 resistor stripes (70 of them dummies), 361 transistors (the switches' gates are split in two fingers) and 1055 capacitors, where the schematic holds 66 resistor instances with mult and 212 transistors. A code bench run at tt took 31 to 43 s of CPU on it against 21 to 29 s on the schematic (scratch runs of the same deck, which vary from run to run on this machine), and the first CI run on the drawn DAC took 5648 s of CPU, over the 75-minute budget, although the crossings ran beside it. Every code and every AC point of the code bench starts from a fresh operating point, and ngspice's direct Newton iteration failed at each of them before dynamic gmin stepping found it. The bench now sets ``option noopiter``, which goes straight to gmin stepping. It cut a run at tt from 31 to 39 s to 22 to 27 s, and every figure came out unchanged in all printed digits at tt and ss_cold. Removing the 70 dummies from a scratch copy of the netlist saved little.
+
 Area
 ~~~~
 
 The DAC is 48832 um2 (DAC run), of which the string array takes about 257 by 133 um. Its columns taper from 38 rows at segment 2 to 4 rows at segment 33, and the space above and below the short columns is left open, because the bars and the dummies' ties run through it. A string folded into two bands would roughly halve the array and was not tried in this release.
+
+Records on the drawn DAC
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` was rerun on 2026-12-25 with every cell drawn, the DAC's included, and its own configuration added to the record. Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.130 dB (fs, 1.71 V, -40 C), inside the 0.163 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.57 dB (fs, 1.71 V, -40 C). The DAC alone settles out of code 0 in 38.1 ns at slow devices with fast passives and -40 C, the most of its eleven corners, against 50 ns. The whole record took 155 CPU minutes. ``make code-records`` and ``make datasheet-figures`` were rerun on the drawn DAC the same day. The datasheet's figures came out unchanged in every digit, because none of their benches holds the DAC.

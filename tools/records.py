@@ -135,7 +135,7 @@ class Runs:
         if not present:
             return "kit resistors alone"
         extracted = [cell for cell in present if f"* {cell}, extracted" in text]
-        if extracted == self.drawn == present:
+        if extracted == [cell for cell in self.drawn if cell in present] == present:
             return self.netlist
         schematic = [cell for cell in present if cell not in extracted]
         parts = ([f"{', '.join(extracted)} extracted"] if extracted else []) + (

@@ -1,6 +1,6 @@
 # COEVA
 
-COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-24, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
+COEVA is a constant-bandwidth IF variable-gain amplifier for a radio receiver on the SKY130 PDK (sky130A, 1.8 V devices). A degenerated nfet_01v8 pair turns the input voltage into a signal current. An nfet_01v8_lvt Gilbert quad with cross-coupled drains splits that current between two fixed res_high_po loads, so the gain follows the quad's steering and passes through a null at zero drive. The load current and the output common mode do not move with gain, and control feedthrough cancels by balance. The load-node impedance does move, because the quad's output resistance changes with its state. From full control to the null it falls by 4.4 to 7.5 % and its pole rises by 8.4 to 12.8 % over the five corners (`make datasheet-figures` on 2026-12-25, all cells extracted), which adds to the bandwidth spread between full gain and 20 dB below. Source followers in isolated p-wells drive the 0.5 pF outputs. The control interface's tail current comes from a branch of the bias cell in which the overdrive of a replica quad device falls across a res_high_po, so the full-scale drive follows what the quad needs to switch, and the gain keeps rising up to full control at every corner.
 
 A gain-code mode, `coeva_coded`, places the same VGA behind a control DAC, `coeva_dac`, which sets the gain from a one-hot code in 1 dB steps over 32 dB. The DAC is a res_high_po string with 33 taps on each side of a centre that stands on a replica of the control input stack. Its current is a copy of the bias cell's tracking current, so the taps follow the knee of the gain law across the corners. The gain logic `coeva_gain` (`rtl/coeva_gain.sv`) writes the code from a three-wire serial port or moves it by one from two step inputs, and makes the one-hot selects with a break before make of one clock period. It is taken through the kit's stock OpenROAD flow on sky130hd. The DAC is drawn, with its string's plus and minus units interleaved in one array of res_high_po stripes and its 34 switches in a row under it.
 
@@ -76,7 +76,7 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fiv
 | logic_route_drc and logic_antenna, violations after routing | at most 0 | | 0 and 0 | | gain logic routed on sky130hd | met |
 | logic_timing_checks, check_setup warnings (unclocked registers, unconstrained endpoints) | at most 0 | | 0 | slow and fast | gain logic routed on sky130hd | met |
 
-Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core), 1152 um2 (buffers) and 48832 um2 (DAC). Of the whole VGA's eight planted faults, five are caught: a quad drain strapped to the wrong load, the control interface's degeneration slip and the select pins of two adjacent DAC codes exchanged, all three drawn in the layouts, and two slips in the gain logic, a dropped break before make and a step_up synchroniser bypassed, which the logic testbench catches in Icarus (logic_icarus_failures). The gain logic on sky130hd has 424 standard cells (99 of them taps) on a core of 7370 um2. The three slips made in the schematics (the quad's, the control interface's and two DAC switches given each other's taps) are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every VGA cell drawn and the model bench (`make crossings` on 2026-12-24). The crossings predate the gain logic, and its rows and the mixed-signal bench were not run there.
+Each block's configuration also passes DRC (KLayout and Magic), LVS and extraction in that run, catches its planted layout fault, and ends in SIGNOFF PASS. The drawn areas are 2841 um2 (bias), 6843 um2 (control interface), 5602 um2 (core), 1152 um2 (buffers) and 48832 um2 (DAC). Of the whole VGA's eight planted faults, five are caught: a quad drain strapped to the wrong load, the control interface's degeneration slip and the select pins of two adjacent DAC codes exchanged, all three drawn in the layouts, and two slips in the gain logic, a dropped break before make and a step_up synchroniser bypassed, which the logic testbench catches in Icarus (logic_icarus_failures). The gain logic on sky130hd has 424 standard cells (99 of them taps) on a core of 7370 um2. The three slips made in the schematics (the quad's, the control interface's and two DAC switches given each other's taps) are listed misses, because the rows no longer simulate those schematics, and LVS in each block's configuration refuses them. `signoff run signoff/coeva.toml` therefore ends in SIGNOFF OPEN and not SIGNOFF PASS. `doc/crossings.txt` holds every row at eight crossings outside the five corners, on this release with every cell drawn, the DAC's included (`make crossings` on 2026-12-25). Every row is met there. The logic's rows and the mixed-signal bench run only at their own corners, so the crossings repeat them without adding any.
 
 A null deeper than 120 dB below full gain is printed as 120 dB, because a symmetric schematic gives a null that is only rounding noise. The extracted cells give a finite null, set by the small asymmetry of their wiring. Every row that is not met, and every part of the specification that is not built yet, is listed in `signoff/pending`, which CI prints.
 
