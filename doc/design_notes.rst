@@ -359,7 +359,7 @@ The extraction holds capacitance only, so the resistance outside the resistors w
      - 0.476
      - 0.05 to 0.12 %
 
-The straps and vias that the script draws stay within the budget of 0.4 ohm, 2 % of the smallest segment, at every step, with 0.013 ohm on that segment itself. Counted with the generator's own head contacts, the five single-unit steps come to 0.48 ohm. That is above 0.4 ohm but at most 0.12 % of their own segments, which moves a 1 dB step by about 0.001 dB. A unit's two contact arrays alone are 0.39 ohm, so only more units per segment would bring those steps under 0.4 ohm. The segment resistances are the schematic's figures at tt.
+The straps and vias that the script draws stay within the budget of 0.4 ohm, 2 % of the smallest segment, at every step, with 0.013 ohm on that segment itself. Counted with the generator's own head contacts, the five single-unit steps come to 0.48 ohm. That is above 0.4 ohm but at most 0.12 % of their own segments, which moves a 1 dB step by about 0.001 dB. A unit's two contact arrays alone are 0.39 ohm, so only more units per segment would bring those steps under 0.4 ohm. The segment resistances are the schematic's figures at tt, and step 2's figures leave out the third of the first bar's rise that takes 0.068 ohm off that step.
 
 Rail strap on a head
 ~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +409,7 @@ With the DAC drawn, every row simulates its extraction, so the planted schematic
 Simulation time of the drawn DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted DAC holds 435 resistor stripes (70 of them dummies), 361 transistors (the switches' gates are split in two fingers) and 1055 capacitors, where the schematic holds 66 resistor instances with mult and 212 transistors. A code bench run at tt took 31 to 43 s of CPU on it against 21 to 29 s on the schematic (scratch runs of the same deck, which vary from run to run on this machine), and the first CI run on the drawn DAC took 5648 s of CPU, over the 75-minute budget, although the crossings ran beside it. Every code and every AC point of the code bench starts from a fresh operating point, and ngspice's direct Newton iteration failed at each of them before dynamic gmin stepping found it. The bench now sets ``option noopiter``, which goes straight to gmin stepping. It cut a run at tt from 31 to 39 s to 22 to 27 s, and every figure came out unchanged in all printed digits at tt and ss_cold. Removing the 70 dummies from a scratch copy of the netlist saved little.
+The extracted DAC holds 435 resistor stripes (70 of them dummies), 361 transistors (the switches' gates are split in two fingers) and 1055 capacitors, where the schematic holds 66 resistor instances with mult and 212 transistors. A code bench run at tt took 31 to 43 s of CPU on it against 21 to 29 s on the schematic (scratch runs of the same deck, which vary from run to run on this machine), and the first CI run on the drawn DAC took 5648 s of CPU, over the 75-minute budget, although the crossings ran beside it. Every code and every AC point of the code bench starts from a fresh operating point, and ngspice's direct Newton iteration failed at each of them before dynamic gmin stepping found it. The bench now sets ``option noopiter``, which goes straight to gmin stepping. It cut a run at tt from 31 to 39 s to 22 to 27 s, and every figure came out unchanged in all printed digits at tt and ss_cold. In the next CI run a few figures at other corners and in some samples moved in the fourth digit (code_monotonic at ss_hot from 0.99642 to 0.99646 dB), and CI took 4345 s of CPU. Removing the 70 dummies from a scratch copy of the netlist saved little.
 
 Area
 ~~~~
