@@ -44,6 +44,14 @@ proc polarity {row} {
     return [expr {$row % 2 == 0 ? "p" : "n"}]
 }
 
+# A tap's plus and minus bars over one head centred on x, as x spans
+proc head_bars {center} {
+    global bar_width
+    return [dict create \
+        p [list [expr {$center - 0.125 - $bar_width}] [expr {$center - 0.125}]] \
+        n [list [expr {$center + 0.125}] [expr {$center + 0.125 + $bar_width}]]]
+}
+
 # Start the cell, with the tap switch drawn first as a cell of its own
 file mkdir build/layout
 cd build/layout
@@ -163,9 +171,7 @@ for {set gap 1} {$gap < [llength $segments]} {incr gap} {
             error "column [expr {$gap + 1}] is taller than the column before it"
         }
         set center [expr {([lindex $left_head 0] + [lindex $left_head 1]) / 2}]
-        set bars [dict create \
-            p [list [expr {$center - 0.125 - $bar_width}] [expr {$center - 0.125}]] \
-            n [list [expr {$center + 0.125}] [expr {$center + 0.125 + $bar_width}]]]
+        set bars [head_bars $center]
         foreach row $left_rows {
             lassign [dict get $bars [polarity $row]] x1 x2
             head_via $x1 $x2 [expr {$row * $row_pitch}]
@@ -199,9 +205,7 @@ set taps [linsert $taps 0 [list 0 $center [dict create p $center_bar n $center_b
 lassign [lindex $segments end] length units
 set outer_head [lindex [head_spans [lindex $column_x end] $length] 1]
 set center [expr {([lindex $outer_head 0] + [lindex $outer_head 1]) / 2}]
-set bars [dict create \
-    p [list [expr {$center - 0.125 - $bar_width}] [expr {$center - 0.125}]] \
-    n [list [expr {$center + 0.125}] [expr {$center + 0.125 + $bar_width}]]]
+set bars [head_bars $center]
 foreach row [column_rows $units] {
     lassign [dict get $bars [polarity $row]] x1 x2
     head_via $x1 $x2 [expr {$row * $row_pitch}]
