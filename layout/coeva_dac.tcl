@@ -62,7 +62,6 @@ snap internal
 set port_order {}
 for {set code 0} {$code < 34} {incr code} {lappend port_order select_$code}
 lappend port_order control_p control_n bias_track vdd vss
-set wires {}
 
 # Place the columns left to right, one segment each, with the first gap
 # widened for the bars that spread segment 1's three units over segment 2's
@@ -181,7 +180,7 @@ for {set gap 1} {$gap < [llength $segments]} {incr gap} {
     # run both bars down past the bottom rail to the switch row
     foreach sign {p n} {
         lassign [dict get $bars $sign] x1 x2
-        wire tap_$sign$gap m2 $x1 $bar_bottom $x2 $bar_top
+        rect m2 $x1 $bar_bottom $x2 $bar_top
     }
     lappend taps [list $gap $center $bars]
 }
@@ -198,7 +197,7 @@ foreach row [column_rows $units] {
     head_via $x1 $x2 [expr {$row * $row_pitch}]
 }
 set center_bar [list [expr {$center - 2.3}] [expr {$center + 2.3}]]
-wire centre m2 [lindex $center_bar 0] $bar_bottom [lindex $center_bar 1] $center_top
+rect m2 [lindex $center_bar 0] $bar_bottom [lindex $center_bar 1] $center_top
 set taps [linsert $taps 0 [list 0 $center [dict create p $center_bar n $center_bar]]]
 
 # Take the outer heads of segment 33 to the top taps' bars
@@ -213,7 +212,7 @@ foreach row [column_rows $units] {
 set outer_top [expr {($units - 1) * $row_pitch + 1.3}]
 foreach sign {p n} {
     lassign [dict get $bars $sign] x1 x2
-    wire tap_${sign}33 m2 $x1 $bar_bottom $x2 $outer_top
+    rect m2 $x1 $bar_bottom $x2 $outer_top
 }
 lappend taps [list 33 $center $bars]
 
@@ -253,7 +252,7 @@ set row_left [lindex $switch_x 0]
 set row_right [expr {[lindex $switch_x end] + $switch_width}]
 foreach {layer net} {m1 vdd m1 vss m3 control_p m3 control_n} {
     lassign [dict get $switch_pins $net] x1 y1 x2 y2
-    wire $net $layer $row_left [expr {$switch_y + $y1}] $row_right [expr {$switch_y + $y2}]
+    rect $layer $row_left [expr {$switch_y + $y1}] $row_right [expr {$switch_y + $y2}]
 }
 lassign [dict get $switch nwell] y1 y2
 rect nwell $row_left [expr {$switch_y + $y1}] $row_right [expr {$switch_y + $y2}]
