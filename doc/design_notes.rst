@@ -409,7 +409,7 @@ With the DAC drawn, every row simulates its extraction, so the planted schematic
 Simulation time of the drawn DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The extracted DAC holds 435 resistor stripes (70 of them dummies), 361 transistors (the switches' gates are split in two fingers) and 1055 capacitors, where the schematic holds 66 resistor instances with mult and 212 transistors. A code bench run at tt took 31 to 43 s of CPU on it against 21 to 29 s on the schematic (scratch runs of the same deck, which vary from run to run on this machine), and the first CI run on the drawn DAC took 5648 s of CPU, over the 75-minute budget, although the crossings ran beside it. Every code and every AC point of the code bench starts from a fresh operating point, and ngspice's direct Newton iteration failed at each of them before dynamic gmin stepping found it. The bench now sets ``option noopiter``, which goes straight to gmin stepping. It cut a run at tt from 31 to 39 s to 22 to 27 s, and every figure came out unchanged in all printed digits at tt and ss_cold. In the next CI run a few figures at other corners and in some samples moved in the fourth digit (code_monotonic at ss_hot from 0.99642 to 0.99646 dB), and CI took 4345 s of CPU, and 4040 s and 4060 s in the two runs after it, which gave the same table of rows. Removing the 70 dummies from a scratch copy of the netlist saved little.
+The extracted DAC holds 435 resistor stripes (70 of them dummies), 361 transistors (the switches' gates are split in two fingers) and 1055 capacitors, where the schematic holds 66 resistor instances with mult and 212 transistors. A code bench run at tt took 31 to 43 s of CPU on it against 21 to 29 s on the schematic (scratch runs of the same deck, which vary from run to run on this machine), and the first CI run on the drawn DAC took 5648 s of CPU, over the 75-minute budget, although the crossings ran beside it. Every code and every AC point of the code bench starts from a fresh operating point, and ngspice's direct Newton iteration failed at each of them before dynamic gmin stepping found it. The bench now sets ``option noopiter``, which goes straight to gmin stepping. It cut a run at tt from 31 to 39 s to 22 to 27 s, and every figure came out unchanged in all printed digits at tt and ss_cold. In the next CI run a few figures at other corners and in some samples moved in the fourth digit (code_monotonic at ss_hot from 0.99642 to 0.99646 dB), and CI took 4345 s of CPU, and 3937 to 4060 s in the three runs after it, which gave the same table of rows. Removing the 70 dummies from a scratch copy of the netlist saved little.
 
 Records tools on the drawn DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

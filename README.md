@@ -112,7 +112,7 @@ Run the tests, which build the netlists from the schematics, draw every cell, ru
 make test
 ```
 
-`bash .ci/run` does both the installation and the tests, as CI does, and prints its wall time and its CPU time (user plus system). On a fresh clone of this release on 2026-12-25 it took 952 s on eight cores and 4060 s of CPU time.
+`bash .ci/run` does both the installation and the tests, as CI does, and prints its wall time and its CPU time (user plus system). On a fresh clone of this release on 2026-12-25 it took 919 s on eight cores and 3937 s of CPU time.
 
 ## Working on the design
 
