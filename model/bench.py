@@ -1,4 +1,4 @@
-"""Model bench: block runs, fit, model against the whole VGA"""
+"""Model bench: block runs, fit, model against the whole VGA and the coded VGA"""
 
 import os
 import re
@@ -15,6 +15,7 @@ from model import fit
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "coeva.osdi"
 TOP_LEVEL = ROOT / "cells" / "coeva.spice"
+CODED_TOP_LEVEL = ROOT / "cells" / "coeva_coded.spice"
 IREF = 20e-6
 LOW_TONE, HIGH_TONE = 95e6, 105e6
 TONE_GRID = 5e6
@@ -22,6 +23,8 @@ TONE = 0.05
 BELOW_FULL_DB = 10
 CONTROL_POINTS = 25
 DRIVE_POINTS = 81
+CODE_COUNT = 34
+HELD_CODES = (1, 13, CODE_COUNT - 1)
 
 PRINTED = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
 # An OSDI model card with a parameter that the compiled model lacks only warns, so a
@@ -200,14 +203,68 @@ def write_parameters(folder, parameters):
     (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, settings, parameters, control_point, control_points=CONTROL_POINTS, tone=TONE):
-    """Run the behavioural deck with the fitted parameters."""
+def place_model(folder):
     link = folder / "coeva.osdi"
     if link.exists() or link.is_symlink():
         link.unlink()
     shutil.copyfile(OSDI, link)
+
+
+def run_model(folder, settings, parameters, control_point, control_points=CONTROL_POINTS, tone=TONE):
+    """Run the behavioural deck with the fitted parameters."""
+    place_model(folder)
     values = dict(parameters, control_point=control_point, control_points=control_points, tone=tone)
     return run_deck("model_behaviour", folder, [settings["SIGNOFF_HEADER"]], values)
+
+
+def dac_controls(folder, includes):
+    """Run the DAC's block deck and return each code's differential output, code 0 first."""
+    run_deck("dac", folder, includes)
+    table = columns(folder, "dac_output.txt", ["code", "differential"])
+    return code_table(table["code"], table["differential"], "dac_output.txt")
+
+
+def code_table(codes, values, name):
+    if len(codes) != CODE_COUNT or not np.array_equal(codes, np.arange(CODE_COUNT)):
+        raise BenchError(f"{name}: expected codes 0 to {CODE_COUNT - 1} in order")
+    return np.asarray(values, dtype=float)
+
+
+def write_controls(folder, controls):
+    """Write each code's control as a parameter that the model deck's control section reads."""
+    lines = [f".csparam codes = {len(controls)}"]
+    lines += [f".csparam code_control_{code} = {value:.9g}" for code, value in enumerate(controls)]
+    path = folder / "code_controls.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_code_transistors(folder, includes):
+    """Gain at 100 MHz of the coded VGA on transistors at the held codes."""
+    low, middle, top = HELD_CODES
+    run_deck("model_code", folder, includes + [CODED_TOP_LEVEL],
+             {"code_low": low, "code_middle": middle, "code_top": top})
+    table = columns(folder, "code_transistor_gain.txt", ["code", "gain"])
+    if not np.array_equal(table["code"], HELD_CODES):
+        raise BenchError(f"code_transistor_gain.txt: expected codes {', '.join(map(str, HELD_CODES))}")
+    return dict(zip(HELD_CODES, table["gain"]))
+
+
+def run_code_model(folder, settings, parameters, controls):
+    """Gain at 100 MHz of the model at every code, with the DAC's controls."""
+    place_model(folder)
+    path = write_controls(folder, controls)
+    run_deck("model_code_behaviour", folder, [settings["SIGNOFF_HEADER"], path], parameters)
+    table = columns(folder, "model_code_gain.txt", ["code", "control", "gain"])
+    gains = code_table(table["code"], table["gain"], "model_code_gain.txt")
+    if not np.allclose(table["control"], controls, rtol=1e-6, atol=1e-9):
+        raise BenchError("model_code_gain.txt: the model ran at controls other than the DAC's")
+    return gains
+
+
+def code_gain_error(model_gains, transistor_gains):
+    """Largest gain difference of the model from the transistors over the held codes."""
+    return max(abs(model_gains[code] - gain) for code, gain in transistor_gains.items())
 
 
 def wrapped_degrees(radians):
@@ -245,6 +302,12 @@ def main():
         tones = columns(folder, "model_tones.txt", ["time", "output"])
         kept = tones["time"] > tones["time"][-1] - 1 / TONE_GRID + 1e-13
         im3 = fit.two_tone_im3(tones["time"][kept], tones["output"][kept], LOW_TONE, HIGH_TONE)
+
+        # hold the model to the coded VGA, with each code's control from the DAC alone
+        dac = dac_controls(folder, includes)
+        code_transistor = run_code_transistors(folder, includes)
+        code_model = run_code_model(folder, settings, parameters, dac)
+        code_error = code_gain_error(code_model, code_transistor)
     except (BenchError, fit.FitError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -252,9 +315,14 @@ def main():
     # report the figures, then every fitted parameter in readable units
     print(f"gain_error_db = {abs(model_gain - transistor_gain):.4f}")
     print(f"im3_dbc = {im3:.2f}")
+    print(f"code_gain_error_db = {code_error:.4f}")
     print(f"control_point_v = {control_point:.4f}")
     print(f"transistor_gain_db = {transistor_gain:.4f}")
     print(f"model_gain_db = {model_gain:.4f}")
+    for code in HELD_CODES:
+        print(f"code_{code}_dac_mv = {dac[code] * 1e3:.4f}")
+        print(f"code_{code}_transistor_db = {code_transistor[code]:.4f}")
+        print(f"code_{code}_model_db = {code_model[code]:.4f}")
     for name, value in parameters.items():
         printed_name, scale = PRINTED_UNITS[name]
         print(f"{printed_name} = {value * scale:.6g}")
