@@ -28,6 +28,10 @@ xdut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, since direct Newton fails at every operating point
+* of this deck. The printed figures came out the same in every digit at the five corners.
+option noopiter
 set wr_singlescale
 set wr_vecnames
 
