@@ -46,11 +46,11 @@ gain-curve: netlists layout
 
 # record the headroom of every stacked device at the four corners
 operating-point: netlists
-	$(PYTHON) tools/operating_point.py --output doc/operating_point.txt
+	$(PYTHON) tools/operating_point.py
 
 # run every bench once at the crossings that the five corners leave out
 crossings: netlists layout model
-	$(PYTHON) tools/crossings.py --output doc/crossings.txt
+	$(PYTHON) tools/crossings.py
 
 # fit the model at the five corners and record it against the whole VGA
 model-records: netlists layout model

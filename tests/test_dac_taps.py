@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from tools import dac_taps, datasheet_figures, records
-from tools.dac_taps import TOP_CODE, TapError
+from tools.dac_taps import TOP_CODE
+from tools.records import RecordError
 
 KNEES = {"tt": 0.20, "ss_cold": 0.17, "ss_hot": 0.23, "ff_hot": 0.21, "ff_cold": 0.16}
 SCALES = {"tt": 1.0, "ss_cold": 0.90, "ss_hot": 1.13, "ff_hot": 1.04, "ff_cold": 0.85}
@@ -92,7 +93,7 @@ def test_predicted_steps_follow_the_formula():
 def test_tap_below_the_gain_law_fails():
     print("fitting a law that starts above the lowest tap")
     controls = np.geomspace(0.05, 0.6, 200)
-    with pytest.raises(TapError, match="needs a tap below"):
+    with pytest.raises(RecordError, match="needs a tap below"):
         dac_taps.fit_taps({"tt": dac_taps.GainLaw(controls, tanh_gain(controls, 0.2))}, {"tt": 1.0})
 
 
@@ -163,20 +164,20 @@ def test_segments_rebuild_the_taps():
 # Inputs that must fail
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(TapError, match="no such file"):
+    with pytest.raises(RecordError, match="no such file"):
         dac_taps.read_gain_law(tmp_path / "gain_law_tt.txt")
-    with pytest.raises(TapError, match="no such file"):
-        dac_taps.made_by(tmp_path / "gain_law_tt.txt")
+    with pytest.raises(RecordError, match="no such file"):
+        dac_taps.read_made_by(tmp_path / "gain_law_tt.txt")
     (tmp_path / "gain_law_tt.txt").write_text("")
-    with pytest.raises(TapError, match="no first line"):
-        dac_taps.made_by(tmp_path / "gain_law_tt.txt")
+    with pytest.raises(RecordError, match="no first line"):
+        dac_taps.read_made_by(tmp_path / "gain_law_tt.txt")
 
 
 def test_missing_corner_file_fails_the_record(tmp_path):
     print("recording with one DAC output missing")
     write_inputs(tmp_path)
     (tmp_path / "dac_output_ff_cold.txt").unlink()
-    with pytest.raises(TapError):
+    with pytest.raises(RecordError):
         dac_taps.record(tmp_path, dac_taps.TABLE_COMMAND)
 
 
@@ -189,7 +190,7 @@ def test_garbled_gain_law_fails(tmp_path, change):
     print("reading a garbled gain law")
     path = write_gain_law(tmp_path / "gain_law_tt.txt", 0.2)
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
-    with pytest.raises(TapError):
+    with pytest.raises(RecordError):
         dac_taps.read_gain_law(path)
 
 
@@ -203,15 +204,15 @@ def test_garbled_dac_output_fails(tmp_path, change, message):
     print(f"reading a garbled DAC output, expecting '{message}'")
     path = write_dac_output(tmp_path / "dac_output_tt.txt", 1.0)
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
-    with pytest.raises(TapError, match=message):
+    with pytest.raises(RecordError, match=message):
         dac_taps.read_dac_output(path)
 
 
 def test_unnamed_input_fails(tmp_path):
     path = write_gain_law(tmp_path / "gain_law_tt.txt", 0.2)
     path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
-    with pytest.raises(TapError, match="which command"):
-        dac_taps.made_by(path)
+    with pytest.raises(RecordError, match="which command"):
+        dac_taps.read_made_by(path)
 
 
 def test_non_monotonic_curve_fails(tmp_path):
@@ -219,7 +220,7 @@ def test_non_monotonic_curve_fails(tmp_path):
     controls = np.concatenate([[0.0], np.geomspace(2e-3, 0.6, 120)])
     gains = np.concatenate([[-80.0], tanh_gain(controls[1:], 0.2)])
     gains[90] = gains[88]
-    with pytest.raises(TapError, match="not monotonic"):
+    with pytest.raises(RecordError, match="not monotonic"):
         dac_taps.read_gain_law(write_gain_law(tmp_path / "gain_law_tt.txt", 0.2, gains=gains))
 
 
@@ -227,7 +228,7 @@ def test_curve_without_the_null_fails(tmp_path):
     path = write_gain_law(tmp_path / "gain_law_tt.txt", 0.2)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:2] + lines[3:]) + "\n")
-    with pytest.raises(TapError, match="not the null"):
+    with pytest.raises(RecordError, match="not the null"):
         dac_taps.read_gain_law(path)
 
 
@@ -265,21 +266,20 @@ def test_datasheet_config_is_written(tmp_path):
 
 
 def test_dac_taps_config_is_written(tmp_path):
-    cells, drawn = dac_taps.library_cells()
-    runs = records.Runs(dac_taps.NAME, dac_taps.FOLDER, "dac_taps", cells, "test", drawn=drawn)
+    runs = records.Runs(dac_taps.NAME, dac_taps.FOLDER, "dac_taps")
     config = tomllib.loads(runs.write_config(dac_taps.BENCHES, target=tmp_path / "taps.toml").read_text())
     assert {"gain_law", "resistor_law"} <= {bench["name"] for bench in config["bench"]}
     assert config["library"]["schematic"] == "build/dac_taps/xschem/{cell}.spice"
 
 
 def test_checked_run_refuses_a_missing_figure(tmp_path):
-    runs = records.Runs("test", tmp_path, "test", ["coeva_core"], "test")
+    runs = records.Runs("test", tmp_path, "test", "test", cells=["coeva_core"])
     (tmp_path / "run.log").write_text("gain_law_points = 121\n")
     (tmp_path / "cells.spice").write_text("* coeva_core, extracted by Magic\n.subckt coeva_core a b\n.ends\n")
     assert runs.checked_run(tmp_path, [], ["gain_law_points"])["figures"] == {"gain_law_points": 121.0}
-    with pytest.raises(records.RunFailed, match="not printed"):
+    with pytest.raises(records.RecordError, match="not printed"):
         runs.checked_run(tmp_path, [], ["gain_law_full_db"])
-    with pytest.raises(records.RunFailed, match="missing"):
+    with pytest.raises(records.RecordError, match="missing"):
         runs.checked_run(tmp_path, ["gain_law.txt"], [])
 
 
@@ -290,7 +290,39 @@ def test_checked_run_refuses_a_missing_figure(tmp_path):
     ("", "kit resistors alone"),
 ])
 def test_netlist_names_the_cells_that_ran(tmp_path, body, label):
-    runs = records.Runs("test", tmp_path, "test", ["coeva_bias", "coeva_dac"], "drawn cells extracted",
+    runs = records.Runs("test", tmp_path, "test", "drawn cells extracted", cells=["coeva_bias", "coeva_dac"],
                         drawn=["coeva_bias"])
     (tmp_path / "cells.spice").write_text(body)
     assert runs.netlist_of(tmp_path) == label
+
+
+def test_table_aligns_the_first_column_where_asked():
+    print("aligning a two-column table both ways")
+    assert records.table(["corner", "x"], [["tt", "1.5"]]) == ["  corner    x", "      tt  1.5"]
+    assert records.table(["corner", "x"], [["tt", "1.5"]], left=True) == ["  corner    x", "  tt      1.5"]
+
+
+def test_failed_corner_cells_are_marked():
+    done = {"tt": {"figures": {"gain_db": 6.25}}}
+    rows = records.figure_rows(done, [("gain_db", 1)])
+    assert rows[0] == ["tt", "6.2"] and rows[1] == ["ss_cold", "failed"] and len(rows) == 5
+
+
+def test_plot_failure_is_the_figure_reason(tmp_path):
+    print("drawing a figure whose plotter fails")
+    path = tmp_path / "figure.png"
+    path.write_bytes(b"stale")
+
+    def plotter(data, target):
+        target.write_bytes(b"part")
+        raise ValueError("no curve")
+
+    assert records.make_figure(plotter, [1], path, "test") == "ValueError: no curve"
+    assert not path.exists()
+
+
+def test_accepted_exit_status_passes(tmp_path):
+    command = ["python3", "-c", "import sys; print('row failed'); sys.exit(1)"]
+    assert records.run_logged(command, tmp_path / "run.log", passing=(0, 1)) == "row failed\n"
+    with pytest.raises(RecordError, match="exited 1"):
+        records.run_logged(command, tmp_path / "run.log")

@@ -1,12 +1,9 @@
 """Datasheet row table tests"""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-import datasheet_rows  # noqa: E402
+from tools import datasheet_rows
+from tools.records import RecordError
 
 SPECS = [{"name": "gain_full", "min": 3, "unit": "dB"},
          {"name": "offset_shift", "max": 15, "unit": "mV", "samples": 30}]
@@ -35,18 +32,18 @@ def test_least_typical_greatest_in_either_order(tmp_path, order):
 def test_row_without_figure_fails(tmp_path):
     print("refusing a run that lacks a row")
     values = datasheet_rows.read_values(write_values(tmp_path / "values.csv", [("gain_full", "tt", 6.3)]))
-    with pytest.raises(datasheet_rows.RowsError, match="offset_shift"):
+    with pytest.raises(RecordError, match="offset_shift"):
         datasheet_rows.table([(SPECS, values)])
 
 
 @pytest.mark.parametrize("value", ["six", "nan", ""])
 def test_garbled_value_fails(tmp_path, value):
     print(f"refusing a value of {value!r}")
-    with pytest.raises(datasheet_rows.RowsError, match="line 2"):
+    with pytest.raises(RecordError, match="line 2"):
         datasheet_rows.read_values(write_values(tmp_path / "values.csv", [("gain_full", "tt", value)]))
 
 
 def test_missing_file_fails(tmp_path):
     print("refusing a run folder with no values")
-    with pytest.raises(datasheet_rows.RowsError, match="no such file"):
+    with pytest.raises(RecordError, match="no such file"):
         datasheet_rows.read_values(tmp_path / "values.csv")

@@ -1,13 +1,14 @@
 """Model records tests"""
 
 import sys
+import time
 
 import numpy as np
 import pytest
 
 from model import bench, fit
-from tools import model_records
-from tools.model_records import RecordError
+from tools import model_records, records
+from tools.records import RecordError
 
 FITTED = {
     "tail_control": 145e-6, "i_specific_control": 1.0, "v_slope_control": 0.0473, "r_control_degeneration": 3346.0,
@@ -36,13 +37,13 @@ def two_tones(times, product):
 
 def test_parameters_read_back_as_the_bench_writes_them(tmp_path):
     print("reading a parameter file written by the model bench")
-    parameters = model_records.read_parameters(parameter_file(tmp_path))
+    parameters = records.read_figures(parameter_file(tmp_path), bench.PRINTED_UNITS)
     assert parameters == pytest.approx(FITTED, rel=1e-8)
 
 
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(RecordError, match="cannot be read"):
-        model_records.read_parameters(tmp_path / "model_parameters.txt")
+        records.read_figures(tmp_path / "model_parameters.txt", bench.PRINTED_UNITS)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -57,7 +58,7 @@ def test_garbled_parameter_file_fails(tmp_path, change, message):
     print(f"reading a garbled parameter file, expecting '{message}'")
     lines = parameter_file(tmp_path).read_text().splitlines()
     with pytest.raises(RecordError, match=message):
-        model_records.read_parameters(parameter_file(tmp_path, change(lines)))
+        records.read_figures(parameter_file(tmp_path, change(lines)), bench.PRINTED_UNITS)
 
 
 # Gain curves
@@ -66,9 +67,9 @@ def test_curve_is_read_from_the_bench_table(tmp_path):
     print("reading a wrdata gain curve")
     path = tmp_path / "vga_curve.txt"
     path.write_text(" controls gains phases\n 0.0 -86.1 -1.8\n 0.01 -23.7 -0.2\n 0.02 -17.6 -0.2\n")
-    controls, gains = model_records.read_curve(path)
-    assert controls == pytest.approx([0.0, 0.01, 0.02])
-    assert gains == pytest.approx([-86.1, -23.7, -17.6])
+    columns = records.read_table(path, ["controls", "gains"])
+    assert columns["controls"] == pytest.approx([0.0, 0.01, 0.02])
+    assert columns["gains"] == pytest.approx([-86.1, -23.7, -17.6])
 
 
 @pytest.mark.parametrize("body", ["", " controls phases\n 0 1\n 0.01 2\n", " controls gains\n 0 1\n 0.01 x\n"])
@@ -76,30 +77,36 @@ def test_garbled_curve_fails(tmp_path, body):
     path = tmp_path / "vga_curve.txt"
     path.write_text(body)
     with pytest.raises(RecordError):
-        model_records.read_curve(path)
+        records.read_table(path, ["controls", "gains"])
 
 
 def test_missing_curve_fails(tmp_path):
     with pytest.raises(RecordError, match="no such file"):
-        model_records.read_curve(tmp_path / "model_curve.txt")
+        records.read_table(tmp_path / "model_curve.txt", ["controls", "gains"])
 
 
 def test_difference_is_model_minus_transistors():
     print("checking the sign and size of the model's gain difference")
-    controls = [0.0, 0.1, 0.2, 0.3]
-    difference = model_records.gain_difference(controls, [-86.0, -3.0, 2.0, 6.0], controls, [-180.0, -2.5, 1.2, 6.0])
-    assert difference == pytest.approx([-94.0, 0.5, -0.8, 0.0])
+    controls = [0.0, 0.1, 0.2, 0.3, 0.4]
+    difference = model_records.gain_difference(controls, [-86.0, -3.0, 2.0, 6.0, 6.5], controls,
+                                               [-180.0, -2.5, 1.2, 6.0, 6.6])
+    assert difference == pytest.approx([-94.0, 0.5, -0.8, 0.0, 0.1])
 
 
-@pytest.mark.parametrize("transistor_controls, model_controls, model_gains, message", [
-    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.21], [1.0, 2.0, 3.0], "same controls"),
-    ([0.0, 0.1, 0.2], [0.0, 0.1], [1.0, 2.0], "do not match"),
-    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [1.0, np.nan, 3.0], "not finite"),
-    ([0.0, 0.1, 0.2], [0.0, 0.1, 0.2], [1.0, "x", 3.0], "not numbers"),
+GRID = [0.0, 0.1, 0.2, 0.3, 0.4]
+
+
+@pytest.mark.parametrize("model_controls, model_gains, error, message", [
+    ([0.0, 0.1, 0.2, 0.3, 0.41], [1.0, 2.0, 3.0, 4.0, 5.0], RecordError, "same controls"),
+    ([0.0, 0.1, 0.2, 0.3, 0.4, 0.5], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], RecordError, "same controls"),
+    ([0.0, 0.1, 0.2, 0.3], [1.0, 2.0, 3.0, 4.0], fit.FitError, "at least 5"),
+    (GRID, [1.0, 2.0], fit.FitError, "points against"),
+    (GRID, [1.0, np.nan, 3.0, 4.0, 5.0], fit.FitError, "not finite"),
+    (GRID, [1.0, "x", 3.0, 4.0, 5.0], fit.FitError, "not numbers"),
 ])
-def test_mismatched_curves_fail(transistor_controls, model_controls, model_gains, message):
-    with pytest.raises(RecordError, match=message):
-        model_records.gain_difference(transistor_controls, [1.0, 2.0, 3.0], model_controls, model_gains)
+def test_mismatched_curves_fail(model_controls, model_gains, error, message):
+    with pytest.raises(error, match=message):
+        model_records.gain_difference(GRID, [1.0, 2.0, 3.0, 4.0, 5.0], model_controls, model_gains)
 
 
 def test_control_grid_is_ten_millivolt_steps():
@@ -124,32 +131,30 @@ def test_largest_difference_leaves_the_null_out():
 
 def test_largest_difference_without_points_fails():
     with pytest.raises(RecordError, match="no control above"):
-        model_records.largest_difference([0.0, 0.0], [1.0, 2.0])
+        model_records.largest_difference([0.0] * 5, [1.0, 2.0, 3.0, 4.0, 5.0])
 
 
 # Two-tone window
 
 def test_window_holds_whole_periods_of_every_tone():
-    print("keeping the last 200 ns of a 400 ns two-tone record")
+    print("taking IM3 from the last 200 ns of a 400 ns two-tone record")
     times = np.arange(40001) * 10e-12
-    span = 1 / bench.TONE_GRID
-    kept_times, kept = model_records.last_window(times, two_tones(times, 0.01), span)
-    assert len(kept_times) == 20000
-    assert kept_times[0] == pytest.approx(200.01e-9)
-    assert fit.two_tone_im3(kept_times, kept, bench.LOW_TONE, bench.HIGH_TONE) == pytest.approx(-40.0, abs=0.01)
+    im3, gain = model_records.tone_figures(times, 0.05 * two_tones(times, 0.01), 50)
+    assert im3 == pytest.approx(-40.0, abs=0.01)
+    assert gain == pytest.approx(0.0, abs=0.01)
 
 
 def test_short_record_fails():
     times = np.arange(10001) * 10e-12
     with pytest.raises(RecordError, match="shorter"):
-        model_records.last_window(times, two_tones(times, 0.01), 1 / bench.TONE_GRID)
+        model_records.tone_figures(times, two_tones(times, 0.01), 50)
 
 
 def test_falling_time_fails():
     times = np.arange(40001) * 10e-12
     times[100] = times[99]
-    with pytest.raises(RecordError, match="does not rise"):
-        model_records.last_window(times, two_tones(times, 0.01), 1 / bench.TONE_GRID)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        model_records.tone_figures(times, two_tones(times, 0.01), 50)
 
 
 # Sign-off run
@@ -177,23 +182,24 @@ def test_corner_without_fit_fails(tmp_path):
 def test_failed_figure_and_corner_are_written(tmp_path):
     print("writing records with a failed corner and a figure that was not made")
     figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: "no corner was rerun"}
-    text = model_records.records_text([], ["tt: ngspice failed"], figures, "2026-12-24", 10)
+    made = records.made_by(model_records.COMMAND, "tools/model_records.py", time.monotonic())
+    text = model_records.records_text([], ["tt: ngspice failed"], figures, made)
     assert "model_im3.png (IM3 against tone level, transistors and model): not made, no corner was rerun" in text
     assert "tt: ngspice failed" in text
-    assert "make model-records" in text and "2026-12-24" in text
+    assert "Made by `make model-records` (tools/model_records.py) on " in text and made in text
 
 
 def test_figure_without_corners_is_not_made(tmp_path):
     path = tmp_path / "figure.png"
     path.write_bytes(b"stale")
-    assert model_records.make_figure(model_records.plot_im3, [], path) == "no corner was rerun"
+    assert records.make_figure(model_records.plot_im3, [], path, "test") == "no run to draw from"
     assert not path.exists()
 
 
 def test_records_name_the_source_of_every_curve():
     print("writing records for one corner and reading its tables back")
-    controls = np.array([0.0, 0.3, 0.6])
-    transistor_gains, model_gains = np.array([-86.0, 5.0, 6.3]), np.array([-180.0, 4.2, 6.3])
+    controls = np.array([0.0, 0.15, 0.3, 0.45, 0.6])
+    transistor_gains, model_gains = np.array([-86.0, 3.0, 5.0, 5.9, 6.3]), np.array([-180.0, 2.8, 4.2, 5.7, 6.3])
     difference = model_records.gain_difference(controls, transistor_gains, controls, model_gains)
     record = {"corner": "tt", "parameters": FITTED, "control_point": 0.0972, "transistor_gain": -3.6516,
               "model_gain": -3.4387, "phase_difference": 3.06, "controls": controls,
@@ -204,7 +210,7 @@ def test_records_name_the_source_of_every_curve():
               "load_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84.6, -72.9, -56.8, -44.2, -36.6, -30.7])),
               "tone_gain": {level: (6.31, 6.33) for level in model_records.TONE_LEVELS_MV}}
     figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: None}
-    text = model_records.records_text([record], [], figures, "2026-12-24", 10)
+    text = model_records.records_text([record], [], figures, "Made by a test.")
     lines = text.splitlines()
     assert "transistors (dB)" in text and "model (dB)" in text and "IM3 of the model" in text
     assert any(line.split()[:6] == ["tt", "0.0972", "-3.6516", "-3.4387", "+0.2129", "0.2129"] for line in lines)
@@ -222,7 +228,7 @@ def test_figure_is_small_and_640_px_wide(tmp_path):
     record = {"corner": "tt", "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85, -73, -57, -45, -37, -31])),
               "transistor_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84, -72, -56, -44, -36, -30]))}
     path = tmp_path / "im3.png"
-    assert model_records.make_figure(model_records.plot_im3, [record], path) is None
+    assert records.make_figure(model_records.plot_im3, [record], path, "test") is None
     assert path.stat().st_size < 100_000
     assert Image.open(path).size[0] == 640
 
@@ -292,4 +298,4 @@ def test_tones_at_unequal_gains_fail(transistors, model):
 
 
 def test_tones_at_equal_gains_pass():
-    assert model_records.compared_tones((-56.0, 6.30), (-57.0, 6.33), 50) == pytest.approx(0.03)
+    model_records.compared_tones((-56.0, 6.30), (-57.0, 6.33), 50)

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Crossings outside the corners"""
 
-import argparse
 import csv
 import json
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import progress
+from tools.records import RecordError, run_logged, shown
+
 CONFIGS = ["coeva", "coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
+FOLDER = ROOT / "build" / "crossings"
+OUTPUT = ROOT / "doc" / "crossings.txt"
 
 # process, supply, temperature and passives that the ranges allow and the five corners leave out
 CROSSINGS = [
@@ -25,21 +29,16 @@ CROSSINGS = [
 ]
 
 
-def corner_block(name, process, vdd, temp, passives):
-    lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd:.2f}", f"temp = {temp}"]
-    if passives != "nom":
-        lines += [f'res = "{passives}"', f'cap = "{passives}"']
-    return "\n".join(lines) + "\n"
-
-
-def write_config(name, folder):
-    source = ROOT / "signoff" / f"{name}.toml"
-    text = source.read_text()
-
-    # point the include at the locked limits in signoff/
-    text = text.replace('include = "signoff/', f'include = "{ROOT}/signoff/')
-    text += "".join(corner_block(*crossing) for crossing in CROSSINGS)
-    target = folder / f"{name}_crossings.toml"
+def write_config(name):
+    """The configuration with the crossings added and its include pointed at the locked limits in signoff/."""
+    text = (ROOT / "signoff" / f"{name}.toml").read_text().replace('include = "signoff/', f'include = "{ROOT}/signoff/')
+    for crossing, process, vdd, temp, passives in CROSSINGS:
+        lines = ["", "[[corner]]", f'name = "{crossing}"', f'process = "{process}"', f"vdd = {vdd:.2f}",
+                 f"temp = {temp}"]
+        if passives != "nom":
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        text += "\n".join(lines) + "\n"
+    target = FOLDER / f"{name}_crossings.toml"
     target.write_text(text)
     return target
 
@@ -49,79 +48,67 @@ def report(name):
     values, verdicts = folder / "spec" / "values.csv", folder / "report.json"
     for path in (values, verdicts):
         if not path.exists():
-            raise SystemExit(f"error: {path} was not written")
+            raise RecordError(f"{path} was not written")
 
     # list each figure at the crossings as signoff measured it
     extra = {crossing[0] for crossing in CROSSINGS}
     lines, seen = [], set()
     with values.open() as handle:
         for entry in csv.DictReader(handle):
-            if entry["where"] not in extra:
-                continue
-            seen.add(entry["where"])
-            shown = f"{float(entry['value']):.4g}" if entry["value"] else "none"
-            lines.append(f"  {entry['row']:24s} {entry['where']:18s} {shown:>10s} {entry['unit']:4s} on the {entry['netlist']}")
-    missing = extra - seen
-    if missing:
-        raise SystemExit(f"error: no figure at {', '.join(sorted(missing))} in {values}")
+            if entry["where"] in extra:
+                seen.add(entry["where"])
+                value = f"{float(entry['value']):.4g}" if entry["value"] else "none"
+                lines.append(f"  {entry['row']:24s} {entry['where']:18s} {value:>10s} {entry['unit']:4s} "
+                             f"on the {entry['netlist']}")
+    if extra - seen:
+        raise RecordError(f"no figure at {', '.join(sorted(extra - seen))} in {values}")
 
     # take each row's verdict over all corners, and each planted fault's, from signoff's own report
     checks = json.loads(verdicts.read_text())["checks"]
     for section in ("spec", "faults"):
         if section not in checks:
-            raise SystemExit(f"error: {verdicts} has no {section} check")
+            raise RecordError(f"{verdicts} has no {section} check")
     items = checks["spec"]["items"]
-    lines.append("")
-    lines += [f"  {item['status']:5s} {item['name']}: {item['text']}" for item in items]
-    lines.append("")
+    lines += ["", *(f"  {item['status']:5s} {item['name']}: {item['text']}" for item in items), ""]
     lines += [f"  {item['status']:5s} fault {item['name']}: {item['text']}" for item in checks["faults"]["items"]]
-    failed = [item["name"] for item in items if item["status"] != "pass"]
-    return lines, failed
+    return lines, [item["name"] for item in items if item["status"] != "pass"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Run every bench once at the crossings outside the five corners.")
-    parser.add_argument("--configs", nargs="+", default=CONFIGS)
-    parser.add_argument("--output", type=Path)
-    arguments = parser.parse_args()
-
-    folder = ROOT / "build" / "crossings"
-    folder.mkdir(parents=True, exist_ok=True)
+    FOLDER.mkdir(parents=True, exist_ok=True)
     text = ["# Crossings outside the five corners",
             "# Made by `make crossings` (tools/crossings.py): `signoff run` on each configuration of signoff/,",
             "# written into build/crossings/ with these corners added. Not part of CI.",
             "# The netlist column is signoff's. Every configuration simulates its cells as their extracted",
             "# layouts, the gain-code DAC's included. The pending list does not apply to these configurations'",
             "# names.", ""]
-    for crossing in CROSSINGS:
-        name, process, vdd, temp, passives = crossing
-        text.append(f"# {name}: {process}, {vdd} V, {temp} C, passives {passives}")
-    text.append("")
+    text += [f"# {name}: {process}, {vdd} V, {temp} C, passives {passives}"
+             for name, process, vdd, temp, passives in CROSSINGS] + [""]
 
-    all_failed = []
-    for name in arguments.configs:
-        config = write_config(name, folder)
-        print(f"crossings: signoff run {config.relative_to(ROOT)}", file=sys.stderr, flush=True)
+    failed = []
+    for name in CONFIGS:
+        config = write_config(name)
+        progress(f"crossings: signoff run {shown(config)}")
 
         # clear the last run's report, so that a run that writes none can't be read as this one
         shutil.rmtree(ROOT / "build" / "signoff" / f"{name}_crossings", ignore_errors=True)
-        run = subprocess.run(["signoff", "run", str(config.relative_to(ROOT))], cwd=ROOT,
-                             capture_output=True, text=True)
-        if run.returncode not in (0, 1):
-            raise SystemExit(f"error: signoff run {config.name} exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else "(no output)"
-        print(f"crossings: {last}", file=sys.stderr, flush=True)
-        lines, failed = report(name)
+        try:
+            printed = run_logged(["signoff", "run", shown(config)], FOLDER / f"{name}_crossings.log", passing=(0, 1))
+            last = printed.strip().splitlines()[-1] if printed.strip() else "(no output)"
+            progress(f"crossings: {last}")
+            lines, failed_rows = report(name)
+        except RecordError as error:
+            progress(f"crossings: error: {error}")
+            return 1
         text += [f"{name}: row, crossing, value, unit, netlist", *lines, f"{name}: signoff printed: {last}", ""]
-        all_failed += [f"{name}:{row}" for row in failed]
+        failed += [f"{name}:{row}" for row in failed_rows]
     text.append("Rows that signoff did not pass over the five corners and the crossings: "
-                + (", ".join(all_failed) if all_failed else "none"))
+                + (", ".join(failed) if failed else "none"))
 
-    output = "\n".join(text) + "\n"
-    if arguments.output:
-        arguments.output.write_text(output)
-    print(output, end="")
+    OUTPUT.write_text("\n".join(text) + "\n")
+    print("\n".join(text))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

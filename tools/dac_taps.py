@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Gain-code DAC taps"""
 
-import argparse
 import math
 import sys
-import tomllib
 from collections import namedtuple
 from pathlib import Path
 
@@ -14,10 +12,10 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.common import MeasureError, progress, read_columns
-from tools.records import RunFailed, Runs, table
+from measure.common import progress
+from tools.records import (CORNERS, RecordError, Runs, bench_entry, figures_in, read_table, shown,
+                           simulations_parser, table)
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 TOP_CODE = 33
 TOP_TAP_V = 0.5
 STEP_DB = 1.0
@@ -43,91 +41,60 @@ RESULT = ROOT / "doc" / "dac_taps.txt"
 FULL_COMMAND = "make dac-taps"
 TABLE_COMMAND = "make dac-taps-table"
 
-GAIN_LAW_COLUMNS = ("controls", "gains")
-DAC_COLUMNS = ("code", "differential", "common_mode")
 RESISTOR_COLUMNS = ("lengths", "schematic", "extracted")
 GAIN_LAW_FIGURES = ["gain_law_points", "gain_law_rising", "gain_law_full_db", "gain_law_lowest_db",
                     "gain_law_null_db", "gain_law_top_v"]
 DAC_FIGURES = [f"dac_code_{code}_mv" for code in range(TOP_CODE + 1)] + ["dac_string_ua"]
+JOBS = ([("gain_law", corner, ["gain_law.txt"], GAIN_LAW_FIGURES) for corner in CORNERS]
+        + [("dac", corner, ["dac_output.txt"], DAC_FIGURES) for corner in CORNERS]
+        + [("resistor_law", "tt", ["resistor_law.txt"], ["resistor_law_lengths"])])
 
-BENCHES = """
 # records of the gain-code DAC taps, kept out of the rows
-[[bench]]
-name = "gain_law"
-deck = "benches/gain_law.sp"
-
-[[bench]]
-name = "resistor_law"
-deck = "build/dac_taps/resistor_law.sp"
-"""
+BENCHES = bench_entry("gain_law", "benches/gain_law.sp") + bench_entry("resistor_law", "build/dac_taps/resistor_law.sp")
 
 
-class TapError(Exception):
-    """An input or a fit that the taps cannot be made from."""
-
-
-# Inputs
-
-def shown(path):
-    path = Path(path)
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def read_table(path, names):
-    try:
-        return read_columns(path, names)
-    except MeasureError as error:
-        raise TapError(str(error)) from None
-
-
-def made_by(path):
+def read_made_by(path):
     try:
         first = Path(path).read_text().splitlines()[0]
     except FileNotFoundError:
-        raise TapError(f"{shown(path)}: no such file") from None
+        raise RecordError(f"{shown(path)}: no such file") from None
     except (OSError, IndexError, UnicodeDecodeError):
-        raise TapError(f"{shown(path)}: no first line") from None
+        raise RecordError(f"{shown(path)}: no first line") from None
     if not first.startswith("* Made by "):
-        raise TapError(f"{path}, line 1: '{first[:60]}' does not say which command made the file")
+        raise RecordError(f"{path}, line 1: '{first[:60]}' does not say which command made the file")
     return first[2:]
 
 
 def read_gain_law(path):
     """Controls and gains above the null, which must both rise at every point."""
-    columns = read_table(path, GAIN_LAW_COLUMNS)
+    columns = read_table(path, ["controls", "gains"])
     controls, gains = columns["controls"], columns["gains"]
     if controls[0] != 0:
-        raise TapError(f"{path}: the first point is at {controls[0]:.4g} V, not the null at 0 V")
+        raise RecordError(f"{path}: the first point is at {controls[0]:.4g} V, not the null at 0 V")
     if np.any(np.diff(controls) <= 0):
-        raise TapError(f"{path}: the control does not rise")
+        raise RecordError(f"{path}: the control does not rise")
     falling = np.flatnonzero(np.diff(gains[1:]) <= 0)
     if falling.size:
         index = falling[0] + 1
-        raise TapError(f"{path}: the gain does not rise from {controls[index]:.4g} V to {controls[index + 1]:.4g} V, "
-                       "so the curve is not monotonic")
+        raise RecordError(f"{path}: the gain does not rise from {controls[index]:.4g} V to {controls[index + 1]:.4g} V, "
+                          "so the curve is not monotonic")
     return controls[1:], gains[1:], float(gains[0])
 
 
 def read_dac_output(path):
     """Differential output in volts for each code, and the string current in uA from the second line."""
-    columns = read_table(path, DAC_COLUMNS)
+    columns = read_table(path, ["code", "differential", "common_mode"])
     codes = columns["code"]
     if sorted(codes.tolist()) != list(range(TOP_CODE + 1)):
-        raise TapError(f"{path}: the codes are not exactly 0 to {TOP_CODE}")
+        raise RecordError(f"{path}: the codes are not exactly 0 to {TOP_CODE}")
     output = {int(code): float(value) for code, value in zip(codes, columns["differential"])}
 
     second = (Path(path).read_text().splitlines() + ["", ""])[1]
-    name, _, value = second.lstrip("* ").partition("=")
-    try:
-        current = float(value) if name.strip() == "dac_string_ua" else math.nan
-    except ValueError:
-        current = math.nan
-    if not math.isfinite(current) or current <= 0:
-        raise TapError(f"{path}, line 2: '{second[:60]}' is not '* dac_string_ua = number'")
+    current = figures_in(second.lstrip("*")).get("dac_string_ua", math.nan)
+    if not current > 0:
+        raise RecordError(f"{path}, line 2: '{second[:60]}' is not '* dac_string_ua = number'")
     return output, current
 
-
-# Gain law
 
 class GainLaw:
     """Gain in dB against control, monotone cubic in the log of the control."""
@@ -141,18 +108,16 @@ class GainLaw:
         control = np.asarray(control, dtype=float)
         low, high = self.controls[0], self.controls[-1]
         if np.any(control < low * (1 - 1e-9)) or np.any(control > high * (1 + 1e-9)):
-            raise TapError(f"a control of {np.min(control):.4g} to {np.max(control):.4g} V is outside "
-                           f"the gain law's {low:.4g} to {high:.4g} V")
+            raise RecordError(f"a control of {np.min(control):.4g} to {np.max(control):.4g} V is outside "
+                              f"the gain law's {low:.4g} to {high:.4g} V")
         return self.curve(np.log(np.clip(control, low, high)))
 
     def control_at(self, gain):
         if not self.gains[0] <= gain <= self.gains[-1]:
-            raise TapError(f"{gain:.3f} dB is outside the gain law's {self.gains[0]:.3f} to {self.gains[-1]:.3f} dB")
+            raise RecordError(f"{gain:.3f} dB is outside the gain law's {self.gains[0]:.3f} to {self.gains[-1]:.3f} dB")
         return math.exp(brentq(lambda log_control: float(self.curve(log_control)) - gain,
                                math.log(self.controls[0]), math.log(self.controls[-1]), xtol=1e-12))
 
-
-# Scales and taps
 
 def corner_scale(output, reference):
     """Least-squares ratio of one corner's DAC output to the reference corner's, over codes 1 to the top."""
@@ -164,7 +129,7 @@ def corner_scale(output, reference):
 
 def corner_scales(outputs):
     if "tt" not in outputs:
-        raise TapError("no DAC output at tt, which the scales are taken against")
+        raise RecordError("no DAC output at tt, which the scales are taken against")
     return {corner: corner_scale(output, outputs["tt"]) for corner, output in outputs.items()}
 
 
@@ -180,8 +145,8 @@ def fit_taps(laws, scales, top_tap=TOP_TAP_V):
     for code in range(TOP_CODE - 1, 0, -1):
         target = top_gain - STEP_DB * (TOP_CODE - code)
         if mean_gain(laws, scales, lowest) > target:
-            raise TapError(f"code {code} needs a tap below {lowest * 1e3:.3f} mV, the lowest that the gain law "
-                           "covers at every corner")
+            raise RecordError(f"code {code} needs a tap below {lowest * 1e3:.3f} mV, the lowest that the gain law "
+                              "covers at every corner")
         taps[code] = brentq(lambda tap: mean_gain(laws, scales, tap) - target, lowest, taps[code + 1], xtol=1e-12)
     return np.array([taps[code] for code in range(1, TOP_CODE + 1)])
 
@@ -202,8 +167,6 @@ def worst_step(steps):
     return max(every, key=lambda entry: abs(entry[2] - STEP_DB))
 
 
-# Resistors
-
 ResistanceLaw = namedtuple("ResistanceLaw", ["head", "body"])
 
 
@@ -222,7 +185,7 @@ def resistor_form(law, target):
         length = (target * mult - law.head) / law.body - LENGTH_OFFSET_UM
         if length >= LENGTH_MIN_UM:
             return round(round(length / LENGTH_GRID_UM) * LENGTH_GRID_UM, 6), mult
-    raise TapError(f"{target:.1f} ohm needs more than {MULT_MAX} copies of {LENGTH_MIN_UM} um")
+    raise RecordError(f"{target:.1f} ohm needs more than {MULT_MAX} copies of {LENGTH_MIN_UM} um")
 
 
 def segment_resistances(taps, current):
@@ -233,8 +196,6 @@ def segment_resistances(taps, current):
 def built_taps(resistances, current):
     return 2 * current * np.cumsum(resistances)
 
-
-# Calculation
 
 def calculate(laws, outputs, current, resistor_law):
     scales = corner_scales(outputs)
@@ -253,8 +214,6 @@ def calculate(laws, outputs, current, resistor_law):
             "mean": [mean_gain(laws, scales, tap) for tap in taps], "segments": segments, "forms": forms,
             "built": built, "built_steps": corner_steps(built_gains), "present_steps": corner_steps(present_gains)}
 
-
-# Record
 
 def inputs_section(laws, nulls, outputs, scales, currents, sources):
     lines = ["Inputs", "",
@@ -355,20 +314,14 @@ def step_section(result):
 
 
 def read_inputs(folder):
-    laws, nulls, outputs, sources = {}, {}, {}, []
+    laws, nulls, outputs, currents = {}, {}, {}, {}
     for corner in CORNERS:
-        path = folder / f"gain_law_{corner}.txt"
-        sources.append((path, made_by(path)))
-        controls, gains, nulls[corner] = read_gain_law(path)
+        controls, gains, nulls[corner] = read_gain_law(folder / f"gain_law_{corner}.txt")
         laws[corner] = GainLaw(controls, gains)
-    currents = {}
-    for corner in CORNERS:
-        path = folder / f"dac_output_{corner}.txt"
-        sources.append((path, made_by(path)))
-        outputs[corner], currents[corner] = read_dac_output(path)
-    path = folder / "resistor_law_tt.txt"
-    sources.append((path, made_by(path)))
-    resistors = read_table(path, RESISTOR_COLUMNS)
+        outputs[corner], currents[corner] = read_dac_output(folder / f"dac_output_{corner}.txt")
+    resistors = read_table(folder / "resistor_law_tt.txt", RESISTOR_COLUMNS)
+    paths = [folder / f"{kind}_{corner}.txt" for kind in ("gain_law", "dac_output") for corner in CORNERS]
+    sources = [(path, read_made_by(path)) for path in paths + [folder / "resistor_law_tt.txt"]]
     return laws, nulls, outputs, currents, [resistors[name] for name in RESISTOR_COLUMNS], sources
 
 
@@ -390,8 +343,6 @@ def record(folder, command):
     return "\n".join(text).rstrip() + "\n", result
 
 
-# Simulation
-
 def resistor_deck():
     forms = {"schematic": f"sky130_fd_pr__res_high_po W={WIDTH_UM} L=", "extracted": "sky130_fd_pr__res_high_po_2p85 l="}
     count, current = len(CALIBRATION_LENGTHS_UM), CALIBRATION_CURRENT_A
@@ -410,51 +361,26 @@ def resistor_deck():
     return "\n".join(lines) + "\n"
 
 
-def library_cells():
-    config = tomllib.loads((ROOT / "signoff" / "coeva.toml").read_text())
-    cells = config["library"]["cells"]
-    undrawn = {entry["name"] for entry in config.get("cell", []) if entry.get("layout") == ""}
-    return cells, [cell for cell in cells if cell not in undrawn]
-
-
-def jobs():
-    return ([("gain_law", corner, ["gain_law.txt"], GAIN_LAW_FIGURES) for corner in CORNERS]
-            + [("dac", corner, ["dac_output.txt"], DAC_FIGURES) for corner in CORNERS]
-            + [("resistor_law", "tt", ["resistor_law.txt"], ["resistor_law_lengths"])])
-
-
 def check_run(bench, corner, result):
     figures = result["figures"]
     if bench == "gain_law" and figures["gain_law_rising"] != figures["gain_law_points"] - 1:
-        raise RunFailed(f"the gain law at {corner} rises at {figures['gain_law_rising']:.0f} of "
-                        f"{figures['gain_law_points'] - 1:.0f} points")
-
+        raise RecordError(f"the gain law at {corner} rises at {figures['gain_law_rising']:.0f} of "
+                          f"{figures['gain_law_points'] - 1:.0f} points")
 
 
 def simulate_inputs(simulations):
-    cells, drawn = library_cells()
-    runs = Runs(NAME, FOLDER, "dac_taps", cells, f"{', '.join(drawn)} extracted", check=check_run, drawn=drawn)
-
-    # run on a snapshot, because a fault run elsewhere in the tree rebuilds the netlists and the cells in place
-    runs.take_snapshot()
+    runs = Runs(NAME, FOLDER, "dac_taps", check=check_run)
+    FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / "resistor_law.sp").write_text(resistor_deck())
-    config = runs.write_config(BENCHES)
-    progress(f"dac_taps: wrote {config.relative_to(ROOT)}")
-    results, failures = runs.run_all(config, jobs(), simulations)
-    changed = runs.snapshot_changes()
-    if changed:
-        failures[("snapshot", "changed")] = f"{', '.join(changed)} changed while the benches ran"
+    results, failures = runs.run(BENCHES, JOBS, simulations)
     if failures:
-        for key, reason in failures.items():
-            progress(f"dac_taps: error: {key[0]} {key[1]}: {reason}")
-        raise TapError(f"{len(failures)} runs failed, and no input was written")
+        raise RecordError(f"{len(failures)} runs failed, and no input was written")
 
     # copy each run's table with the command and netlist that made it
     INPUTS.mkdir(parents=True, exist_ok=True)
-    for bench, corner, (name,), _ in jobs():
+    for bench, corner, (name,), _ in JOBS:
         result = results[(bench, corner)]
-        made = (f"`{FULL_COMMAND}`: signoff sim {config.relative_to(ROOT)} {bench} --corner {corner}, "
-                f"on {result['netlist']}")
+        made = f"`{FULL_COMMAND}`: signoff sim {shown(runs.config)} {bench} --corner {corner}, on {result['netlist']}"
         notes = [f"dac_string_ua = {result['figures']['dac_string_ua']:.6g}"] if bench == "dac" else []
         target = INPUTS / name.replace(".txt", f"_{corner}.txt")
         target.write_text("".join(f"* {line}\n" for line in [f"Made by {made}", *notes])
@@ -463,20 +389,16 @@ def simulate_inputs(simulations):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Fit the gain-code DAC's taps to the gain law at five corners.")
+    parser = simulations_parser("Fit the gain-code DAC's taps to the gain law at five corners.", SIMULATIONS_AT_ONCE)
     parser.add_argument("--inputs-only", action="store_true",
                         help="calculate from the committed inputs in doc/dac_taps/ without simulating")
-    parser.add_argument("--simulations", type=int, default=SIMULATIONS_AT_ONCE,
-                        help=f"signoff sim calls at once (default and most {SIMULATIONS_AT_ONCE})")
     arguments = parser.parse_args()
-    if not 1 <= arguments.simulations <= SIMULATIONS_AT_ONCE:
-        parser.error(f"--simulations must be 1 to {SIMULATIONS_AT_ONCE}")
     try:
         if not arguments.inputs_only:
             simulate_inputs(arguments.simulations)
         progress("dac_taps: fitting the taps")
         text, result = record(INPUTS, TABLE_COMMAND if arguments.inputs_only else FULL_COMMAND)
-    except TapError as error:
+    except RecordError as error:
         progress(f"dac_taps: error: {error}")
         return 1
     RESULT.write_text(text)

@@ -10,6 +10,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import progress
+from tools.records import RecordError
 
 # where each row's figure comes from, in the datasheet's words
 SOURCES = {
@@ -33,19 +36,15 @@ DRIVEN = "coeva_coded driven by the gain logic in Icarus, all five cells extract
 BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
 
 
-class RowsError(Exception):
-    """A row table that cannot be made from the data given."""
-
-
 def read_specs(path):
     """Rows of a configuration or limits file, in their order, with their limits and units."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RowsError(f"{path}: cannot be read ({error})") from None
+        raise RecordError(f"{path}: cannot be read ({error})") from None
     specs = data.get("spec", [])
     if not specs:
-        raise RowsError(f"{path}: no [[spec]] rows")
+        raise RecordError(f"{path}: no [[spec]] rows")
     return specs
 
 
@@ -56,24 +55,24 @@ def read_values(path):
         with Path(path).open(newline="") as handle:
             reader = csv.DictReader(handle)
             if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-                raise RowsError(f"{path}: no row, where and value columns")
+                raise RecordError(f"{path}: no row, where and value columns")
             for number, entry in enumerate(reader, 2):
                 try:
                     value = float(entry["value"])
                 except (TypeError, ValueError):
-                    raise RowsError(f"{path}, line {number}: value {entry['value']!r} is not a number") from None
+                    raise RecordError(f"{path}, line {number}: value {entry['value']!r} is not a number") from None
                 if not math.isfinite(value):
-                    raise RowsError(f"{path}, line {number}: value {entry['value']} is not finite")
+                    raise RecordError(f"{path}, line {number}: value {entry['value']} is not finite")
                 values.setdefault(entry["row"], []).append((entry["where"], value))
     except FileNotFoundError:
-        raise RowsError(f"{path}: no such file") from None
+        raise RecordError(f"{path}: no such file") from None
     return values
 
 
 def summary(figures):
     """Least, typical and greatest figure; typical is tt, or the median of the samples."""
     if not figures:
-        raise RowsError("a row has no figure")
+        raise RecordError("a row has no figure")
     numbers = [value for _, value in figures]
     typical = [value for where, value in figures if where == "tt"]
     middle = typical[0] if typical else statistics.median(numbers)
@@ -106,20 +105,19 @@ def source(name):
 
 def table(configurations):
     """RST list-table lines for every row of the configurations, each (specs, values) in turn."""
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Over", "     - Source"]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
+    lines += [f"     - {heading}" for heading in ("Limit", "Min", "Typ", "Max", "Unit", "Over", "Source")]
     for specs, values in configurations:
         for spec in specs:
             name = spec["name"]
             if name not in values:
-                raise RowsError(f"row {name} has no figure in the run")
+                raise RecordError(f"row {name} has no figure in the run")
             figures = values[name]
             least, middle, greatest = summary(figures)
-            label = f"{name} (stretch)" if spec.get("stretch") else name
-            lines += [f"   * - {label}", f"     - {limit_text(spec)}", f"     - {least:.4g}",
-                      f"     - {middle:.4g}", f"     - {greatest:.4g}", f"     - {spec.get('unit', '')}",
-                      f"     - {where_text(spec, figures)}", f"     - {source(name)}"]
+            cells = [limit_text(spec), f"{least:.4g}", f"{middle:.4g}", f"{greatest:.4g}", spec.get("unit", ""),
+                     where_text(spec, figures), source(name)]
+            lines += [f"   * - {name} (stretch)" if spec.get("stretch") else f"   * - {name}"]
+            lines += [f"     - {cell}" for cell in cells]
     return lines
 
 
@@ -133,22 +131,21 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        print(f"datasheet rows: reading {arguments.vga_values} and the block runs in {arguments.runs}",
-              file=sys.stderr)
+        progress(f"datasheet rows: reading {arguments.vga_values} and the block runs in {arguments.runs}")
         vga_values = read_values(arguments.vga_values)
         configurations = [(read_specs(ROOT / "signoff/coeva.limits.toml"), vga_values),
                           (read_specs(ROOT / "signoff/coeva.toml"), vga_values)]
         configurations += [(read_specs(ROOT / f"signoff/{block}.toml"),
                             read_values(arguments.runs / block / "spec" / "values.csv")) for block in BLOCKS]
         rows = table(configurations)
-    except RowsError as error:
-        print(f"datasheet rows: error: {error}", file=sys.stderr)
+    except RecordError as error:
+        progress(f"datasheet rows: error: {error}")
         return 1
 
     header = [f".. Generated by tools/datasheet_rows.py from {arguments.run}.",
               "   Rerun it after a sign-off run rather than editing this file.", ""]
     arguments.output.write_text("\n".join(header + rows) + "\n")
-    print(f"datasheet rows: wrote {arguments.output}", file=sys.stderr)
+    progress(f"datasheet rows: wrote {arguments.output}")
     return 0
 
 

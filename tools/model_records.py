@@ -1,31 +1,24 @@
 #!/usr/bin/env python3
 """Model records over the corners"""
 
-import datetime
-import math
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import matplotlib
 import numpy as np
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 from matplotlib.lines import Line2D
 from matplotlib.patches import Patch
 from matplotlib.ticker import NullFormatter
-from PIL import Image
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.common import MeasureError, progress, read_columns
+from measure.common import progress
 from model import bench, fit
+from tools.records import (CORNERS, RecordError, colour, corner_rows, made_by, make_figure, plt, read_figures,
+                           read_table, run_logged, save_figure, section, shown)
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 SIMULATIONS_AT_ONCE = 3
 RECORDS = ROOT / "build" / "records"
 RUN = RECORDS / "model"
@@ -49,20 +42,6 @@ TRANSISTORS = ("the whole VGA on transistors, with the bias, control, core and b
 MODEL = "the behavioural model (model/coeva.va) with the parameters fitted at the same corner"
 
 
-class RecordError(Exception):
-    """A run or a file that the records cannot be made from."""
-
-
-def shown(path):
-    path = Path(path)
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def signoff_command(run_folder, corners=CORNERS):
-    return ["signoff", "sim", "signoff/coeva.toml", "model", "--corner", ",".join(corners),
-            "-j", str(SIMULATIONS_AT_ONCE), "--out", shown(run_folder)]
-
-
 def corner_folder(run_folder, corner):
     return Path(run_folder) / "spec" / "model" / corner
 
@@ -70,15 +49,10 @@ def corner_folder(run_folder, corner):
 def run_signoff(command, records_folder, run_folder, corners):
     """Run the model bench at every corner and check that each corner left its fit."""
     shutil.rmtree(records_folder, ignore_errors=True)
-    Path(records_folder).mkdir(parents=True)
     progress(f"records: {' '.join(command)}")
-    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (Path(records_folder) / "signoff_sim.log").write_text(run.stdout + run.stderr)
-    for line in run.stdout.strip().splitlines()[-len(corners) * 2 - 1:]:
+    printed = run_logged(command, Path(records_folder) / "signoff_sim.log")
+    for line in printed.strip().splitlines()[-len(corners) * 2 - 1:]:
         progress(f"records: {line}")
-    if run.returncode != 0:
-        tail = (run.stdout + run.stderr).strip()[-1500:]
-        raise RecordError(f"{' '.join(command[:4])} exited {run.returncode}:\n{tail}")
 
     # refuse a corner that ran without writing its fit
     missing = [corner for corner in corners
@@ -87,71 +61,19 @@ def run_signoff(command, records_folder, run_folder, corners):
         raise RecordError(f"no model_parameters.txt in the run folder of {', '.join(missing)}")
 
 
-def read_parameters(path):
-    """Fitted parameters as the model bench writes them, every one of the model's and no other."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RecordError(f"{path}: cannot be read ({error})") from None
-    parameters = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        try:
-            parsed = float(value)
-        except ValueError:
-            parsed = math.nan
-        if not equals or not name.isidentifier() or not math.isfinite(parsed):
-            raise RecordError(f"{path}, line {number}: '{line.strip()[:60]}' is not 'name = number'")
-        if name in parameters:
-            raise RecordError(f"{path}, line {number}: {name} is given twice")
-        parameters[name] = parsed
-
-    # hold the names to the model's own list
-    missing = [name for name in bench.PRINTED_UNITS if name not in parameters]
-    unknown = [name for name in parameters if name not in bench.PRINTED_UNITS]
-    if missing or unknown:
-        raise RecordError(f"{path}: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
-    return parameters
-
-
-def read_curve(path):
-    try:
-        columns = read_columns(path, ["controls", "gains"])
-    except MeasureError as error:
-        raise RecordError(str(error)) from None
-    return columns["controls"], columns["gains"]
-
-
-def checked_arrays(*values, name):
-    try:
-        arrays = [np.asarray(value, dtype=float) for value in values]
-    except (TypeError, ValueError):
-        raise RecordError(f"{name}: values are not numbers") from None
-    if any(array.ndim != 1 for array in arrays) or len({len(array) for array in arrays}) != 1:
-        raise RecordError(f"{name}: curves of {[array.shape for array in arrays]} points do not match")
-    if len(arrays[0]) < 2:
-        raise RecordError(f"{name}: {len(arrays[0])} points, at least 2 are needed")
-    if not all(np.all(np.isfinite(array)) for array in arrays):
-        raise RecordError(f"{name}: a value is not finite")
-    return arrays
-
-
 def gain_difference(transistor_controls, transistor_gains, model_controls, model_gains):
     """Model gain minus transistor gain in dB, point by point over the same controls."""
-    transistor_controls, transistor_gains, model_controls, model_gains = checked_arrays(
-        transistor_controls, transistor_gains, model_controls, model_gains, name="gain curves")
-    if np.max(np.abs(transistor_controls - model_controls)) > CONTROL_TOLERANCE:
+    transistor_controls, transistor_gains = fit.checked_curve(transistor_controls, transistor_gains, "transistor gains")
+    model_controls, model_gains = fit.checked_curve(model_controls, model_gains, "model gains")
+    same = model_controls.shape == transistor_controls.shape
+    if not same or np.max(np.abs(transistor_controls - model_controls)) > CONTROL_TOLERANCE:
         raise RecordError("gain curves: the model and the transistors were not run at the same controls")
     return model_gains - transistor_gains
 
 
 def check_grid(controls, points=CONTROL_POINTS, top=0.6):
     """Refuse a curve that is not the even control grid from 0 V to the top."""
-    (controls,) = checked_arrays(controls, name="control grid")
+    controls = np.asarray(controls, dtype=float)
     if len(controls) != points or np.max(np.abs(controls - np.linspace(0, top, points))) > CONTROL_TOLERANCE:
         raise RecordError(f"control grid: {len(controls)} points from {controls[0]:.4g} to {controls[-1]:.4g} V, "
                           f"not {points} from 0 to {top} V")
@@ -160,7 +82,7 @@ def check_grid(controls, points=CONTROL_POINTS, top=0.6):
 
 def largest_difference(controls, difference, above=0.0):
     """Control and signed value of the largest difference at controls above the given one."""
-    controls, difference = checked_arrays(controls, difference, name="difference curve")
+    controls, difference = fit.checked_curve(controls, difference, "difference curve", increasing=False)
     used = np.flatnonzero(controls > above)
     if len(used) == 0:
         raise RecordError(f"difference curve: no control above {above} V")
@@ -168,32 +90,19 @@ def largest_difference(controls, difference, above=0.0):
     return float(controls[index]), float(difference[index])
 
 
-def last_window(times, values, span):
-    """Samples of the last span of a record, without the one at its start."""
-    times, values = checked_arrays(times, values, name="two-tone record")
-    if np.any(np.diff(times) <= 0):
-        raise RecordError("two-tone record: time does not rise")
+def tone_figures(times, values, tone_mv):
+    """IM3 in dBc and the weaker tone's gain in dB over the tone level, from the record's last window."""
+    times, values = fit.checked_curve(times, values, "two-tone record")
+    span = 1 / bench.TONE_GRID
     if times[-1] - times[0] < span:
         raise RecordError(f"two-tone record: {(times[-1] - times[0]) * 1e9:.4g} ns is shorter "
                           f"than the {span * 1e9:.4g} ns window")
 
     # drop the first point of the window, so that it holds whole periods exactly
     kept = times > times[-1] - span + 1e-13
-    return times[kept], values[kept]
-
-
-def tone_figures(times, values, tone_mv):
-    """IM3 in dBc and the weaker tone's gain in dB over the tone level, from the last window."""
-    times, values = last_window(times, values, 1 / bench.TONE_GRID)
-    amplitude = fit.two_tone_amplitudes(times, values, bench.LOW_TONE, bench.HIGH_TONE)
+    amplitude = fit.two_tone_amplitudes(times[kept], values[kept], bench.LOW_TONE, bench.HIGH_TONE)
     gain = 20 * np.log10(max(min(amplitude[0], amplitude[1]), 1e-300) / (tone_mv / 1000))
-    return fit.two_tone_im3(times, values, bench.LOW_TONE, bench.HIGH_TONE), float(gain)
-
-
-def model_im3(folder, settings, parameters, control_point, tone_mv):
-    bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, tone_mv / 1000)
-    tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
-    return tone_figures(tones["time"], tones["output"], tone_mv)
+    return fit.two_tone_im3(times[kept], values[kept], bench.LOW_TONE, bench.HIGH_TONE), float(gain)
 
 
 def transistor_im3(folder, includes, tone_mv):
@@ -207,29 +116,25 @@ def transistor_im3(folder, includes, tone_mv):
 
 def compared_tones(transistors, model, tone_mv):
     """Refuse a pair of two-tone runs whose tones do not pass with the same gain."""
-    difference = model[1] - transistors[1]
-    if abs(difference) > TONE_GAIN_BAND_DB:
+    if abs(model[1] - transistors[1]) > TONE_GAIN_BAND_DB:
         raise RecordError(f"two tones of {tone_mv} mV: the model passes each tone at {model[1]:.2f} dB and the "
                           f"transistors at {transistors[1]:.2f} dB, so their IM3 cannot be compared")
-    return difference
 
 
 def rerun_corner(corner, run_folder=RUN):
-    """Rerun the whole VGA and the model at the finer control grid, then the model's two tones."""
+    """Rerun the whole VGA and the model at the finer control grid, then both with two tones."""
     folder = corner_folder(run_folder, corner).resolve()
     header, cells = folder / "header.spice", folder / "cells.spice"
-    for path in (header, cells):
+    spiceinit = Path(run_folder) / "spice" / ".spiceinit"
+    for path in (header, cells, spiceinit):
         if not path.is_file():
             raise RecordError(f"{shown(path)} is missing")
     settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
                 "SIGNOFF_CORNER": corner}
-    parameters = read_parameters(folder / "model_parameters.txt")
+    parameters = read_figures(folder / "model_parameters.txt", bench.PRINTED_UNITS)
 
     # Give the reruns the simulator settings of the signoff run (ngbehavior=hsa among them),
     # because ngspice reads .spiceinit from its working folder.
-    spiceinit = Path(run_folder) / "spice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise RecordError(f"{shown(spiceinit)} is missing")
     shutil.copyfile(spiceinit, folder / ".spiceinit")
 
     # sweep the transistors and find the control point
@@ -239,22 +144,24 @@ def rerun_corner(corner, run_folder=RUN):
     control_point = bench.scalar(printed, "control_point", "model_vga")
     transistor_gain = bench.scalar(printed, "gain_point", "model_vga")
     transistor_phase = bench.scalar(printed, "phase_point", "model_vga")
-    transistor_curve = read_curve(folder / "vga_curve.txt")
+    vga_curve = read_table(folder / "vga_curve.txt", ["controls", "gains"])
 
     # sweep the model at the same points
     progress(f"records: {corner}: model at {CONTROL_POINTS} control points")
     printed = bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS)
     model_gain = bench.scalar(printed, "gain_point", "model_behaviour")
     model_phase = bench.scalar(printed, "phase_point", "model_behaviour")
-    model_curve = read_curve(folder / "model_curve.txt")
-    check_grid(transistor_curve[0])
-    difference = gain_difference(*transistor_curve, *model_curve)
+    model_curve = read_table(folder / "model_curve.txt", ["controls", "gains"])
+    controls = check_grid(vga_curve["controls"])
+    difference = gain_difference(controls, vga_curve["gains"], model_curve["controls"], model_curve["gains"])
 
     # run two tones at full control at each level, on the model and on the transistors
     im3, transistor, load, tone_gain = {}, {}, {}, {}
     for level in TONE_LEVELS_MV:
         progress(f"records: {corner}: model two-tone IM3 at {level} mV per tone")
-        model_tones = model_im3(folder, settings, parameters, control_point, level)
+        bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, level / 1000)
+        tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
+        model_tones = tone_figures(tones["time"], tones["output"], level)
         progress(f"records: {corner}: transistor two-tone IM3 at {level} mV per tone")
         transistor_tones, load[level] = transistor_im3(folder, [header, cells, bench.TOP_LEVEL], level)
         compared_tones(transistor_tones, model_tones, level)
@@ -264,9 +171,8 @@ def rerun_corner(corner, run_folder=RUN):
     return {"corner": corner, "parameters": parameters, "control_point": control_point,
             "transistor_gain": transistor_gain, "model_gain": model_gain,
             "phase_difference": float(bench.wrapped_degrees(model_phase - transistor_phase)),
-            "controls": transistor_curve[0], "transistor_gains": transistor_curve[1],
-            "model_gains": model_curve[1], "difference": difference,
-            "largest": largest_difference(transistor_curve[0], difference), "im3": im3,
+            "controls": controls, "transistor_gains": vga_curve["gains"], "model_gains": model_curve["gains"],
+            "difference": difference, "largest": largest_difference(controls, difference), "im3": im3,
             "transistor_im3": transistor, "load_im3": load, "tone_gain": tone_gain}
 
 
@@ -276,18 +182,6 @@ def rerun_safely(corner):
     except (RecordError, bench.BenchError, fit.FitError, OSError) as error:
         progress(f"records: {corner}: error: {error}")
         return {"corner": corner, "error": str(error)}
-
-
-def save_small(figure, path):
-    """Save a figure as a 64-colour PNG, about a third of the size of matplotlib's own."""
-    figure.canvas.draw()
-    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
-    image.quantize(colors=64).save(path, optimize=True)
-    plt.close(figure)
-
-
-def colour(corner):
-    return f"C{CORNERS.index(corner)}"
 
 
 def plot_gain(records, path):
@@ -324,7 +218,8 @@ def plot_gain(records, path):
 
     # shade the allowed band around zero error
     difference_axes.axhspan(-GAIN_BAND_DB, GAIN_BAND_DB, color="0.88", zorder=0)
-    difference_axes.legend(handles=[Patch(color="0.88", label=f"±{GAIN_BAND_DB} dB band")], loc="lower right", fontsize=7)
+    difference_axes.legend(handles=[Patch(color="0.88", label=f"±{GAIN_BAND_DB} dB band")], loc="lower right",
+                           fontsize=7)
     difference_axes.text(0.99, 0.96, "0 V null left out", transform=difference_axes.transAxes,
                          ha="right", va="top", fontsize=7)
     difference_axes.set_ylim(-1.15 * largest, 1.15 * largest)
@@ -332,8 +227,7 @@ def plot_gain(records, path):
     difference_axes.set_xlabel("control_p - control_n (V)")
     difference_axes.set_ylabel("model - transistors (dB)")
     difference_axes.grid(True, alpha=0.4)
-    figure.tight_layout()
-    save_small(figure, path)
+    save_figure(figure, path)
 
 
 def plot_im3(records, path):
@@ -362,46 +256,13 @@ def plot_im3(records, path):
     axes.set_title("COEVA two-tone IM3 at full control, 95 and 105 MHz, all cells extracted, and model", fontsize=9)
     axes.legend(handles=handles, fontsize=7, loc="lower right", ncol=2)
     axes.grid(True, alpha=0.4)
-    figure.tight_layout()
-    save_small(figure, path)
+    save_figure(figure, path)
 
 
-def make_figure(plotter, records, path):
-    """Draw one figure and return None, or the reason it could not be made."""
-    path.unlink(missing_ok=True)
-    if not records:
-        return "no corner was rerun"
-
-    # Record any plotting failure as the figure's reason, so that the records still get written.
-    try:
-        plotter(records, path)
-    except Exception as error:
-        plt.close("all")
-        path.unlink(missing_ok=True)
-        return f"{type(error).__name__}: {error}"
-    if not path.is_file() or path.stat().st_size == 0:
-        return "nothing was written"
-    progress(f"records: wrote {shown(path)}")
-    return None
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    return ["  " + "  ".join([str(line[0]).ljust(widths[0])] + [str(cell).rjust(width) for cell, width
-                                                                  in zip(line[1:], widths[1:])])
-            for line in [header, *rows]]
-
-
-def corner_rows(done, failed, make_row, width):
-    """One table row a corner, with a failed corner's cells marked as failed."""
-    return [[corner] + (["failed"] * width if corner in failed else make_row(done[corner])) for corner in CORNERS]
-
-
-def records_text(records, failures, figures, date, seconds):
+def records_text(records, failures, figures, made):
     done = {record["corner"]: record for record in records}
     failed = [corner for corner in CORNERS if corner not in done]
-    text = ["COEVA behavioural model against the transistors", "",
-            f"Made by `{COMMAND}` (tools/model_records.py) on {date}, in {seconds:.0f} s.", "",
+    text = ["COEVA behavioural model against the transistors", "", made, "",
             "The model bench of signoff/coeva.toml fits the behavioural model from the block runs at each corner "
             f"and holds it to the whole VGA at the control setting {bench.BELOW_FULL_DB} dB below full gain. "
             "This record repeats that comparison over the whole control range. `signoff sim` ran the model bench "
@@ -423,62 +284,53 @@ def records_text(records, failures, figures, date, seconds):
             "The model's null is exact and is floored at -180 dB, while the transistors' null is set by the small "
             "asymmetry of the extracted cells. The 0 V point is therefore left out of the largest difference and of "
             "the lower panel of the gain figure, and is listed on its own.", ""]
-    text.append("Every corner was rerun and both figures were made." if not failures
-                else "Some steps failed. They are listed under Failures.")
-    text.append("")
+    text += ["Every corner was rerun and both figures were made." if not failures
+             else "Some steps failed. They are listed under Failures.", ""]
 
     # summary at the control point
-    text += [f"Gain at the control point {bench.BELOW_FULL_DB} dB below full", ""]
     def point_row(record):
         error = record["model_gain"] - record["transistor_gain"]
         return [f"{record['control_point']:.4f}", f"{record['transistor_gain']:.4f}", f"{record['model_gain']:.4f}",
                 f"{error:+.4f}", f"{abs(error):.4f}", f"{record['phase_difference']:+.2f}"]
 
-    rows = corner_rows(done, failed, point_row, 6)
-    text += table(["corner", "control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)",
-                   "gain error (dB)", "phase, model - transistors (deg)"], rows)
-    text.append("")
+    text += section(f"Gain at the control point {bench.BELOW_FULL_DB} dB below full",
+                    ["corner", "control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)",
+                     "gain error (dB)", "phase, model - transistors (deg)"], corner_rows(done, point_row, 6), left=True)
 
     # largest difference over the curve
-    text += ["Largest model minus transistor gain, 10 mV to 0.6 V, and the null at 0 V", ""]
     def curve_row(record):
         where, value = record["largest"]
         return [f"{value:+.4f}", f"{where:.2f}", "within" if abs(value) <= GAIN_BAND_DB else "missed",
                 f"{record['transistor_gains'][0]:.2f}", f"{record['model_gains'][0]:.2f}"]
 
-    rows = corner_rows(done, failed, curve_row, 5)
-    text += table(["corner", "largest (dB)", "at control (V)", f"aim (within {GAIN_BAND_DB} dB)",
-                   "0 V, transistors (dB)", "0 V, model (dB)"], rows)
-    text.append("")
+    text += section("Largest model minus transistor gain, 10 mV to 0.6 V, and the null at 0 V",
+                    ["corner", "largest (dB)", "at control (V)", f"aim (within {GAIN_BAND_DB} dB)",
+                     "0 V, transistors (dB)", "0 V, model (dB)"], corner_rows(done, curve_row, 5), left=True)
 
     # IM3 at the mark level, model against transistors
-    text += [f"IM3 at full control with {IM3_MARK_MV} mV per tone, model against transistors "
-             f"(aim: within {IM3_BAND_DB} dB)", ""]
     def im3_row(record):
         model, transistor = record["im3"][IM3_MARK_MV], record["transistor_im3"][IM3_MARK_MV]
         return [f"{transistor:.2f}", f"{record['load_im3'][IM3_MARK_MV]:.2f}", f"{model:.2f}",
                 f"{model - transistor:+.2f}", "within" if abs(model - transistor) <= IM3_BAND_DB else "missed"]
 
-    rows = corner_rows(done, failed, im3_row, 5)
-    text += table(["corner", "transistors (dBc)", "transistors, load nodes (dBc)", "model (dBc)",
-                   "model - transistors (dB)", "aim"], rows)
-    text.append("")
+    header = ["corner", "transistors (dBc)", "transistors, load nodes (dBc)", "model (dBc)",
+              "model - transistors (dB)", "aim"]
+    text += section(f"IM3 at full control with {IM3_MARK_MV} mV per tone, model against transistors "
+                    f"(aim: within {IM3_BAND_DB} dB)", header, corner_rows(done, im3_row, 5), left=True)
 
-    # IM3 against tone level, for each source
+    # IM3 against tone level for each source, then the weaker tone's gain
+    def level_rows(cell):
+        return [[f"{level}"] + [cell(done[corner], level) if corner in done else "failed" for corner in CORNERS]
+                for level in TONE_LEVELS_MV]
+
+    header = ["tone level (mV peak differential)", *CORNERS]
     for title, key in (("transistors, at the output", "transistor_im3"),
                        ("transistors, at the load nodes", "load_im3"), ("model", "im3")):
-        text += [f"IM3 of the {title}, full control, tones at 95 and 105 MHz, in dBc", ""]
-        rows = [[f"{level}"] + [f"{done[corner][key][level]:.2f}" if corner in done else "failed"
-                                for corner in CORNERS] for level in TONE_LEVELS_MV]
-        text += table(["tone level (mV peak differential)", *CORNERS], rows)
-        text.append("")
-
-    # gain of the weaker tone, transistors and model
-    text += ["Gain of the weaker tone in the two-tone runs, transistors / model, in dB", ""]
-    rows = [[f"{level}"] + [f"{done[corner]['tone_gain'][level][0]:.2f} / {done[corner]['tone_gain'][level][1]:.2f}"
-                            if corner in done else "failed" for corner in CORNERS] for level in TONE_LEVELS_MV]
-    text += table(["tone level (mV peak differential)", *CORNERS], rows)
-    text.append("")
+        text += section(f"IM3 of the {title}, full control, tones at 95 and 105 MHz, in dBc", header,
+                        level_rows(lambda record, level: f"{record[key][level]:.2f}"), left=True)
+    text += section("Gain of the weaker tone in the two-tone runs, transistors / model, in dB", header,
+                    level_rows(lambda record, level: " / ".join(f"{gain:.2f}" for gain in record["tone_gain"][level])),
+                    left=True)
 
     # figures and failures
     text += ["Figures", ""]
@@ -495,35 +347,29 @@ def records_text(records, failures, figures, date, seconds):
     text += ["  " + failure.replace("\n", "\n    ") for failure in failures] or ["  None."]
     text.append("")
 
-    # fitted parameters of every corner
-    text += ["Fitted model parameters, as the model bench wrote them, in the units of their names", ""]
+    # fitted parameters and gain curves of every corner
     rows = [[printed] + [f"{done[corner]['parameters'][name] * scale:.6g}" if corner in done else "failed"
                          for corner in CORNERS] for name, (printed, scale) in bench.PRINTED_UNITS.items()]
-    text += table(["parameter", *CORNERS], rows)
-    text.append("")
-
-    # gain curves of every corner
-    for corner in CORNERS:
-        if corner in failed:
-            continue
-        record = done[corner]
-        text += [f"Gain at 100 MHz against control, {corner}", ""]
+    text += section("Fitted model parameters, as the model bench wrote them, in the units of their names",
+                    ["parameter", *CORNERS], rows, left=True)
+    header = ["control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)"]
+    for record in [done[corner] for corner in CORNERS if corner in done]:
         rows = [[f"{control:.2f}", f"{transistor:.4f}", f"{model:.4f}", f"{difference:+.4f}"]
                 for control, transistor, model, difference
                 in zip(record["controls"], record["transistor_gains"], record["model_gains"], record["difference"])]
-        text += table(["control (V)", "transistors (dB)", "model (dB)", "model - transistors (dB)"], rows)
-        text.append("")
+        text += section(f"Gain at 100 MHz against control, {record['corner']}", header, rows, left=True)
     return "\n".join(text)
 
 
 def main():
     started = time.monotonic()
-    date = datetime.date.today().isoformat()
     failures, records = [], []
 
     # run the model bench at every corner
+    command = ["signoff", "sim", "signoff/coeva.toml", "model", "--corner", ",".join(CORNERS),
+               "-j", str(SIMULATIONS_AT_ONCE), "--out", shown(RUN)]
     try:
-        run_signoff(signoff_command(RUN), RECORDS, RUN, CORNERS)
+        run_signoff(command, RECORDS, RUN, CORNERS)
     except (RecordError, OSError) as error:
         failures.append(f"signoff sim: {error}")
     else:
@@ -533,12 +379,12 @@ def main():
         failures += [f"{result['corner']}: {result['error']}" for result in results if "error" in result]
 
     # draw the figures from the corners that were rerun
-    figures = {GAIN_FIGURE: make_figure(plot_gain, records, GAIN_FIGURE),
-               IM3_FIGURE: make_figure(plot_im3, records, IM3_FIGURE)}
+    figures = {path: make_figure(plotter, records, path, "records")
+               for path, plotter in ((GAIN_FIGURE, plot_gain), (IM3_FIGURE, plot_im3))}
     failures += [f"{shown(path)}: not made, {reason}" for path, reason in figures.items() if reason]
 
     # write the records
-    text = records_text(records, failures, figures, date, time.monotonic() - started)
+    text = records_text(records, failures, figures, made_by(COMMAND, "tools/model_records.py", started))
     RECORDS_TEXT.write_text(text + "\n")
     progress(f"records: wrote {shown(RECORDS_TEXT)}")
     if failures:

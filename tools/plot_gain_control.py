@@ -5,25 +5,18 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.common import MeasureError, read_columns
+from tools.records import RecordError, plt, read_table, save_figure
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the gain_control bench's curve.")
     parser.add_argument("data", type=Path, help="gain_control.txt written by the bench")
     parser.add_argument("output", type=Path, help="PNG to write")
-    parser.add_argument("--title", default="COEVA gain against control, all cells extracted, tt")
     arguments = parser.parse_args()
-
     try:
-        columns = read_columns(arguments.data, ("controls", "gains"))
-    except MeasureError as error:
+        columns = read_table(arguments.data, ("controls", "gains"))
+    except RecordError as error:
         sys.exit(f"plot_gain_control: error: {error}")
 
     # print the curve as it is plotted
@@ -37,9 +30,8 @@ def main():
     axes.set_ylabel("gain at 100 MHz (dB)")
     axes.set_ylim(max(min(columns["gains"]) - 5, -60), max(columns["gains"]) + 5)
     axes.grid(True, alpha=0.4)
-    axes.set_title(arguments.title, fontsize=10)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    axes.set_title("COEVA gain against control, all cells extracted, tt", fontsize=10)
+    save_figure(figure, arguments.output)
     print(f"wrote {arguments.output}")
 
 

@@ -1,20 +1,172 @@
-"""Record runs through signoff sim"""
+"""Shared record runs, tables and plots"""
 
+import argparse
+import datetime
 import re
 import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import matplotlib
+import numpy as np
 
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.common import MeasureError, progress, read_columns
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
-class RunFailed(Exception):
-    """A run that did not give every output it must."""
+class RecordError(Exception):
+    """A run, a file or a fit that a record cannot be made from."""
+
+
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def made_by(command, script, started):
+    seconds = time.monotonic() - started
+    return f"Made by `{command}` ({script}) on {datetime.date.today().isoformat()}, in {seconds:.0f} s."
+
+
+def simulations_parser(description, most):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--simulations", type=int, default=most, choices=range(1, most + 1), metavar="N",
+                        help=f"signoff sim calls at once, each one ngspice (1 to {most}, default {most})")
+    return parser
+
+
+def bench_entry(name, deck, post=None):
+    lines = ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"'] + ([f'post = "{post}"'] if post else [])
+    return "\n".join(lines) + "\n"
+
+
+def run_logged(command, log, passing=(0,)):
+    """Run a command from the root with its output in a log, and refuse an exit status outside those given."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode not in passing:
+        raise RecordError(f"{' '.join(command[:4])} exited {run.returncode}, see {shown(log)}")
+    return run.stdout
+
+
+def read_table(path, names):
+    """Named columns of a wrdata table, any fault in it raised as a record error."""
+    try:
+        return read_columns(path, names)
+    except MeasureError as error:
+        raise RecordError(str(error)) from None
+
+
+def figures_in(text):
+    """Figures printed as 'name = number', other lines passed over."""
+    return {match.group(1): float(match.group(2)) for match in map(FIGURE_LINE.match, text.splitlines()) if match}
+
+
+def printed_figures(folder):
+    figures = {}
+    for log in (Path(folder) / "run.log", Path(folder) / "post.log"):
+        if log.exists():
+            figures.update(figures_in(log.read_text(errors="replace")))
+    return figures
+
+
+def read_figures(path, names):
+    """A file of 'name = number' lines that gives each of the names once and no other."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = FIGURE_LINE.match(line)
+        if not match:
+            raise RecordError(f"{path}, line {number}: '{line.strip()[:60]}' is not 'name = number'")
+        if match.group(1) in figures:
+            raise RecordError(f"{path}, line {number}: {match.group(1)} is given twice")
+        figures[match.group(1)] = float(match.group(2))
+
+    # hold the names to the list
+    missing = [name for name in names if name not in figures]
+    unknown = [name for name in figures if name not in names]
+    if missing or unknown:
+        raise RecordError(f"{path}: missing {', '.join(missing) or 'none'}, unknown {', '.join(unknown) or 'none'}")
+    return figures
+
+
+def table(header, rows, left=False):
+    """Text table with every column right-aligned, or the first left-aligned where asked."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = []
+    for line in [header, *rows]:
+        cells = [str(cell).rjust(width) for cell, width in zip(line, widths)]
+        if left:
+            cells[0] = str(line[0]).ljust(widths[0])
+        lines.append("  " + "  ".join(cells))
+    return lines
+
+
+def section(title, header, rows, left=False):
+    return [title, "", *table(header, rows, left), ""]
+
+
+def corner_rows(done, make_row, width):
+    """One row a corner, with every cell of a corner that did not run marked as failed."""
+    return [[corner] + (make_row(done[corner]) if corner in done else ["failed"] * width) for corner in CORNERS]
+
+
+def figure_rows(done, columns):
+    """One row a corner of the printed figures named, each to its digits."""
+    return corner_rows(done, lambda result: [f"{result['figures'][name]:.{digits}f}" for name, digits in columns],
+                       len(columns))
+
+
+def colour(corner):
+    return f"C{CORNERS.index(corner)}"
+
+
+def save_figure(figure, path):
+    """Save a figure as a 64-colour PNG, about a third of the size of matplotlib's own."""
+    figure.tight_layout()
+    figure.canvas.draw()
+    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
+    image.quantize(colors=64).save(path, optimize=True)
+    plt.close(figure)
+
+
+def make_figure(plotter, data, path, tag):
+    """Draw one figure and return None, or the reason that it could not be made."""
+    path.unlink(missing_ok=True)
+    if not data:
+        return "no run to draw from"
+
+    # Give any plotting failure as the figure's reason, so that the record is still written.
+    try:
+        plotter(data, path)
+    except Exception as error:
+        plt.close("all")
+        path.unlink(missing_ok=True)
+        return str(error) if isinstance(error, (RecordError, MeasureError)) else f"{type(error).__name__}: {error}"
+    if not path.is_file() or path.stat().st_size == 0:
+        return "nothing was written"
+    progress(f"{tag}: wrote {shown(path)} ({path.stat().st_size // 1024} kB)")
+    return None
 
 
 def layout_records(path):
@@ -29,78 +181,44 @@ def layout_records(path):
     return records
 
 
-def table(header, rows):
-    widths = [max(len(str(row[index])) for row in [header] + rows) for index in range(len(header))]
-    lines = ["  " + "  ".join(str(field).rjust(width) for field, width in zip(header, widths))]
-    lines += ["  " + "  ".join(str(field).rjust(width) for field, width in zip(row, widths)) for row in rows]
-    return lines
-
-
-def printed_figures(folder):
-    figures = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE_LINE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 class Runs:
     """Benches that are not rows, run per corner on a configuration written into build/."""
 
-    def __init__(self, name, folder, tag, cells, netlist, samples=None, check=None, drawn=None):
+    def __init__(self, name, folder, tag, netlist=None, samples=None, check=None, cells=None, drawn=None):
+        library = tomllib.loads((ROOT / "signoff" / "coeva.toml").read_text())
+        undrawn = {entry["name"] for entry in library.get("cell", []) if entry.get("layout") == ""}
         self.name = name
         self.folder = Path(folder)
+        self.config = self.folder / f"{name}.toml"
         self.tag = tag
-        self.cells = list(cells)
-        self.drawn = list(cells if drawn is None else drawn)
+        self.cells = list(cells or library["library"]["cells"])
+        self.drawn = list(drawn or [cell for cell in self.cells if cell not in undrawn])
         self.netlist = netlist
         self.samples = dict(samples or {})
         self.check = check
 
     def say(self, message):
-        print(f"{self.tag}: {message}", file=sys.stderr, flush=True)
+        progress(f"{self.tag}: {message}")
 
-    # Snapshot of the cells
-
-    def take_snapshot(self):
-        """Copy the netlists and the drawn cells into the run's folder, where no other run rebuilds them."""
-        shutil.rmtree(self.folder / "xschem", ignore_errors=True)
-        shutil.rmtree(self.folder / "layout", ignore_errors=True)
-        (self.folder / "xschem").mkdir(parents=True)
-        (self.folder / "layout").mkdir(parents=True)
-        for cell in self.cells:
-            source = ROOT / "build" / "xschem" / f"{cell}.spice"
-            if not source.exists():
-                raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make netlists first")
-            shutil.copy2(source, self.folder / "xschem" / f"{cell}.spice")
-        for cell in self.drawn:
-            source = ROOT / "build" / "layout" / f"{cell}.gds"
-            if not source.exists():
-                raise SystemExit(f"error: {source.relative_to(ROOT)} is missing, run make layout first")
-            shutil.copy2(source, self.folder / "layout" / f"{cell}.gds")
+    def snapshot_files(self):
+        """Each built netlist and drawn layout, with its copy in the run's folder."""
+        return ([(ROOT / "build" / "xschem" / f"{cell}.spice", self.folder / "xschem" / f"{cell}.spice")
+                 for cell in self.cells]
+                + [(ROOT / "build" / "layout" / f"{cell}.gds", self.folder / "layout" / f"{cell}.gds")
+                   for cell in self.drawn])
 
     def snapshot_changes(self):
         """Name each netlist or layout that no longer matches its snapshot."""
         changed = []
-        for cell in self.cells:
-            current = ROOT / "build" / "xschem" / f"{cell}.spice"
-            if not current.exists() or current.read_bytes() != (self.folder / "xschem" / f"{cell}.spice").read_bytes():
-                changed.append(f"build/xschem/{cell}.spice")
-        for cell in self.drawn:
-            current = ROOT / "build" / "layout" / f"{cell}.gds"
-            if not current.exists() or layout_records(current) != layout_records(self.folder / "layout" / f"{cell}.gds"):
-                changed.append(f"build/layout/{cell}.gds")
+        for source, copy in self.snapshot_files():
+            read = layout_records if source.suffix == ".gds" else Path.read_bytes
+            if not source.exists() or read(source) != read(copy):
+                changed.append(shown(source))
         return changed
-
-    # Configuration
 
     def write_config(self, benches, target=None):
         text = (ROOT / "signoff" / "coeva.toml").read_text()
-        snapshot = self.folder.relative_to(ROOT).as_posix()
+        snapshot = shown(self.folder)
 
         # point the include at the locked limits in signoff/, and the cells at the snapshot
         replacements = [('include = "signoff/', f'include = "{ROOT}/signoff/'),
@@ -110,12 +228,10 @@ class Runs:
             if text.count(old) != 1:
                 raise SystemExit(f"error: signoff/coeva.toml holds '{old}' {text.count(old)} times where 1 is expected")
             text = text.replace(old, new)
-        target = Path(target) if target else self.folder / f"{self.name}.toml"
+        target = Path(target or self.config)
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text + benches)
         return target
-
-    # Run folders
 
     def out_folder(self, bench, corner):
         return ROOT / "build" / "signoff" / f"{self.name}.sim.{bench}.{corner}"
@@ -127,52 +243,43 @@ class Runs:
     def netlist_of(self, folder):
         cells = folder / "cells.spice"
         if not cells.exists():
-            raise RunFailed(f"{cells} was not written")
+            raise RecordError(f"{cells} was not written")
         text = cells.read_text()
 
         # name only the cells that the run simulated, since signoff writes no others
         present = [cell for cell in self.cells if f".subckt {cell} " in text]
+        extracted = [cell for cell in present if f"* {cell}, extracted" in text]
+        schematic = [cell for cell in present if cell not in extracted]
         if not present:
             return "kit resistors alone"
-        extracted = [cell for cell in present if f"* {cell}, extracted" in text]
-        if extracted == [cell for cell in self.drawn if cell in present] == present:
-            return self.netlist
-        schematic = [cell for cell in present if cell not in extracted]
-        parts = ([f"{', '.join(extracted)} extracted"] if extracted else []) + (
-            [f"{', '.join(schematic)} from the schematic"] if schematic else [])
+        if not schematic and all(cell in self.drawn for cell in present):
+            return self.netlist or f"{', '.join(present)} extracted"
+        parts = [f"{', '.join(extracted)} extracted"] if extracted else []
+        parts += [f"{', '.join(schematic)} from the schematic"] if schematic else []
         return ", ".join(parts)
 
     def checked_run(self, folder, files, names):
         if not folder.is_dir():
-            raise RunFailed(f"{folder} was not written")
+            raise RecordError(f"{folder} was not written")
         missing = [name for name in files if not (folder / name).exists()]
         if missing:
-            raise RunFailed(f"{', '.join(missing)} missing in {folder}")
+            raise RecordError(f"{', '.join(missing)} missing in {folder}")
         figures = printed_figures(folder)
         absent = [name for name in names if name not in figures]
         if absent:
-            raise RunFailed(f"{', '.join(absent)} not printed in {folder}")
+            raise RecordError(f"{', '.join(absent)} not printed in {folder}")
         return {"folder": folder, "figures": figures, "netlist": self.netlist_of(folder)}
 
-    # Simulation
-
-    def simulate(self, config, job):
+    def simulate(self, job):
         bench, corner, files, names = job
         out = self.out_folder(bench, corner)
-        log = self.folder / "logs" / f"{bench}.{corner}.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
+        command = ["signoff", "sim", shown(self.config), bench, "--corner", corner, "-j", "1", "--out", shown(out)]
+        self.say(" ".join(command))
+        started = time.monotonic()
 
         # clear the last run, so that a run that writes nothing can't be read as this one
         shutil.rmtree(out, ignore_errors=True)
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
-                   "--out", str(out.relative_to(ROOT))]
-        self.say(" ".join(command))
-        started = time.monotonic()
-        with log.open("w") as handle:
-            status = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
-        seconds = time.monotonic() - started
-        if status != 0:
-            raise RunFailed(f"signoff sim {bench} --corner {corner} exited {status}, see {log.relative_to(ROOT)}")
+        run_logged(command, self.folder / "logs" / f"{bench}.{corner}.log")
 
         # check what the run wrote, in each sample where the bench has them
         if bench in self.samples:
@@ -183,17 +290,35 @@ class Runs:
             result = self.checked_run(self.run_folder(bench, corner), files, names)
         if self.check:
             self.check(bench, corner, result)
-        self.say(f"{bench} {corner} done in {seconds:.0f} s")
+        self.say(f"{bench} {corner} done in {time.monotonic() - started:.0f} s")
         return result
 
-    def run_all(self, config, jobs, simulations):
+    def run(self, benches, jobs, simulations):
+        """Run every job on a snapshot of the cells, because a fault run elsewhere in the tree rebuilds them in place."""
+        for kind in ("xschem", "layout"):
+            shutil.rmtree(self.folder / kind, ignore_errors=True)
+            (self.folder / kind).mkdir(parents=True)
+        for source, copy in self.snapshot_files():
+            if not source.exists():
+                step = "netlists" if source.suffix == ".spice" else "layout"
+                raise SystemExit(f"error: {shown(source)} is missing, run make {step} first")
+            shutil.copy2(source, copy)
+        self.write_config(benches)
+        self.say(f"wrote {shown(self.config)} on a snapshot of the netlists and the drawn cells")
         results, failures = {}, {}
         with ThreadPoolExecutor(max_workers=simulations) as pool:
-            futures = {(job[0], job[1]): pool.submit(self.simulate, config, job) for job in jobs}
+            futures = {(job[0], job[1]): pool.submit(self.simulate, job) for job in jobs}
             for key, future in futures.items():
                 try:
                     results[key] = future.result()
-                except RunFailed as error:
+                except RecordError as error:
                     failures[key] = str(error)
-                    self.say(f"error: {error}")
+                    self.say(f"error: {key[0]} {key[1]}: {error}")
+
+        # refuse the runs if a cell was rebuilt under them
+        changed = self.snapshot_changes()
+        if changed:
+            failures[("snapshot", "changed")] = (f"{', '.join(changed)} changed while the benches ran, so the snapshot "
+                                                 "may hold another run's fault")
+            self.say(f"error: {failures[('snapshot', 'changed')]}")
         return results, failures
