@@ -1,4 +1,4 @@
-* COEVA model check, gain-code mode on transistors at three codes
+* COEVA model check, gain-code mode on transistors at chosen codes
 
 * supplies, the VGA's and the logic's, and reference
 vdd vdd 0 {vdd}
@@ -92,10 +92,6 @@ xdut in_p in_n
 + select_25 select_26 select_27 select_28 select_29 select_30 select_31 select_32
 + select_33 out_p out_n iref vdd 0 dvdd 0 coeva_coded
 
-.csparam code_low = {code_low}
-.csparam code_middle = {code_middle}
-.csparam code_top = {code_top}
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -108,18 +104,17 @@ save out_p out_n
 
 * results live in the const plot, so they outlive each analysis
 let level = @vdvdd[dc]
-let code = vector(3)
-let gain = vector(3)
-let code[0] = code_low
-let code[1] = code_middle
-let code[2] = code_top
+let count = held_count
+let code = vector(count)
+let gain = vector(count)
 
 * take the 100 MHz gain at each code
 * The AC analysis finds its own operating point, so the code bench's separate one,
 * which only reads the control pins, is left out. The gains come out the same.
 let n = 0
-while n < 3
-  let k = code[n]
+while n < count
+  let k = held_code_$&n
+  let code[n] = k
   alter vsel$&k dc = $&level
   ac lin 1 100e6 100e6
   let gain[n] = db(abs(v(out_p) - v(out_n)))

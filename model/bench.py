@@ -239,15 +239,17 @@ def write_controls(folder, controls):
     return path
 
 
-def run_code_transistors(folder, includes):
-    """Gain at 100 MHz of the coded VGA on transistors at the held codes."""
-    low, middle, top = HELD_CODES
-    run_deck("model_code", folder, includes + [CODED_TOP_LEVEL],
-             {"code_low": low, "code_middle": middle, "code_top": top})
+def run_code_transistors(folder, includes, codes=HELD_CODES):
+    """Gain at 100 MHz of the coded VGA on transistors at the codes given."""
+    lines = [f".csparam held_count = {len(codes)}"]
+    lines += [f".csparam held_code_{index} = {code}" for index, code in enumerate(codes)]
+    path = folder / "held_codes.sp"
+    path.write_text("\n".join(lines) + "\n")
+    run_deck("model_code", folder, includes + [CODED_TOP_LEVEL, path])
     table = columns(folder, "code_transistor_gain.txt", ["code", "gain"])
-    if not np.array_equal(table["code"], HELD_CODES):
-        raise BenchError(f"code_transistor_gain.txt: expected codes {', '.join(map(str, HELD_CODES))}")
-    return dict(zip(HELD_CODES, table["gain"]))
+    if not np.array_equal(table["code"], codes):
+        raise BenchError(f"code_transistor_gain.txt: expected codes {', '.join(map(str, codes))}")
+    return dict(zip(codes, table["gain"]))
 
 
 def run_code_model(folder, settings, parameters, controls):

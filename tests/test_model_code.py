@@ -121,8 +121,11 @@ def test_transistor_gains_come_back_per_held_code(tmp_path, monkeypatch):
     assert gains == pytest.approx({1: -26.556, 13: -14.5504, 33: 5.4982})
     name, includes, parameters = calls[0]
     assert name == "model_code"
-    assert includes == ["header.spice", "cells.spice", bench.CODED_TOP_LEVEL]
-    assert parameters == {"code_low": 1, "code_middle": 13, "code_top": 33}
+    assert includes == ["header.spice", "cells.spice", bench.CODED_TOP_LEVEL, tmp_path / "held_codes.sp"]
+    assert parameters == {}
+    assert (tmp_path / "held_codes.sp").read_text().splitlines() == [
+        ".csparam held_count = 3", ".csparam held_code_0 = 1", ".csparam held_code_1 = 13",
+        ".csparam held_code_2 = 33"]
 
 
 @pytest.mark.parametrize("codes", [(1, 13), (1, 12, 33), (33, 13, 1)])
@@ -199,7 +202,7 @@ def test_error_is_the_largest_difference_at_the_held_codes():
 def test_transistor_deck_holds_the_code_bench_circuit():
     print("holding the transistor deck's sources, selects and loads to the code bench's")
     first = "* supplies, the VGA's and the logic's, and reference"
-    assert bench_circuit("model_code", first, ".csparam") == bench_circuit("code", first, ".control")
+    assert bench_circuit("model_code", first, ".control") == bench_circuit("code", first, ".control")
     for name in ("model_code", "code"):
         assert "option noopiter" in (bench.ROOT / "benches" / f"{name}.sp").read_text().splitlines()
 
