@@ -5,7 +5,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from tools import dac_taps, datasheet_figures, records
+from tools import dac_taps, datasheet_figures, operating_point, records
 from tools.dac_taps import TOP_CODE
 from tools.records import RecordError
 
@@ -116,7 +116,7 @@ def test_scale_is_a_least_squares_ratio():
     bent = {code: value * (1.1 if code == TOP_CODE else 1.0) for code, value in reference.items()}
     codes = range(1, TOP_CODE + 1)
     expected = sum(bent[code] * reference[code] for code in codes) / sum(reference[code] ** 2 for code in codes)
-    assert dac_taps.corner_scale(bent, reference) == pytest.approx(expected, rel=1e-12)
+    assert dac_taps.corner_scales({"tt": reference, "bent": bent})["bent"] == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("low, high, corner, step", [(0.6, 1.45, "ff_hot", 1.45), (0.5, 1.45, "ss_cold", 0.5)])
@@ -262,14 +262,54 @@ def test_datasheet_config_is_written(tmp_path):
     assert config["library"]["layout"] == "build/datasheet/layout/{cell}.gds"
     names = [bench["name"] for bench in config["bench"]]
     assert {"noise", "swing", "resistor_noise", "load_node", "gain_control"} <= set(names)
-    assert datasheet_figures.RUNS.run_folder("offset", "tt", 3).parts[-3:] == ("spec", "offset", "tt_sample_3")
+    assert datasheet_figures.RUNS.run_folder("offset", "tt", "sample_3").parts[-3:] == ("spec", "offset", "tt_sample_3")
 
 
 def test_dac_taps_config_is_written(tmp_path):
     runs = records.Runs(dac_taps.NAME, dac_taps.FOLDER, "dac_taps")
     config = tomllib.loads(runs.write_config(dac_taps.BENCHES, target=tmp_path / "taps.toml").read_text())
-    assert {"gain_law", "resistor_law"} <= {bench["name"] for bench in config["bench"]}
+    decks = {bench["name"]: bench.get("deck") for bench in config["bench"]}
+    assert decks["gain_law"] == "benches/gain_law.sp" and decks["resistor_law"] == "benches/resistor_law.sp"
+    assert all((records.ROOT / decks[name]).is_file() for name in ("gain_law", "resistor_law"))
     assert config["library"]["schematic"] == "build/dac_taps/xschem/{cell}.spice"
+
+
+def test_swept_and_sampled_runs_follow_signoff_names():
+    print("naming the operating point's swept and sampled runs")
+    runs = operating_point.RUNS
+    assert runs.command("operating_point_code", "tt")[-3:] == ["--schematic", "--at", "code=0,33"]
+    assert runs.command("operating_point", "ss_hot")[-1] == "control=0.0,0.6"
+    assert "--at" not in runs.command("dac_centre", "ss_hot")
+    assert runs.run_folder("operating_point", "tt", runs.parts["operating_point"][1]).name == "tt_control_0.6"
+    assert runs.parts["operating_point_code"] == ["code_0.0", "code_33.0"]
+    assert runs.parts["dac_centre"][-1] == "sample_30" and len(runs.parts["dac_centre"]) == 30
+    assert runs.drawn == [] and [source.suffix for source, _ in runs.snapshot_files()] == [".spice"] * 5
+
+
+def operating_point_run(folder, devices, figures, skip=None):
+    values = {"vgs": 0.8, "vth": 0.7, "vds": 0.5, "vdsat": 0.1, "id": 20e-6}
+    lines = [f"@m.xdut.{path}.msky130_fd_pr__nfet_01v8[{quantity}] = {value:.10e}"
+             for _, path in devices for quantity, value in values.items() if (path, quantity) != skip]
+    (folder / "run.log").write_text("No. of Data Rows : 1\n" + "\n".join(lines) + "\n")
+    return {"folder": folder, "figures": figures}
+
+
+def test_operating_point_rows_come_from_the_printed_devices(tmp_path):
+    print("reading one operating point run")
+    corner = {"name": "tt", "vdd": 1.8, "temp": 27}
+    figures = {"load_p_v": 1.3, "load_n_v": 1.2, "drive_p_v": 1.5, "drive_n_v": 1.4, "control_p_v": 1.2,
+               "control_n_v": 0.7}
+    run = operating_point_run(tmp_path, operating_point.DAC_DEVICES, figures)
+    rows, worst, (margin, label) = operating_point.report(corner, "DAC code 0", operating_point.DAC_DEVICES, run)
+    assert rows[0] == "tt, 1.8 V, 27 C, DAC code 0, input +200 mV peak"
+    assert rows[2] == "  control M7         20.0    0.100      0.400"
+    assert rows[-4:] == ["  load RL1       drop 0.500 V", "  load RL2       drop 0.600 V",
+                         "  drive          0.100 V, drive_p 1.500 V",
+                         "  control        0.5000 V, control_p 1.200 V, control_n 0.700 V"]
+    assert worst == [] and margin == pytest.approx(0.4)
+    run = operating_point_run(tmp_path, operating_point.DAC_DEVICES, figures, skip=("xdac.xpr", "vdsat"))
+    with pytest.raises(RecordError, match="no vdsat printed for xdac.xpr"):
+        operating_point.report(corner, "DAC code 0", operating_point.DAC_DEVICES, run)
 
 
 def test_checked_run_refuses_a_missing_figure(tmp_path):

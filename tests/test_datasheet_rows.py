@@ -47,3 +47,16 @@ def test_missing_file_fails(tmp_path):
     print("refusing a run folder with no values")
     with pytest.raises(RecordError, match="no such file"):
         datasheet_rows.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("dac_settle_zero", "DAC alone on the bias cell, extracted"),
+    ("logic_icarus_checks", "gain logic RTL, testbench in Icarus"),
+    ("logic_setup_slack", "gain logic routed on sky130hd, flow's slow and fast corners"),
+    ("code_readback", "coeva_coded driven by the gain logic in Icarus, all five cells extracted"),
+    ("code_step", "coeva_coded, all five cells extracted"),
+    ("model_code_gain", "whole VGA, all cells extracted"),
+    ("gain_full", "whole VGA, all cells extracted"),
+])
+def test_source_follows_the_first_prefix(name, words):
+    assert datasheet_rows.source(name) == words

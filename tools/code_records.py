@@ -22,7 +22,6 @@ STEP_DB, STEP_TOLERANCE_DB = 1.0, 0.5
 COMMAND = "make code-records"
 FIGURE = ROOT / "doc" / "code_gain.png"
 TEXT = ROOT / "doc" / "code_records.txt"
-SIMULATIONS_AT_ONCE = 3
 
 # The code bench again under a name of its own, so that its mismatch samples are not run
 BENCHES = bench_entry("code_record", "benches/code.sp")
@@ -53,23 +52,17 @@ def plot(curves, path):
         step_axes.axhline(edge, color="grey", linestyle="--", linewidth=0.8)
     gain_axes.set_ylabel("gain at 100 MHz (dB)")
     gain_axes.legend(loc="lower right", fontsize="small")
-    gain_axes.grid(True, alpha=0.3)
-    step_axes.set_ylabel("step from the code below (dB)")
-    step_axes.set_xlabel("code")
-    step_axes.set_ylim(0, 2)
-    step_axes.grid(True, alpha=0.3)
+    step_axes.set(xlabel="code", ylabel="step from the code below (dB)", ylim=(0, 2))
+    for axes in (gain_axes, step_axes):
+        axes.grid(True, alpha=0.3)
     save_figure(figure, path)
 
 
 def code_table(curves):
     header = ["code"] + [f"{corner} (mV, dB)" for corner in CORNERS]
-    rows = []
-    for code in curves["tt"][0]:
-        cells = []
-        for corner in CORNERS:
-            control = 1e3 * curves[corner][2][code]
-            cells.append(f"{abs(control) if code == 0 else control:8.3f} {curves[corner][1][code]:8.3f}")
-        rows.append([str(code)] + cells)
+    rows = [[str(code)] + [f"{1e3 * (abs(controls[code]) if code == 0 else controls[code]):8.3f} {gains[code]:8.3f}"
+                           for _, gains, controls in (curves[corner] for corner in CORNERS)]
+            for code in curves["tt"][0]]
     return table(header, rows)
 
 
@@ -77,21 +70,20 @@ def main():
     started = time.monotonic()
     runs = Runs("coeva_code", ROOT / "build" / "records" / "code", "code_records", NETLIST)
     jobs = [("code_record", corner, ["code_gain.txt"], FIGURES) for corner in CORNERS]
-    results, failures = runs.run(BENCHES, jobs, SIMULATIONS_AT_ONCE)
+    results, failures = runs.run(BENCHES, jobs)
     if failures:
         progress(f"code_records: {len(failures)} runs failed, and no record was written")
         return 1
 
-    # read the curves, each from the netlist named
+    # read the curves, each from the netlist named, and plot them
     by_corner = {corner: results[("code_record", corner)] for corner in CORNERS}
     try:
         curves = {corner: checked_curve(result) for corner, result in by_corner.items()}
+        reason = make_figure(plot, curves, FIGURE, "code_records")
+        if reason:
+            raise RecordError(f"{FIGURE.relative_to(ROOT)} not made, {reason}")
     except RecordError as error:
         progress(f"code_records: {error}")
-        return 1
-    reason = make_figure(plot, curves, FIGURE, "code_records")
-    if reason:
-        progress(f"code_records: {FIGURE.relative_to(ROOT)} not made, {reason}")
         return 1
 
     header = ["corner", "code 1 (mV)", "top (mV)", "top (dB)", "range (dB)", "null (dB)", "least step (dB)",

@@ -33,11 +33,8 @@ def write_config(name):
     """The configuration with the crossings added and its include pointed at the locked limits in signoff/."""
     text = (ROOT / "signoff" / f"{name}.toml").read_text().replace('include = "signoff/', f'include = "{ROOT}/signoff/')
     for crossing, process, vdd, temp, passives in CROSSINGS:
-        lines = ["", "[[corner]]", f'name = "{crossing}"', f'process = "{process}"', f"vdd = {vdd:.2f}",
-                 f"temp = {temp}"]
-        if passives != "nom":
-            lines += [f'res = "{passives}"', f'cap = "{passives}"']
-        text += "\n".join(lines) + "\n"
+        text += f'\n[[corner]]\nname = "{crossing}"\nprocess = "{process}"\nvdd = {vdd:.2f}\ntemp = {temp}\n'
+        text += f'res = "{passives}"\ncap = "{passives}"\n' if passives != "nom" else ""
     target = FOLDER / f"{name}_crossings.toml"
     target.write_text(text)
     return target

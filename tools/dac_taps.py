@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gain-code DAC taps"""
 
+import argparse
 import math
 import sys
 from collections import namedtuple
@@ -13,8 +14,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.common import progress
-from tools.records import (CORNERS, RecordError, Runs, bench_entry, figures_in, read_table, shown,
-                           simulations_parser, table)
+from tools.records import CORNERS, RecordError, Runs, bench_entry, figures_in, read_table, section, shown, table
 
 TOP_CODE = 33
 TOP_TAP_V = 0.5
@@ -30,10 +30,8 @@ MULT_MAX = 32
 # Keep every copy at least this long, because the head's temperature coefficient differs from the
 # body's, and a head-dominated segment would not scale with the tracking resistor across corners.
 LENGTH_MIN_UM = 2.0
-CALIBRATION_LENGTHS_UM = (1, 2, 4, 8, 16, 32)
 CALIBRATION_CURRENT_A = 10e-6
 
-SIMULATIONS_AT_ONCE = 3
 NAME = "coeva_dac_taps"
 FOLDER = ROOT / "build" / "dac_taps"
 INPUTS = ROOT / "doc" / "dac_taps"
@@ -50,7 +48,7 @@ JOBS = ([("gain_law", corner, ["gain_law.txt"], GAIN_LAW_FIGURES) for corner in 
         + [("resistor_law", "tt", ["resistor_law.txt"], ["resistor_law_lengths"])])
 
 # records of the gain-code DAC taps, kept out of the rows
-BENCHES = bench_entry("gain_law", "benches/gain_law.sp") + bench_entry("resistor_law", "build/dac_taps/resistor_law.sp")
+BENCHES = bench_entry("gain_law", "benches/gain_law.sp") + bench_entry("resistor_law", "benches/resistor_law.sp")
 
 
 def read_made_by(path):
@@ -119,29 +117,25 @@ class GainLaw:
                                math.log(self.controls[0]), math.log(self.controls[-1]), xtol=1e-12))
 
 
-def corner_scale(output, reference):
-    """Least-squares ratio of one corner's DAC output to the reference corner's, over codes 1 to the top."""
-    codes = range(1, TOP_CODE + 1)
-    corner = np.array([output[code] for code in codes])
-    typical = np.array([reference[code] for code in codes])
-    return float(np.dot(corner, typical) / np.dot(typical, typical))
-
-
 def corner_scales(outputs):
+    """Least-squares ratio of each corner's DAC output to tt's, over codes 1 to the top."""
     if "tt" not in outputs:
         raise RecordError("no DAC output at tt, which the scales are taken against")
-    return {corner: corner_scale(output, outputs["tt"]) for corner, output in outputs.items()}
+    codes = range(1, TOP_CODE + 1)
+    typical = np.array([outputs["tt"][code] for code in codes])
+    return {corner: float(np.dot([output[code] for code in codes], typical) / np.dot(typical, typical))
+            for corner, output in outputs.items()}
 
 
 def mean_gain(laws, scales, tap):
     return float(np.mean([laws[corner](scales[corner] * tap) for corner in laws]))
 
 
-def fit_taps(laws, scales, top_tap=TOP_TAP_V):
+def fit_taps(laws, scales):
     """Taps at tt, codes 1 to the top, for which the mean gain over the corners rises by one step per code."""
     lowest = max(law.controls[0] / scales[corner] for corner, law in laws.items())
-    top_gain = mean_gain(laws, scales, top_tap)
-    taps = {TOP_CODE: top_tap}
+    top_gain = mean_gain(laws, scales, TOP_TAP_V)
+    taps = {TOP_CODE: TOP_TAP_V}
     for code in range(TOP_CODE - 1, 0, -1):
         target = top_gain - STEP_DB * (TOP_CODE - code)
         if mean_gain(laws, scales, lowest) > target:
@@ -245,8 +239,7 @@ def resistor_section(law, lengths, schematic, extracted):
     fitted = [resistance(law, length, 1) for length in lengths]
     worst = max(abs(value / model - 1) for value, model in zip(fitted, schematic))
     extracted_worst = max(abs(value / model - 1) for value, model in zip(extracted, schematic))
-    lines = ["Resistance law at tt", "",
-             f"One sky130_fd_pr__res_high_po of W = {WIDTH_UM} um at each length, and the same length in the",
+    prose = [f"One sky130_fd_pr__res_high_po of W = {WIDTH_UM} um at each length, and the same length in the",
              "extracted form (sky130_fd_pr__res_high_po_2p85), carries "
              f"{CALIBRATION_CURRENT_A * 1e6:.0f} uA at tt. A straight line through",
              f"the schematic form gives R = {law.head:.2f} ohm + {law.body:.3f} ohm/um x (L + {LENGTH_OFFSET_UM} um), "
@@ -254,20 +247,19 @@ def resistor_section(law, lengths, schematic, extracted):
              f"{agreement(extracted_worst)}.", ""]
     rows = [[f"{length:g}", f"{value:.2f}", f"{other:.2f}", f"{model:.2f}"]
             for length, value, other, model in zip(lengths, schematic, extracted, fitted)]
-    lines += table(["L (um)", "schematic (ohm)", "extracted (ohm)", "line (ohm)"], rows)
-    return lines + [""]
+    return section("Resistance law at tt", ["L (um)", "schematic (ohm)", "extracted (ohm)", "line (ohm)"], rows,
+                   prose=prose)
 
 
 def tap_section(result, outputs):
-    lines = ["Tap table", "",
-             f"The taps are differential voltages at tt. Code {TOP_CODE} is held at {TOP_TAP_V} V, and the mean gain",
+    prose = [f"The taps are differential voltages at tt. Code {TOP_CODE} is held at {TOP_TAP_V} V, and the mean gain",
              f"over the five corners falls by exactly {STEP_DB} dB per code below it. Code 0 is the centre tap.",
              "The DAC column is the output of the DAC's own block run at tt.", ""]
     rows = [[code, f"{tap * 1e3:.3f}", f"{outputs['tt'][code] * 1e3:.3f}", f"{mean:.3f}"]
             + [f"{result['gains'][corner][code - 1]:.3f}" for corner in CORNERS]
             for code, tap, mean in zip(range(1, TOP_CODE + 1), result["taps"], result["mean"])]
-    lines += table(["code", "tap (mV)", "DAC (mV)", "mean (dB)"] + [f"{corner} (dB)" for corner in CORNERS], rows)
-    return lines + [""]
+    header = ["code", "tap (mV)", "DAC (mV)", "mean (dB)"] + [f"{corner} (dB)" for corner in CORNERS]
+    return section("Tap table", header, rows, prose=prose)
 
 
 def segment_section(result, current):
@@ -335,30 +327,10 @@ def record(folder, command):
         text.append(f"# Those inputs were written by `{FULL_COMMAND}`, which then ran the same calculation.")
     text += ["# The DAC schematic is not written by the script. Its resistor values are typed in from the",
              "# segment table below.", ""]
-    text += inputs_section(laws, nulls, outputs, result["scales"], currents, sources)
-    text += resistor_section(law, lengths, schematic, extracted)
-    text += tap_section(result, outputs)
-    text += segment_section(result, currents["tt"] * 1e-6)
-    text += step_section(result)
+    text += (inputs_section(laws, nulls, outputs, result["scales"], currents, sources)
+             + resistor_section(law, lengths, schematic, extracted) + tap_section(result, outputs)
+             + segment_section(result, currents["tt"] * 1e-6) + step_section(result))
     return "\n".join(text).rstrip() + "\n", result
-
-
-def resistor_deck():
-    forms = {"schematic": f"sky130_fd_pr__res_high_po W={WIDTH_UM} L=", "extracted": "sky130_fd_pr__res_high_po_2p85 l="}
-    count, current = len(CALIBRATION_LENGTHS_UM), CALIBRATION_CURRENT_A
-    devices = [line for form, model in forms.items() for index, length in enumerate(CALIBRATION_LENGTHS_UM)
-               for line in (f"i{form}{index} 0 {form}{index} dc {current}",
-                            f"x{form}{index} {form}{index} cm 0 {model}{length}")]
-    readings = [f"let {form}[{index}] = (v({form}{index}) - v(cm)) / {current}"
-                for form in forms for index in range(count)]
-    lines = (["* res_high_po resistance against length at tt", "", "* supply, which the resistors do not use",
-              "vdd vdd 0 {vdd}", "rsupply vdd 0 10k", "", "* each length in both forms, from the string's common mode",
-              "vcm cm 0 0.9", *devices, "", ".control", "set num_threads=1", "op",
-              f"compose lengths values {' '.join(str(length) for length in CALIBRATION_LENGTHS_UM)}"]
-             + [f"let {form} = vector({count})" for form in forms] + readings
-             + [f"let resistor_law_lengths = {count}", "print resistor_law_lengths", "setscale lengths",
-                "set wr_singlescale", "set wr_vecnames", "wrdata resistor_law.txt schematic extracted", ".endc", ".end"])
-    return "\n".join(lines) + "\n"
 
 
 def check_run(bench, corner, result):
@@ -368,11 +340,9 @@ def check_run(bench, corner, result):
                           f"{figures['gain_law_points'] - 1:.0f} points")
 
 
-def simulate_inputs(simulations):
+def simulate_inputs():
     runs = Runs(NAME, FOLDER, "dac_taps", check=check_run)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "resistor_law.sp").write_text(resistor_deck())
-    results, failures = runs.run(BENCHES, JOBS, simulations)
+    results, failures = runs.run(BENCHES, JOBS)
     if failures:
         raise RecordError(f"{len(failures)} runs failed, and no input was written")
 
@@ -389,13 +359,13 @@ def simulate_inputs(simulations):
 
 
 def main():
-    parser = simulations_parser("Fit the gain-code DAC's taps to the gain law at five corners.", SIMULATIONS_AT_ONCE)
+    parser = argparse.ArgumentParser(description="Fit the gain-code DAC's taps to the gain law at five corners.")
     parser.add_argument("--inputs-only", action="store_true",
                         help="calculate from the committed inputs in doc/dac_taps/ without simulating")
     arguments = parser.parse_args()
     try:
         if not arguments.inputs_only:
-            simulate_inputs(arguments.simulations)
+            simulate_inputs()
         progress("dac_taps: fitting the taps")
         text, result = record(INPUTS, TABLE_COMMAND if arguments.inputs_only else FULL_COMMAND)
     except RecordError as error:

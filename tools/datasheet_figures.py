@@ -1,21 +1,22 @@
 #!/usr/bin/env python3
 """Datasheet figures on transistors"""
 
+import argparse
 import datetime
-import math
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.common import progress
 from measure.swing import output_levels, read_levels, swing_point
 from tools.records import (CORNERS, RecordError, Runs, bench_entry, colour, figure_rows, make_figure, plt, read_table,
-                           save_figure, simulations_parser, table)
+                           save_figure, section, table)
 
 NAME = "coeva_datasheet"
-SIMULATIONS_AT_ONCE = 4
 OFFSET_SAMPLES = 30
 OFFSET_LIMIT_MV = 15
 SPOT_MHZ = 100
@@ -37,22 +38,19 @@ IMPEDANCE_COLUMNS = [("control_reduced_v", 4), ("z_full_ohm", 1), ("z_reduced_oh
                      ("z_reduced_change_pct", 2), ("z_change_pct", 2)]
 POLE_COLUMNS = [("pole_full_mhz", 0), ("pole_reduced_mhz", 0), ("pole_null_mhz", 0), ("pole_reduced_change_pct", 2),
                 ("pole_change_pct", 2)]
-
-
-def figure_names(*columns):
-    return [name for group in columns for name, _ in group]
-
+RESISTOR_COLUMNS = [("ohm", 2), ("noise_nv", 4), ("thermal_nv", 4), ("noise_ratio", 4)]
+FORMS = ("schematic", "extracted")
+OFFSET_FIGURES = ["offset_null_mv", "offset_full_mv", "offset_shift_mv"]
 
 # bench, corner, files it must write, figures it must print
-JOBS = ([("swing", corner, ["swing.txt"], figure_names(SWING_COLUMNS)) for corner in CORNERS]
+JOBS = ([("swing", corner, ["swing.txt"], [name for name, _ in SWING_COLUMNS]) for corner in CORNERS]
         + [("noise", corner, ["noise_full.txt", "noise_reduced.txt", "response_full.txt", "response_reduced.txt"],
-            figure_names(NOISE_COLUMNS) + ["depth_db"]) for corner in CORNERS]
-        + [("offset", "tt", [], ["offset_shift_mv", "offset_null_mv", "offset_full_mv"])]
-        + [("resistor_noise", corner, ["resistor_schematic.txt", "resistor_extracted.txt"],
-            [f"{form}_{figure}" for form in ("schematic", "extracted")
-             for figure in ("ohm", "noise_nv", "thermal_nv", "noise_ratio")]) for corner in CORNERS]
+            [name for name, _ in NOISE_COLUMNS] + ["depth_db"]) for corner in CORNERS]
+        + [("offset", "tt", [], OFFSET_FIGURES)]
+        + [("resistor_noise", corner, [f"resistor_{form}.txt" for form in FORMS],
+            [f"{form}_{name}" for form in FORMS for name, _ in RESISTOR_COLUMNS]) for corner in CORNERS]
         + [("load_node", corner, ["load_full.txt", "load_reduced.txt", "load_null.txt"],
-            figure_names(IMPEDANCE_COLUMNS, POLE_COLUMNS) + ["depth_db"]) for corner in CORNERS])
+            [name for name, _ in IMPEDANCE_COLUMNS + POLE_COLUMNS] + ["depth_db"]) for corner in CORNERS])
 SEARCHED_BENCHES = ("noise", "load_node")
 
 
@@ -75,14 +73,11 @@ def plot_frequency_response(results, path):
     for corner, folder in responses:
         for state, style in (("full", "-"), ("reduced", "--")):
             columns = read_table(folder / f"response_{state}.txt", ("frequency", "response"))
-            gain = [20 * math.log10(value) for value in columns["response"]]
+            gain = 20 * np.log10(columns["response"])
             label = f"{corner}, {'full gain' if state == 'full' else '20 dB below'}"
             axes.semilogx(columns["frequency"], gain, style, color=colour(corner),
                           linewidth=2.2 if corner == "tt" else 0.9, label=label)
-    axes.set_xlim(1e6, 10e9)
-    axes.set_ylim(-40, 15)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain, EMF to differential output (dB)")
+    axes.set(xlim=(1e6, 10e9), ylim=(-40, 15), xlabel="frequency (Hz)", ylabel="gain, EMF to differential output (dB)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower left")
     axes.set_title(f"COEVA frequency response at five corners, {SHORT_NETLIST}", fontsize=10)
@@ -103,16 +98,13 @@ def plot_compression(results, path):
     for corner in ["tt"] if worst == "tt" else ["tt", worst]:
         found = read_levels(results[("swing", corner)]["folder"] / "swing.txt", SPOT_MHZ * 1e6)
         small, point, swing = swing_point(found)
-        inputs, outputs = zip(*output_levels(found))
-        inputs_mv = [1e3 * value for value in inputs]
-        outputs_mv = [1e3 * value for value in outputs]
-        linear = [value * 10 ** (small / 20) for value in inputs_mv]
+        inputs_mv, outputs_mv = (1e3 * np.array(levels) for levels in zip(*output_levels(found)))
+        linear = inputs_mv * 10 ** (small / 20)
         axes.plot(inputs_mv, outputs_mv, "o-", color=colour(corner), markersize=3, label=f"{corner}, simulated")
         axes.plot(inputs_mv, linear, ":", color=colour(corner), linewidth=0.9, label=f"{corner}, small-signal gain")
         axes.plot([1e3 * point], [1e3 * swing], "D", color=colour(corner), markersize=7,
                   label=f"{corner}, 1 dB point: {1e3 * point:.0f} mV in, {1e3 * swing:.0f} mV out")
-    axes.set_xlabel("input EMF amplitude, peak differential (mV)")
-    axes.set_ylabel("output amplitude, peak differential (mV)")
+    axes.set(xlabel="input EMF amplitude, peak differential (mV)", ylabel="output amplitude, peak differential (mV)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
     axes.set_title(f"COEVA compression at 100 MHz, full gain, {SHORT_NETLIST}", fontsize=10)
@@ -122,13 +114,12 @@ def plot_compression(results, path):
 def plot_offset(results, path):
     if ("offset", "tt") not in results:
         raise RecordError("the offset run at tt failed")
-    shifts = [sample["figures"]["offset_shift_mv"] for sample in results[("offset", "tt")]["samples"]]
+    shifts = [sample["figures"]["offset_shift_mv"] for sample in results[("offset", "tt")]["runs"]]
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     axes.hist(shifts, bins=[0.5 * step for step in range(0, 2 * OFFSET_LIMIT_MV + 5)], color="tab:blue",
               edgecolor="white", label=f"{len(shifts)} mismatch samples at tt")
     axes.axvline(OFFSET_LIMIT_MV, color="tab:red", linewidth=1.5, label=f"limit {OFFSET_LIMIT_MV} mV")
-    axes.set_xlabel("output offset change over control 0 to 0.6 V, largest minus smallest (mV)")
-    axes.set_ylabel("samples")
+    axes.set(xlabel="output offset change over control 0 to 0.6 V, largest minus smallest (mV)", ylabel="samples")
     axes.legend(fontsize=8)
     axes.set_title(f"COEVA untrimmed offset change, {SHORT_NETLIST}", fontsize=10)
     save_figure(figure, path)
@@ -144,26 +135,16 @@ def netlist_line(results, bench):
 
 
 def resistor_section(results):
-    lines = ["Resistor noise",
-             "",
+    lines = ["Resistor noise", "",
              "One res_high_po of the load size (W = 2.85 um, L = 5.5 um) in each form that the rows simulate",
              "(sky130_fd_pr__res_high_po in the schematics, sky130_fd_pr__res_high_po_2p85 in the extracted",
              "cells) is fed from a noiseless current source. Its .noise output density at 100 MHz is compared",
-             "with 4kTR at the corner temperature, where R is the real part of its impedance.",
-             ""]
-    done = runs_of(results, "resistor_noise")
-    rows, silent = [], []
-    for corner in CORNERS:
-        for form in ("schematic", "extracted"):
-            if corner not in done:
-                rows.append([corner, form] + ["failed"] * 4)
-                continue
-            figures = done[corner]["figures"]
-            ratio = figures[f"{form}_noise_ratio"]
-            if not NOISE_RATIO_RANGE[0] <= ratio <= NOISE_RATIO_RANGE[1]:
-                silent.append(f"{form} at {corner}")
-            rows.append([corner, form, f"{figures[f'{form}_ohm']:.2f}", f"{figures[f'{form}_noise_nv']:.4f}",
-                         f"{figures[f'{form}_thermal_nv']:.4f}", f"{ratio:.4f}"])
+             "with 4kTR at the corner temperature, where R is the real part of its impedance.", ""]
+    done = {corner: result["figures"] for corner, result in runs_of(results, "resistor_noise").items()}
+    rows = [[corner, form] + ([f"{done[corner][f'{form}_{name}']:.{digits}f}" for name, digits in RESISTOR_COLUMNS]
+                              if corner in done else ["failed"] * 4) for corner in CORNERS for form in FORMS]
+    silent = [f"{form} at {corner}" for corner, figures in done.items() for form in FORMS
+              if not NOISE_RATIO_RANGE[0] <= figures[f"{form}_noise_ratio"] <= NOISE_RATIO_RANGE[1]]
     lines += table(["corner", "form", "R (ohm)", ".noise (nV/sqrt(Hz))", "4kTR (nV/sqrt(Hz))", "ratio"], rows)
     lines.append("")
     if silent:
@@ -176,34 +157,27 @@ def resistor_section(results):
 
 
 def noise_section(results, noise_valid):
-    lines = ["Noise, an estimate from ngspice .noise",
-             "",
+    lines = ["Noise, an estimate from ngspice .noise", "",
              "The density is the VGA's own output noise divided by the gain from the differential source EMF,",
              "with the 200 ohm source (100 ohm per side) held noiseless. The band figure is the RMS density",
              "from 1 to 300 MHz. The noise figure is taken at 100 MHz from a 200 ohm differential source at 290 K.",
              "The control setting 20 dB below full gain is found at 10 MHz, as in the bandwidth bench.",
-             netlist_line(results, "noise"),
-             ""]
+             netlist_line(results, "noise"), ""]
     if not noise_valid:
         return lines + ["The noise figures are not reported, because the resistor check above did not show the",
                         "kit's resistors making their thermal noise.", ""]
     lines += ["Density in nV/sqrt(Hz), noise figure in dB, control in V:", ""]
-    lines += table(["corner", "full 100 MHz", "full band", "full NF", "control -20 dB", "-20 dB 100 MHz",
-                    "-20 dB band", "-20 dB NF"], figure_rows(runs_of(results, "noise"), NOISE_COLUMNS))
-    return lines + [""]
+    return lines + table(["corner", "full 100 MHz", "full band", "full NF", "control -20 dB", "-20 dB 100 MHz",
+                          "-20 dB band", "-20 dB NF"], figure_rows(runs_of(results, "noise"), NOISE_COLUMNS)) + [""]
 
 
 def swing_section(results):
-    lines = ["Output common mode and swing",
-             "",
-             "The common mode is the DC mean of out_p and out_n with the input at rest. The swing is the peak",
+    prose = ["The common mode is the DC mean of out_p and out_n with the input at rest. The swing is the peak",
              "differential output at 100 MHz and full gain where the gain has fallen 1 dB below its value at",
-             "20 mV, with the input stepped from 20 to 600 mV peak differential.",
-             netlist_line(results, "swing"),
-             ""]
-    lines += table(["corner", "CM null (V)", "CM full (V)", "gain (dB)", "input 1 dB (mV)", "swing (mV)"],
-                   figure_rows(runs_of(results, "swing"), SWING_COLUMNS))
-    return lines + [""]
+             "20 mV, with the input stepped from 20 to 600 mV peak differential.", netlist_line(results, "swing"), ""]
+    return section("Output common mode and swing",
+                   ["corner", "CM null (V)", "CM full (V)", "gain (dB)", "input 1 dB (mV)", "swing (mV)"],
+                   figure_rows(runs_of(results, "swing"), SWING_COLUMNS), prose=prose)
 
 
 def offset_section(results):
@@ -211,32 +185,27 @@ def offset_section(results):
     if ("offset", "tt") not in results:
         return lines + ["The offset run at tt failed, as listed under Failures.", ""]
     result = results[("offset", "tt")]
-    shifts = [sample["figures"]["offset_shift_mv"] for sample in result["samples"]]
+    shifts = [sample["figures"]["offset_shift_mv"] for sample in result["runs"]]
     worst = max(range(len(shifts)), key=lambda index: shifts[index])
     lines += [f"The offset bench ran in {len(shifts)} fixed-seed mismatch samples at tt, on the {result['netlist']}.",
               "The change of untrimmed differential output offset over the control sweep from 0 to 0.6 V",
               f"(largest minus smallest, in 25 mV steps) is {min(shifts):.2f} to {max(shifts):.2f} mV. The worst is",
               f"sample {worst + 1}, and {sum(shift > OFFSET_LIMIT_MV for shift in shifts)} samples are over the "
-              f"{OFFSET_LIMIT_MV} mV limit.",
-              ""]
-    rows = [[index, f"{sample['figures']['offset_null_mv']:.3f}", f"{sample['figures']['offset_full_mv']:.3f}",
-             f"{sample['figures']['offset_shift_mv']:.3f}"]
-            for index, sample in enumerate(result["samples"], 1)]
+              f"{OFFSET_LIMIT_MV} mV limit.", ""]
+    rows = [[index] + [f"{sample['figures'][name]:.3f}" for name in OFFSET_FIGURES]
+            for index, sample in enumerate(result["runs"], 1)]
     lines += ["The table gives the offset at the null and at full control, and the change:", ""]
-    lines += table(["sample", "null (mV)", "full (mV)", "change (mV)"], rows)
-    return lines + [""]
+    return lines + table(["sample", "null (mV)", "full (mV)", "change (mV)"], rows) + [""]
 
 
 def load_node_section(results):
-    lines = ["Load-node impedance against gain",
-             "",
+    lines = ["Load-node impedance against gain", "",
              "A differential AC test current of 1 A, into load_p and out of load_n inside the whole VGA, gives",
              "the load-node impedance (v(load_p) - v(load_n) over the current) with the input at rest. It is",
              "read at 1 MHz, and the pole is where it first falls 3 dB below that. The control is 0.6 V (full),",
              "the setting 20 dB below full gain found at 10 MHz as in the bandwidth bench, and 0 V (null).",
              "Each change is from full control, negative where the figure falls.",
-             netlist_line(results, "load_node"),
-             ""]
+             netlist_line(results, "load_node"), ""]
     done = runs_of(results, "load_node")
     lines += ["Impedance at 1 MHz in ohm, control in V, change in %:", ""]
     lines += table(["corner", "control -20 dB", "full", "-20 dB", "null", "-20 dB change", "null change"],
@@ -248,21 +217,19 @@ def load_node_section(results):
 
     # give the span over the corners that ran
     if done:
-        spans = {name: [result["figures"][name] for result in done.values()]
-                 for name in ("z_change_pct", "pole_change_pct")}
-        lines.append(f"From full control to the null the impedance changes by {min(spans['z_change_pct']):.1f} to "
-                     f"{max(spans['z_change_pct']):.1f} % and the pole by {min(spans['pole_change_pct']):+.1f} to "
-                     f"{max(spans['pole_change_pct']):+.1f} %, over {len(done)} of {len(CORNERS)} corners.")
+        impedance, pole = ([result["figures"][name] for result in done.values()]
+                           for name in ("z_change_pct", "pole_change_pct"))
+        lines.append(f"From full control to the null the impedance changes by {min(impedance):.1f} to "
+                     f"{max(impedance):.1f} % and the pole by {min(pole):+.1f} to {max(pole):+.1f} %, over "
+                     f"{len(done)} of {len(CORNERS)} corners.")
     return lines + [""]
 
 
 def main():
-    parser = simulations_parser("Run the datasheet benches and write their records and plots.", SIMULATIONS_AT_ONCE)
-    arguments = parser.parse_args()
-    command = " ".join(["python3 tools/datasheet_figures.py"] + sys.argv[1:])
+    argparse.ArgumentParser(description="Run the datasheet benches and write their records and plots.").parse_args()
     started = time.monotonic()
     date = datetime.date.today().isoformat()
-    results, failures = RUNS.run(BENCHES, JOBS, arguments.simulations)
+    results, failures = RUNS.run(BENCHES, JOBS)
 
     # draw the plots, each made afresh or removed
     plot_lines = []
@@ -279,13 +246,12 @@ def main():
     # write the record
     minutes = (time.monotonic() - started) / 60
     text = ["# COEVA datasheet figures on transistors",
-            f"# Made by `{command}` on {date} in {minutes:.0f} minutes",
+            f"# Made by `python3 tools/datasheet_figures.py` on {date} in {minutes:.0f} minutes",
             "# (`make datasheet-figures` runs the same script with no options),",
             f"# with one `signoff sim` call on build/datasheet/{NAME}.toml for each bench and corner. Every run of",
             "# the whole VGA simulates the bias, control, core and buffer cells as their drawn and extracted",
             "# layouts, copied from build/xschem and build/layout when the run began.",
-            "# These benches are not rows and are not part of CI.",
-            ""]
+            "# These benches are not rows and are not part of CI.", ""]
     if ("snapshot", "changed") in failures:
         text += [f"# NOT VALID: {failures[('snapshot', 'changed')]}, and no figure here is valid.", ""]
     resistor_lines, noise_valid = resistor_section(results)

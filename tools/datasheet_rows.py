@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from measure.common import progress
 from tools.records import RecordError
 
-# where each row's figure comes from, in the datasheet's words
+# where each row's figure comes from, in the datasheet's words, by the first prefix that its name starts with
+DRIVEN = "coeva_coded driven by the gain logic in Icarus, all five cells extracted"
 SOURCES = {
     "model_gain": "model against the whole VGA, all cells extracted",
     "im3_stretch": "model",
@@ -22,17 +23,15 @@ SOURCES = {
     "drive_margin": "control interface alone, extracted",
     "core_bandwidth": "core alone, extracted",
     "buffer_pole": "buffers alone, extracted",
-    "dac_settle_zero": "DAC alone on the bias cell, extracted",
-    "dac_settle_step": "DAC alone on the bias cell, extracted",
-    "logic_icarus_failures": "gain logic RTL, testbench in Icarus",
-    "logic_icarus_checks": "gain logic RTL, testbench in Icarus",
-    "logic_verilator_failures": "gain logic RTL, testbench in Verilator",
-    "logic_verilator_checks": "gain logic RTL, testbench in Verilator",
+    "dac_settle": "DAC alone on the bias cell, extracted",
+    "logic_icarus": "gain logic RTL, testbench in Icarus",
+    "logic_verilator": "gain logic RTL, testbench in Verilator",
+    "logic_": "gain logic routed on sky130hd, flow's slow and fast corners",
+    "code_settle": DRIVEN,
+    "code_readback": DRIVEN,
+    "code_": "coeva_coded, all five cells extracted",
+    "": "whole VGA, all cells extracted",
 }
-ROUTED = "gain logic routed on sky130hd, flow's slow and fast corners"
-WHOLE_VGA = "whole VGA, all cells extracted"
-CODED = "coeva_coded, all five cells extracted"
-DRIVEN = "coeva_coded driven by the gain logic in Icarus, all five cells extracted"
 BLOCKS = ["coeva_bias", "coeva_control", "coeva_core", "coeva_buffer", "coeva_dac"]
 
 
@@ -80,12 +79,8 @@ def summary(figures):
 
 
 def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return " and ".join(parts)
+    bounds = (("at least", "min"), ("at most", "max"))
+    return " and ".join(f"{words} {spec[key]:g}" for words, key in bounds if key in spec)
 
 
 def where_text(spec, figures):
@@ -96,11 +91,7 @@ def where_text(spec, figures):
 
 
 def source(name):
-    if name.startswith("logic_"):
-        return SOURCES.get(name, ROUTED)
-    if name.startswith("code_settle") or name == "code_readback":
-        return DRIVEN
-    return SOURCES.get(name, CODED if name.startswith("code_") else WHOLE_VGA)
+    return next(words for prefix, words in SOURCES.items() if name.startswith(prefix))
 
 
 def table(configurations):

@@ -1,6 +1,5 @@
 """Shared record runs, tables and plots"""
 
-import argparse
 import datetime
 import re
 import shutil
@@ -23,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 from measure.common import MeasureError, progress, read_columns
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+SIMULATIONS_AT_ONCE = 3
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -38,13 +38,6 @@ def shown(path):
 def made_by(command, script, started):
     seconds = time.monotonic() - started
     return f"Made by `{command}` ({script}) on {datetime.date.today().isoformat()}, in {seconds:.0f} s."
-
-
-def simulations_parser(description, most):
-    parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--simulations", type=int, default=most, choices=range(1, most + 1), metavar="N",
-                        help=f"signoff sim calls at once, each one ngspice (1 to {most}, default {most})")
-    return parser
 
 
 def bench_entry(name, deck, post=None):
@@ -113,17 +106,14 @@ def read_figures(path, names):
 def table(header, rows, left=False):
     """Text table with every column right-aligned, or the first left-aligned where asked."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = []
-    for line in [header, *rows]:
-        cells = [str(cell).rjust(width) for cell, width in zip(line, widths)]
-        if left:
-            cells[0] = str(line[0]).ljust(widths[0])
-        lines.append("  " + "  ".join(cells))
-    return lines
+    aligns = [str.ljust if left and index == 0 else str.rjust for index in range(len(widths))]
+    return ["  " + "  ".join(align(str(cell), width) for cell, width, align in zip(line, widths, aligns))
+            for line in [header, *rows]]
 
 
-def section(title, header, rows, left=False):
-    return [title, "", *table(header, rows, left), ""]
+def section(title, header, rows, left=False, prose=()):
+    """A titled table, with any lines of prose between the title and the table."""
+    return [title, "", *prose, *table(header, rows, left), ""]
 
 
 def corner_rows(done, make_row, width):
@@ -184,7 +174,8 @@ def layout_records(path):
 class Runs:
     """Benches that are not rows, run per corner on a configuration written into build/."""
 
-    def __init__(self, name, folder, tag, netlist=None, samples=None, check=None, cells=None, drawn=None):
+    def __init__(self, name, folder, tag, netlist=None, samples=None, check=None, cells=None, drawn=None, at=None,
+                 schematic=False):
         library = tomllib.loads((ROOT / "signoff" / "coeva.toml").read_text())
         undrawn = {entry["name"] for entry in library.get("cell", []) if entry.get("layout") == ""}
         self.name = name
@@ -192,10 +183,17 @@ class Runs:
         self.config = self.folder / f"{name}.toml"
         self.tag = tag
         self.cells = list(cells or library["library"]["cells"])
-        self.drawn = list(drawn or [cell for cell in self.cells if cell not in undrawn])
+        self.drawn = [] if schematic else list(drawn or [cell for cell in self.cells if cell not in undrawn])
         self.netlist = netlist
-        self.samples = dict(samples or {})
         self.check = check
+        self.schematic = schematic
+        self.at = dict(at or {})
+
+        # name each sample's or swept value's run as signoff names its folder
+        self.parts = {bench: [f"sample_{sample}" for sample in range(1, count + 1)]
+                      for bench, count in (samples or {}).items()}
+        self.parts.update({bench: [f"{name}_{float(value)}" for value in values]
+                           for bench, (name, values) in self.at.items()})
 
     def say(self, message):
         progress(f"{self.tag}: {message}")
@@ -236,9 +234,16 @@ class Runs:
     def out_folder(self, bench, corner):
         return ROOT / "build" / "signoff" / f"{self.name}.sim.{bench}.{corner}"
 
-    def run_folder(self, bench, corner, sample=None):
-        where = corner if sample is None else f"{corner}_sample_{sample}"
-        return self.out_folder(bench, corner) / "spec" / bench / where
+    def run_folder(self, bench, corner, part=None):
+        return self.out_folder(bench, corner) / "spec" / bench / (corner if part is None else f"{corner}_{part}")
+
+    def command(self, bench, corner):
+        command = ["signoff", "sim", shown(self.config), bench, "--corner", corner, "-j", "1",
+                   "--out", shown(self.out_folder(bench, corner))] + ["--schematic"] * self.schematic
+        if bench in self.at:
+            name, values = self.at[bench]
+            command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+        return command
 
     def netlist_of(self, folder):
         cells = folder / "cells.spice"
@@ -272,20 +277,18 @@ class Runs:
 
     def simulate(self, job):
         bench, corner, files, names = job
-        out = self.out_folder(bench, corner)
-        command = ["signoff", "sim", shown(self.config), bench, "--corner", corner, "-j", "1", "--out", shown(out)]
+        command = self.command(bench, corner)
         self.say(" ".join(command))
         started = time.monotonic()
 
         # clear the last run, so that a run that writes nothing can't be read as this one
-        shutil.rmtree(out, ignore_errors=True)
+        shutil.rmtree(self.out_folder(bench, corner), ignore_errors=True)
         run_logged(command, self.folder / "logs" / f"{bench}.{corner}.log")
 
-        # check what the run wrote, in each sample where the bench has them
-        if bench in self.samples:
-            samples = [self.checked_run(self.run_folder(bench, corner, sample), files, names)
-                       for sample in range(1, self.samples[bench] + 1)]
-            result = {"samples": samples, "netlist": samples[0]["netlist"]}
+        # check what the run wrote, in each sample or swept value where the bench has them
+        if bench in self.parts:
+            runs = [self.checked_run(self.run_folder(bench, corner, part), files, names) for part in self.parts[bench]]
+            result = {"runs": runs, "netlist": runs[0]["netlist"]}
         else:
             result = self.checked_run(self.run_folder(bench, corner), files, names)
         if self.check:
@@ -293,7 +296,7 @@ class Runs:
         self.say(f"{bench} {corner} done in {time.monotonic() - started:.0f} s")
         return result
 
-    def run(self, benches, jobs, simulations):
+    def run(self, benches, jobs, simulations=SIMULATIONS_AT_ONCE):
         """Run every job on a snapshot of the cells, because a fault run elsewhere in the tree rebuilds them in place."""
         for kind in ("xschem", "layout"):
             shutil.rmtree(self.folder / kind, ignore_errors=True)
