@@ -192,7 +192,7 @@ No device inside ``coeva_coded`` sits on dvdd or dvss. They are the supply of th
 
 Hold exactly one select high. Select_0 puts both control pins on the centre of a res_high_po string, which is the null, and select_k puts control_p on tap +k and control_n on tap -k through transmission gates, each driven by an inverter of the DAC's own. When you change the code, take the old select low and then the new one high after a gap (10 ns was simulated), so that two taps are never joined. During the gap the pins hold their charge. The gain logic makes the one-hot selects and this gap for you.
 
-The string runs on two copies of the bias cell's tracking current (31 to 44 uA over the corners), through res_high_po of the tracking resistor's width, so every tap follows the knee of the gain law across the corners. Its centre stands on a replica of the control input stack with a margin, which keeps the control tail at least 103 mV from triode (``make operating-point``). The DAC draws 96 uA at tt. Its taps were fitted by ``make dac-taps`` to the mean of the five corners' gain laws (``doc/dac_taps.txt``), with code 33 at 0.5 V differential at tt.
+The string runs on two copies of the bias cell's tracking current (31 to 44 uA over the corners), through res_high_po of the tracking resistor's width, so every tap follows the knee of the gain law across the corners. Its centre stands on a replica of the control input stack with a margin, which keeps the control tail at least 102 mV from triode (``make operating-point`` on 2026-12-25). The DAC draws 96 uA at tt. Its taps were fitted by ``make dac-taps`` to the mean of the five corners' gain laws (``doc/dac_taps.txt``), with code 33 at 0.5 V differential at tt.
 
 .. list-table::
    :header-rows: 1

@@ -233,7 +233,7 @@ The first switches were nfet_01v8 and pfet_01v8 transmission gates at L = 0.15 u
 Control tail at the edge of triode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the centre tap on the replica of the control input stack alone (an lvt diode of 60/1 over four units of the control degeneration), the centre came out at 0.77 V and the control tail 1 mV inside triode at tt (scratch run). The replica puts the pins exactly where the tail just saturates, so it needs the margin that the architecture names. A 9.8 kohm res_high_po (RM, 2.85/85) under the replica now puts the centre at 0.91 to 0.98 V, and the tail keeps at least 103 mV from triode at code 0 and 121 mV at the top code, both at ff_hot (``make operating-point``). A margin resistor of 95 um gave 120 mV but left the string's top current source only 170 mV from triode at ss_hot, so 85 um was taken.
+With the centre tap on the replica of the control input stack alone (an lvt diode of 60/1 over four units of the control degeneration), the centre came out at 0.77 V and the control tail 1 mV inside triode at tt (scratch run). The replica puts the pins exactly where the tail just saturates, so it needs the margin that the architecture names. A 9.8 kohm res_high_po (RM, 2.85/85) under the replica now puts the centre at 0.91 to 0.98 V, and the tail keeps at least 102 mV from triode at code 0 and 120 mV at the top code, both at ff_hot (``make operating-point`` on 2026-12-25, run through signoff). A margin resistor of 95 um gave 120 mV but left the string's top current source only 170 mV from triode at ss_hot, so 85 um was taken.
 
 Taps sized on the schematic bias current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -88,7 +88,7 @@ The figures quoted as covered come from ``signoff run signoff/coeva.toml`` with 
      - A DAC common mode made as a current through res_high_po, or as vdd/2, puts the control tail in triode at a 1.71 V corner.
      - serious
      - The centre tap stands on a replica of the control input stack (an lvt device of 60/1 at the control pair's density over four units of its degeneration) with a 9.8 kohm margin resistor.
-     - the operating-point record (``make operating-point``, 2026-12-24: the control tail at least 103 mV from triode with the DAC at code 0 and at code 33 at ss_cold, tt, ss_hot and ff_hot), and every code row at the five corners
+     - the operating-point record (``make operating-point``, 2026-12-25: the control tail at least 102 mV from triode with the DAC at code 0 and at code 33 at ss_cold, tt, ss_hot and ff_hot), and every code row at the five corners
    * - R16
      - Code 1 sits about 32 dB below full gain, and the worst of the 30 samples put the null 41.6 dB below full at tt, so a feedthrough of opposite sign would stretch the steps from code 1 to 2 and 2 to 3 to about 1.6 and 1.5 dB.
      - serious

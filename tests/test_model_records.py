@@ -208,7 +208,11 @@ def test_records_name_the_source_of_every_curve():
               "im3": dict(zip(model_records.TONE_LEVELS_MV, [-85.5, -73.4, -57.4, -45.0, -37.3, -31.2])),
               "transistor_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84.0, -72.3, -56.2, -43.6, -36.0, -30.1])),
               "load_im3": dict(zip(model_records.TONE_LEVELS_MV, [-84.6, -72.9, -56.8, -44.2, -36.6, -30.7])),
-              "tone_gain": {level: (6.31, 6.33) for level in model_records.TONE_LEVELS_MV}}
+              "tone_gain": {level: (6.31, 6.33) for level in model_records.TONE_LEVELS_MV},
+              "below": {50: {"transistors": -60.08, "load": -60.21, "model": -56.83, "gains": (-3.87, -3.94)},
+                        150: {"transistors": -43.63, "load": -43.9, "model": -42.9, "gains": (-3.75, -3.8)}},
+              "code_controls": np.linspace(0, 0.5, 34), "code_transistor_gains": np.linspace(-27.5, 5.5, 34),
+              "code_model_gains": np.linspace(-27.5, 5.5, 34) + np.linspace(0.1, -0.07, 34)}
     figures = {model_records.GAIN_FIGURE: None, model_records.IM3_FIGURE: None}
     text = model_records.records_text([record], [], figures, "Made by a test.")
     lines = text.splitlines()
@@ -220,6 +224,12 @@ def test_records_name_the_source_of_every_curve():
     assert any(line.split()[:2] == ["50", "-56.20"] for line in lines)
     assert any(line.split() == ["tt", "-56.20", "-56.80", "-57.40", "-1.20", "missed"] for line in lines)
     assert "made without ss_cold, ss_hot, ff_hot, ff_cold" in text
+    assert any(line.split()[:8] == ["tt", "50", "0.0972", "-60.08", "-60.21", "-56.83", "+3.25", "-3.87"]
+               and line.split()[-1] == "missed" for line in lines)
+    assert any(line.split()[:7] == ["tt", "150", "0.0972", "-43.63", "-43.90", "-42.90", "+0.73"] for line in lines)
+    assert any(line.split()[:7] == ["tt", "+0.0948", "1", "+0.0948", "+0.0330", "-0.0700", "within"]
+               for line in lines)
+    assert any(line.split()[:4] == ["13", "196.970", "mV", "-14.500"] for line in lines)
 
 
 def test_figure_is_small_and_640_px_wide(tmp_path):

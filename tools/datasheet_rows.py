@@ -18,6 +18,7 @@ from tools.records import RecordError
 DRIVEN = "coeva_coded driven by the gain logic in Icarus, all five cells extracted"
 SOURCES = {
     "model_gain": "model against the whole VGA, all cells extracted",
+    "model_code_gain": "model at the DAC's block-run outputs against coeva_coded, all five cells extracted",
     "im3_stretch": "model",
     "bias_ratio": "bias alone, extracted",
     "drive_margin": "control interface alone, extracted",

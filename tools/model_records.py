@@ -29,6 +29,7 @@ COMMAND = "make model-records"
 
 CONTROL_POINTS = 61
 TONE_LEVELS_MV = [10, 20, 50, 100, 150, 200]
+BELOW_LEVELS_MV = [50, 150]
 GAIN_BAND_DB = 0.5
 IM3_LINE_DBC = -40
 IM3_MARK_MV = 50
@@ -38,7 +39,7 @@ GAIN_FLOOR_DB = -40
 CONTROL_TOLERANCE = 1e-6
 
 TRANSISTORS = ("the whole VGA on transistors, with the bias, control, core and buffer cells "
-               "as their drawn and extracted layouts")
+               "as their drawn and extracted layouts, and for the codes coeva_coded with the drawn DAC as well")
 MODEL = "the behavioural model (model/coeva.va) with the parameters fitted at the same corner"
 
 
@@ -105,9 +106,9 @@ def tone_figures(times, values, tone_mv):
     return fit.two_tone_im3(times[kept], values[kept], bench.LOW_TONE, bench.HIGH_TONE), float(gain)
 
 
-def transistor_im3(folder, includes, tone_mv):
+def transistor_im3(folder, includes, tone_mv, tone_control=fit.FULL_CONTROL):
     """Two tones through the whole VGA on transistors, at the output and at the load nodes."""
-    bench.run_deck("two_tone", folder, includes, {"tone": tone_mv / 1000})
+    bench.run_deck("two_tone", folder, includes, {"tone": tone_mv / 1000, "tone_control": tone_control})
     tones = bench.columns(folder, "two_tone.txt", ["time", "output", "load"])
     output = tone_figures(tones["time"], tones["output"], tone_mv)
     load, _ = tone_figures(tones["time"], tones["load"], tone_mv)
@@ -119,6 +120,19 @@ def compared_tones(transistors, model, tone_mv):
     if abs(model[1] - transistors[1]) > TONE_GAIN_BAND_DB:
         raise RecordError(f"two tones of {tone_mv} mV: the model passes each tone at {model[1]:.2f} dB and the "
                           f"transistors at {transistors[1]:.2f} dB, so their IM3 cannot be compared")
+
+
+def tone_pair(folder, settings, parameters, control_point, tone_mv, tone_control):
+    """Two tones through the model and the whole VGA on transistors, at the output and the load nodes."""
+    progress(f"records: {settings['SIGNOFF_CORNER']}: two-tone IM3 at {tone_mv} mV per tone, "
+             f"{tone_control:.4f} V of control")
+    bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, tone_mv / 1000, tone_control)
+    tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
+    model = tone_figures(tones["time"], tones["output"], tone_mv)
+    includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], bench.TOP_LEVEL]
+    transistors, load = transistor_im3(folder, includes, tone_mv, tone_control)
+    compared_tones(transistors, model, tone_mv)
+    return {"model": model[0], "transistors": transistors[0], "load": load, "gains": (transistors[1], model[1])}
 
 
 def rerun_corner(corner, run_folder=RUN):
@@ -155,25 +169,30 @@ def rerun_corner(corner, run_folder=RUN):
     controls = check_grid(vga_curve["controls"])
     difference = gain_difference(controls, vga_curve["gains"], model_curve["controls"], model_curve["gains"])
 
-    # run two tones at full control at each level, on the model and on the transistors
-    im3, transistor, load, tone_gain = {}, {}, {}, {}
-    for level in TONE_LEVELS_MV:
-        progress(f"records: {corner}: model two-tone IM3 at {level} mV per tone")
-        bench.run_model(folder, settings, parameters, control_point, CONTROL_POINTS, level / 1000)
-        tones = bench.columns(folder, "model_tones.txt", ["time", "output"])
-        model_tones = tone_figures(tones["time"], tones["output"], level)
-        progress(f"records: {corner}: transistor two-tone IM3 at {level} mV per tone")
-        transistor_tones, load[level] = transistor_im3(folder, [header, cells, bench.TOP_LEVEL], level)
-        compared_tones(transistor_tones, model_tones, level)
-        im3[level], transistor[level] = model_tones[0], transistor_tones[0]
-        tone_gain[level] = (transistor_tones[1], model_tones[1])
+    # run two tones at full control at each level, and below full at two levels
+    full = {level: tone_pair(folder, settings, parameters, control_point, level, fit.FULL_CONTROL)
+            for level in TONE_LEVELS_MV}
+    below = {level: tone_pair(folder, settings, parameters, control_point, level, control_point)
+             for level in BELOW_LEVELS_MV}
+
+    # run the coded VGA at every code, against the model bench's run of the model at each code's DAC output
+    progress(f"records: {corner}: coded VGA at every code")
+    codes = list(range(bench.CODE_COUNT))
+    coded = bench.run_code_transistors(folder, [header, cells], codes)
+    model_codes = read_table(folder / "model_code_gain.txt", ["code", "control", "gain"])
+    code_gains = bench.code_table(model_codes["code"], model_codes["gain"], "model_code_gain.txt")
 
     return {"corner": corner, "parameters": parameters, "control_point": control_point,
             "transistor_gain": transistor_gain, "model_gain": model_gain,
             "phase_difference": float(bench.wrapped_degrees(model_phase - transistor_phase)),
             "controls": controls, "transistor_gains": vga_curve["gains"], "model_gains": model_curve["gains"],
-            "difference": difference, "largest": largest_difference(controls, difference), "im3": im3,
-            "transistor_im3": transistor, "load_im3": load, "tone_gain": tone_gain}
+            "difference": difference, "largest": largest_difference(controls, difference),
+            "im3": {level: run["model"] for level, run in full.items()},
+            "transistor_im3": {level: run["transistors"] for level, run in full.items()},
+            "load_im3": {level: run["load"] for level, run in full.items()},
+            "tone_gain": {level: run["gains"] for level, run in full.items()}, "below": below,
+            "code_controls": model_codes["control"], "code_transistor_gains": np.array([coded[code] for code in codes]),
+            "code_model_gains": code_gains}
 
 
 def rerun_safely(corner):
@@ -277,7 +296,15 @@ def records_text(records, failures, figures, made):
             "200 ns of each, on its 10 ps grid, gives the IM3 (the larger product at 85 or 115 MHz over the weaker "
             "tone). The transistor runs also give the IM3 at the load nodes, ahead of the followers. At most "
             f"{SIMULATIONS_AT_ONCE} simulations ran at once. A level at which the model and the transistors pass "
-            f"the tones with gains more than {TONE_GAIN_BAND_DB} dB apart fails its corner.", "",
+            f"the tones with gains more than {TONE_GAIN_BAND_DB} dB apart fails its corner. The same two decks "
+            f"were run at {' and '.join(str(level) for level in BELOW_LEVELS_MV)} mV per tone with the control at "
+            f"the control point {bench.BELOW_FULL_DB} dB below full gain.", "",
+            "For the gain-code mode, the model bench ran the DAC's block deck (benches/dac.sp) and the model at "
+            "each code's differential DAC output (benches/model_code_behaviour.sp). benches/model_code.sp, the code "
+            "bench's circuit, then ran coeva_coded on transistors at every code in the same run folder. Code 0 is "
+            "the null and is listed in the table of codes, but left out of the largest difference. The "
+            f"model_code_gain row allows at most {GAIN_BAND_DB} dB at codes "
+            f"{', '.join(str(code) for code in bench.HELD_CODES)}.", "",
             f"Transistor figures come from {TRANSISTORS}. Model figures come from {MODEL}. "
             f"The model_gain row allows at most {GAIN_BAND_DB} dB of gain error at the control point, and the "
             f"im3_stretch row at most {IM3_LINE_DBC} dBc with {IM3_MARK_MV} mV per tone.", "",
@@ -331,6 +358,45 @@ def records_text(records, failures, figures, made):
     text += section("Gain of the weaker tone in the two-tone runs, transistors / model, in dB", header,
                     level_rows(lambda record, level: " / ".join(f"{gain:.2f}" for gain in record["tone_gain"][level])),
                     left=True)
+
+    # IM3 below full gain, model against transistors
+    rows = []
+    for corner, level in [(corner, level) for corner in CORNERS for level in BELOW_LEVELS_MV]:
+        if corner not in done:
+            rows.append([corner, f"{level}"] + ["failed"] * 7)
+            continue
+        run = done[corner]["below"][level]
+        gap = run["model"] - run["transistors"]
+        aim = ("within" if abs(gap) <= IM3_BAND_DB else "missed") if level == IM3_MARK_MV else "-"
+        rows.append([corner, f"{level}", f"{done[corner]['control_point']:.4f}", f"{run['transistors']:.2f}",
+                     f"{run['load']:.2f}", f"{run['model']:.2f}", f"{gap:+.2f}",
+                     " / ".join(f"{gain:.2f}" for gain in run["gains"]), aim])
+    header = ["corner", "tone level (mV)", "control (V)", "transistors (dBc)", "transistors, load nodes (dBc)",
+              "model (dBc)", "model - transistors (dB)", "weaker tone, transistors / model (dB)", "aim"]
+    text += section(f"IM3 at the control point {bench.BELOW_FULL_DB} dB below full gain, model against transistors "
+                    f"(aim: within {IM3_BAND_DB} dB at {IM3_MARK_MV} mV per tone)", header, rows, left=True)
+
+    # model against the coded VGA at every code
+    def code_row(record):
+        difference = record["code_model_gains"][1:] - record["code_transistor_gains"][1:]
+        worst = int(np.argmax(np.abs(difference)))
+        return [f"{difference[worst]:+.4f}", f"{worst + 1}",
+                *[f"{difference[code - 1]:+.4f}" for code in bench.HELD_CODES],
+                "within" if abs(difference[worst]) <= GAIN_BAND_DB else "missed"]
+
+    header = ["corner", "largest (dB)", "at code", *[f"code {code} (dB)" for code in bench.HELD_CODES],
+              f"aim (within {GAIN_BAND_DB} dB)"]
+    text += section("Model minus transistor gain in the gain-code mode, codes 1 to the top", header,
+                    corner_rows(done, code_row, 6), left=True)
+    def code_cell(record, code):
+        transistors = record["code_transistor_gains"][code]
+        return (f"{1e3 * record['code_controls'][code]:.3f} mV {transistors:.3f} "
+                f"{record['code_model_gains'][code] - transistors:+.4f}")
+
+    rows = [[f"{code}"] + [code_cell(done[corner], code) if corner in done else "failed" for corner in CORNERS]
+            for code in range(bench.CODE_COUNT)]
+    text += section("DAC control, transistor gain and model minus transistors at each code, in dB",
+                    ["code", *CORNERS], rows, left=True)
 
     # figures and failures
     text += ["Figures", ""]
