@@ -29,7 +29,8 @@ ndut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva_fitted
 + tail_gm={tail_gm} i_specific_gm={i_specific_gm} v_slope_gm={v_slope_gm} r_degeneration={r_degeneration}
 + tail_control={tail_control} i_specific_control={i_specific_control} v_slope_control={v_slope_control}
 + r_control_degeneration={r_control_degeneration} r_drive={r_drive}
-+ v_quad={v_quad} v_cubic={v_cubic} steering_top={steering_top} r_load={r_load} c_load={c_load}
++ v_quad={v_quad} v_cubic={v_cubic} steering_top={steering_top} quad_exponent={quad_exponent}
++ quad_curvature={quad_curvature} tau_common={tau_common} r_load={r_load} c_load={c_load}
 + gain_follower={gain_follower} v_follower={v_follower} r_follower={r_follower} c_follower={c_follower}
 + v_output={v_output} i_follower={i_follower} v_knee={v_knee} r_iref={r_iref} i_quiescent={i_quiescent}
 
@@ -40,6 +41,7 @@ ndut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva_fitted
 * sweep settings for the control section
 .csparam control_points = {control_points}
 .csparam control_point = {control_point}
+.csparam tone_control = {tone_control}
 
 .control
 set num_threads=1
@@ -80,9 +82,9 @@ let phase_point = cph(v(out_p) - v(out_n))
 print gain_point phase_point
 destroy
 
-* two tones at full control, two periods of 5 MHz, the last one kept
-alter vctlp dc = 1.2
-alter vctln dc = 0.6
+* two tones at their own control, two periods of 5 MHz, the last one kept
+alter vctlp dc = 0.9 + tone_control / 2
+alter vctln dc = 0.9 - tone_control / 2
 tran 10p 400n 0 10p
 linearize v(out_p) v(out_n)
 let output = v(out_p) - v(out_n)

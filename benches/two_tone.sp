@@ -1,4 +1,4 @@
-* COEVA two-tone intermodulation at full control, on transistors
+* COEVA two-tone intermodulation on transistors
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -14,9 +14,9 @@ vemfn2 mid_n 0 dc 0 sin(0 {-tone / 2} 105e6)
 rsp emf_p in_p 100
 rsn emf_n in_n 100
 
-* control at full gain, 0.9 V common mode
-vctlp ctl_p 0 dc 1.2
-vctln ctl_n 0 dc 0.6
+* control of the tones, 0.9 V common mode
+vctlp ctl_p 0 dc {0.9 + tone_control / 2}
+vctln ctl_n 0 dc {0.9 - tone_control / 2}
 rcp ctl_p control_p 100
 rcn ctl_n control_n 100
 

@@ -22,6 +22,9 @@ TONE = 0.05
 BELOW_FULL_DB = 10
 CONTROL_POINTS = 25
 DRIVE_POINTS = 81
+UNBALANCE_INPUT = 0.2
+COMMON_DRIVE = 0.3
+COMMON_FREQUENCY = 100e6
 
 PRINTED = re.compile(r"^(?:\w+\.)?(\w+) = (\S+)$")
 # An OSDI model card with a parameter that the compiled model lacks only warns, so a
@@ -122,9 +125,9 @@ def fit_blocks(folder, includes, vdd):
     if not drive_full > 0:
         raise BenchError(f"model_control: drive at full control is {drive_full:.3g} V")
 
-    # core at the drive of full control, and at twice it, where the quad passes the whole gm current
-    core_settings = {"drive_top": 2 * drive_full, "drive_full": drive_full, "drive_cm": drive_cm,
-                     "drive_source": control_fit["r_drive"], "drive_points": DRIVE_POINTS}
+    # core at twice the drive of full control, where the quad passes the whole gm current
+    core_settings = {"drive_top": 2 * drive_full, "drive_cm": drive_cm, "drive_source": control_fit["r_drive"],
+                     "drive_points": DRIVE_POINTS, "unbalance_input": UNBALANCE_INPUT, "tone": TONE}
     printed = run_deck("model_core", folder, includes, core_settings)
     tail_gm = scalar(printed, "i_core", "model_core") / 2
     load_cm = scalar(printed, "load_cm", "model_core")
@@ -134,12 +137,9 @@ def fit_blocks(folder, includes, vdd):
     if not at_full > 0:
         raise BenchError(f"model_core: no small-signal gain at the full-scale drive of {drive_full:.3g} V")
 
-    # gm pair from the transfer at full control, scaled up to the gain at twice the drive
-    # Its fitted law then carries the quad's own compression at full gain, where the
-    # two-tone records are made.
-    transfer = columns(folder, "core_dc_full.txt", ["v-sweep", "load"])
-    scale = steering["gains"][-1] / at_full
-    gm_fit = fit.fit_gm_pair(transfer["v-sweep"], transfer["load"] * scale / r_load, tail_gm)
+    # gm pair from the transfer at twice the drive, which the quad does not compress
+    transfer = columns(folder, "core_dc.txt", ["v-sweep", "load"])
+    gm_fit = fit.fit_gm_pair(transfer["v-sweep"], transfer["load"] / r_load, tail_gm)
     gm_law = {name: gm_fit[name] for name in ("i_specific_gm", "v_slope_gm", "r_degeneration")}
     parameters.update({"tail_gm": tail_gm, **gm_law, "r_load": r_load})
 
@@ -150,6 +150,34 @@ def fit_blocks(folder, includes, vdd):
     if steering_fit["at_bound"]:
         progress(f"model: note: the quad's characteristic voltage stopped at its {fit.V_QUAD_BOUND:g} V bound, "
                  "so its steering is a straight line in drive up to full scale")
+
+    # quad's dependence on its tail current, from the steering with the gm pair unbalanced
+    unbalanced = columns(folder, "core_unbalanced.txt", ["unbalanced_drives", "unbalanced"])
+    drives = unbalanced["unbalanced_drives"]
+    if np.max(np.abs(drives - steering["drives"][::2])) > 1e-9 * drives[-1]:
+        raise BenchError("model_core: the unbalanced sweep is not at every other drive of the balanced one")
+    share = float(fit.pair_steering(np.array([UNBALANCE_INPUT]), tail_gm, *gm_law.values())[0])
+    tail_fit = fit.fit_tail_dependence(drives, steering["gains"][::2], unbalanced["unbalanced"], share,
+                                       steering_fit, drive_full)
+    parameters.update({name: tail_fit[name] for name in ("quad_exponent", "quad_curvature")})
+
+    # quad tails' common-mode part, from the response at 100 MHz with the gm pair unbalanced
+    response = {name: complex(scalar(printed, f"{name}_real", "model_core"),
+                              scalar(printed, f"{name}_imag", "model_core"))
+                for name in ("unbalanced_low", "unbalanced_high", "balanced_low", "balanced_high")}
+    ratio = ((response["unbalanced_high"] / response["unbalanced_low"])
+             / (response["balanced_high"] / response["balanced_low"]))
+    common_fit = fit.fit_common_time(COMMON_DRIVE * drive_full, share, COMMON_FREQUENCY, ratio, steering_fit, tail_fit)
+
+    # and its size from the core's two tones at the same drive
+    tones = columns(folder, "core_tones.txt", ["time", "load"])
+    kept = tones["time"] > tones["time"][-1] - 1 / TONE_GRID + 1e-13
+    quad_law = [steering_fit[name] for name in ("v_quad", "v_cubic", "steering_top")]
+    quad_law += [tail_fit[name] for name in ("quad_exponent", "quad_curvature")]
+    tones_fit = fit.fit_common_tones(tones["time"][kept], tones["load"][kept], TONE, LOW_TONE, HIGH_TONE,
+                                     COMMON_DRIVE * drive_full, tail_gm, list(gm_law.values()), quad_law,
+                                     common_fit["tau_common"])
+    parameters["tau_common"] = tones_fit["tau_common"]
 
     # load pole from the core's response at twice the full-scale drive
     frequency, response = complex_column(folder, "core_ac.txt")
@@ -175,7 +203,10 @@ def fit_blocks(folder, includes, vdd):
 
     fits = {"control_rms_mv": control_fit["rms"] * 1e3, "control_worst_pct": control_fit["worst_share"] * 100,
             "gm_rms_pct": gm_fit["rms"] * 100, "steering_rms_db": steering_fit["rms_db"],
-            "steering_worst_db": steering_fit["worst_db"], "sink_worst_mv": sink_fit["worst_mv"]}
+            "steering_worst_db": steering_fit["worst_db"], "quad_tail_rms": tail_fit["rms"],
+            "common_real_pct": common_fit["residual_real"] * 100, "common_first_ps": common_fit["tau_common"] * 1e12,
+            "core_im3_dbc": tones_fit["core_im3"], "core_static_im3_dbc": tones_fit["static_im3"],
+            "sink_worst_mv": sink_fit["worst_mv"]}
     return parameters, fits
 
 
@@ -186,6 +217,8 @@ PRINTED_UNITS = {
     "v_slope_control": ("v_slope_control_mv", 1e3), "r_control_degeneration": ("r_control_degeneration_ohm", 1),
     "r_drive": ("r_drive_ohm", 1),
     "v_quad": ("v_quad_mv", 1e3), "v_cubic": ("v_cubic_mv", 1e3), "steering_top": ("steering_top", 1),
+    "quad_exponent": ("quad_exponent", 1), "quad_curvature": ("quad_curvature", 1),
+    "tau_common": ("tau_common_ps", 1e12),
     "r_load": ("r_load_ohm", 1), "c_load": ("c_load_ff", 1e15),
     "gain_follower": ("gain_follower", 1), "v_follower": ("v_follower_mv", 1e3),
     "v_output": ("v_output_mv", 1e3), "r_follower": ("r_follower_ohm", 1), "c_follower": ("c_follower_ff", 1e15),
@@ -200,13 +233,15 @@ def write_parameters(folder, parameters):
     (folder / "model_parameters.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, settings, parameters, control_point, control_points=CONTROL_POINTS, tone=TONE):
-    """Run the behavioural deck with the fitted parameters."""
+def run_model(folder, settings, parameters, control_point, control_points=CONTROL_POINTS, tone=TONE,
+              tone_control=fit.FULL_CONTROL):
+    """Run the behavioural deck with the fitted parameters, its two tones at tone_control."""
     link = folder / "coeva.osdi"
     if link.exists() or link.is_symlink():
         link.unlink()
     shutil.copyfile(OSDI, link)
-    values = dict(parameters, control_point=control_point, control_points=control_points, tone=tone)
+    values = dict(parameters, control_point=control_point, control_points=control_points, tone=tone,
+                  tone_control=tone_control)
     return run_deck("model_behaviour", folder, [settings["SIGNOFF_HEADER"]], values)
 
 

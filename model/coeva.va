@@ -6,7 +6,7 @@
 module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
     inout in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss;
     electrical in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss;
-    electrical share_gm, share_control, load_p, load_n;
+    electrical share_gm, share_control, common, load_p, load_n;
 
     // gm pair, current of each tail, EKV device law and degeneration
     parameter real tail_gm = 600e-6 from (0:inf);
@@ -25,6 +25,9 @@ module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
     parameter real v_quad = 0.25 from (0:inf);
     parameter real v_cubic = 0.25 from (0:inf);
     parameter real steering_top = 1.0 from (0:inf);
+    parameter real quad_exponent = 0;
+    parameter real quad_curvature = 0 from (-1:inf);
+    parameter real tau_common = 0;
     parameter real r_load = 700 from (0:inf);
     parameter real c_load = 100e-15 from [0:inf);
 
@@ -70,13 +73,15 @@ module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
         end
     endfunction
 
-    // quad's small-signal steering at a drive
+    // small-signal steering of one quad pair at a drive, its tail at ratio times tail_gm
     analog function real steering;
-        input drive, v_quad, v_cubic, steering_top;
-        real drive, v_quad, v_cubic, steering_top;
-        real argument;
+        input drive, ratio, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature;
+        real drive, ratio, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature;
+        real limited, argument;
         begin
-            argument = drive / v_quad + pow(drive / v_cubic, 3);
+            limited = max(ratio, 1e-6);
+            argument = (drive / v_quad + pow(drive / v_cubic, 3)) * pow(limited, -quad_exponent)
+                * (1 + quad_curvature * (limited - 1) * (limited - 1));
             steering = steering_top * tanh(min(max(argument, -20), 20));
         end
     endfunction
@@ -102,7 +107,7 @@ module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
         end
     endfunction
 
-    real signal, drive, quad, v_overdrive, early;
+    real share, drive, ratio_p, ratio_n, middle, half, quad, v_overdrive, early;
 
     analog begin
         // solve each pair's share from its input, one siemens per volt of residual
@@ -111,16 +116,33 @@ module coeva(in_p, in_n, control_p, control_n, out_p, out_n, iref, vdd, vss);
         I(share_control) <+ pair_input(V(share_control), tail_control / 2, i_specific_control,
             v_slope_control, r_control_degeneration) - V(control_p, control_n);
 
-        // steered currents, drive and quad
-        signal = 2 * tail_gm * tanh(V(share_gm));
+        // gm pair's share and quad drive
+        share = tanh(V(share_gm));
         drive = r_drive * tail_control * tanh(V(share_control));
-        quad = signal * steering(drive, v_quad, v_cubic, steering_top);
+
+        // The core's capacitances and bias lines move both quad tails with the slope of the
+        // share's square. Below full gain, where a pair's steering depends on its tail, that
+        // adds IM3 with the tones' frequency, so one fitted time constant stands in for them.
+        I(common) <+ V(common) + tau_common * ddt(share * share);
+        ratio_p = 1 + share + V(common);
+        ratio_n = 1 - share + V(common);
+
+        // A pair steers a larger part of a smaller tail, so the output is the small-signal
+        // steering integrated from one tail to the other, by Simpson's rule on five points.
+        middle = (ratio_p + ratio_n) / 2;
+        half = (ratio_p - ratio_n) / 2;
+        quad = tail_gm * (ratio_p - ratio_n) / 12
+            * (steering(drive, ratio_p, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature)
+            + 4 * steering(drive, middle + half / 2, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature)
+            + 2 * steering(drive, middle, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature)
+            + 4 * steering(drive, middle - half / 2, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature)
+            + steering(drive, ratio_n, v_quad, v_cubic, steering_top, quad_exponent, quad_curvature));
 
         // fixed loads with their pole
         I(vdd, load_p) <+ V(vdd, load_p) / r_load + c_load * ddt(V(vdd, load_p));
         I(vdd, load_n) <+ V(vdd, load_n) / r_load + c_load * ddt(V(vdd, load_n));
-        I(load_p, vss) <+ tail_gm - quad / 2;
-        I(load_n, vss) <+ tail_gm + quad / 2;
+        I(load_p, vss) <+ tail_gm * middle - quad / 2;
+        I(load_n, vss) <+ tail_gm * middle + quad / 2;
 
         // Square-law followers above their sinks. Each carries its sink's current plus the
         // output capacitors' current, so its gate-source voltage moves with the output slope.

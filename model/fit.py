@@ -1,7 +1,7 @@
 """Model parameter fits"""
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 MIN_POINTS = 5
 FULL_CONTROL = 0.6
@@ -9,6 +9,10 @@ SHARE_LIMIT = 40.0
 ARGUMENT_LIMIT = 20.0
 SMALL_ARGUMENT = 1e-5
 V_QUAD_BOUND = 10.0
+MIN_TAIL_RATIO = 1e-6
+TAIL_FIT_SPAN = 1.5
+TAIL_FIT_SHARES = (0.05, 0.9)
+COMMON_TIME_LIMIT = 2e-9
 I_SPECIFIC_BOUND = 1.0
 PAIR_STARTS = (0.1, 1.0, None)
 GM_FIT_SHARE = 0.6
@@ -129,9 +133,9 @@ def fit_gm_pair(voltage, current, tail):
 
     current is the difference of the two drain currents and tail the current of each
     tail source. Points past 60% of full steering are left out, because the tails
-    leaving saturation and a quad short of full switching bend the top of the real
-    curve more than any device law does, and a fit that follows them there misses the
-    curvature at balance that sets the small-signal intermodulation.
+    leaving saturation bend the top of the real curve more than any device law does, and
+    a fit that follows them there misses the curvature at balance that sets the
+    small-signal intermodulation.
     """
     voltage, current = checked_curve(voltage, current, "gm pair transfer")
     if not tail > 0:
@@ -206,10 +210,31 @@ def fit_control(control, drive, tail, full_control=FULL_CONTROL):
             "worst_share": float(np.max(np.abs(residual)))}
 
 
-def quad_steering(drive, v_quad, v_cubic, steering_top):
-    """Quad's small-signal steering, tanh of the drive over v_quad plus its cube over v_cubic."""
-    argument = np.asarray(drive, dtype=float) / v_quad + (np.asarray(drive, dtype=float) / v_cubic) ** 3
+def quad_steering(drive, v_quad, v_cubic, steering_top, ratio=1.0, exponent=0.0, curvature=0.0):
+    """Small-signal steering of one quad pair whose tail is ratio times the gm pair's tail.
+
+    At balance (ratio 1) it is tanh of the drive over v_quad plus its cube over v_cubic.
+    The argument scales with ratio ** -exponent * (1 + curvature (ratio - 1) ** 2), so a
+    pair with less current steers more of it at the same drive.
+    """
+    drive = np.asarray(drive, dtype=float)
+    ratio = np.maximum(np.asarray(ratio, dtype=float), MIN_TAIL_RATIO)
+    argument = (drive / v_quad + (drive / v_cubic) ** 3) * ratio ** -exponent * (1 + curvature * (ratio - 1) ** 2)
     return steering_top * np.tanh(np.clip(argument, -ARGUMENT_LIMIT, ARGUMENT_LIMIT))
+
+
+def quad_output(drive, share, v_quad, v_cubic, steering_top, exponent=0.0, curvature=0.0, common=0.0):
+    """Quad's output current over 2 tail, as in the Verilog-A.
+
+    The quad pairs' tails are tail (1 + common + share) and tail (1 + common - share), and
+    the output is the small-signal steering integrated from one tail to the other, by
+    Simpson's rule on five points. With no tail dependence it is share times the steering
+    at balance.
+    """
+    share = np.asarray(share, dtype=float)
+    steering = [quad_steering(drive, v_quad, v_cubic, steering_top, 1 + common + step * share, exponent, curvature)
+                for step in (1.0, 0.5, 0.0, -0.5, -1.0)]
+    return share * (steering[0] + 4 * steering[1] + 2 * steering[2] + 4 * steering[3] + steering[4]) / 12
 
 
 def fit_steering(drive, steering, drive_full, floor=10 ** (-40 / 20)):
@@ -244,6 +269,122 @@ def fit_steering(drive, steering, drive_full, floor=10 ** (-40 / 20)):
     return {"v_quad": v_quad, "v_cubic": v_cubic, "steering_top": steering_top,
             "at_bound": v_quad > 0.999 * V_QUAD_BOUND, "rms_db": float(np.sqrt(np.mean(result.fun ** 2))),
             "worst_db": float(np.max(np.abs(result.fun)))}
+
+
+def fit_tail_dependence(drive, balanced, unbalanced, share, steering, drive_full):
+    """Fit the quad's exponent and curvature in tail current to its steering with the gm pair unbalanced.
+
+    balanced and unbalanced are the core's small-signal gains against drive at balance
+    and with a DC input that steers share of the gm pair's current, and steering holds
+    the fitted v_quad, v_cubic and steering_top. The gm pair's own gain at that input is
+    divided out by taking each curve over its value at the last drive, where the quad is
+    switched through. The fit is least squares in the third-order coefficient
+    2 (ratio - 1) / share ** 2, over drives up to 1.5 times the drive of full control.
+    """
+    drive, balanced = checked_curve(drive, balanced, "balanced steering")
+    _, unbalanced = checked_curve(drive, unbalanced, "unbalanced steering")
+    if not TAIL_FIT_SHARES[0] <= share <= TAIL_FIT_SHARES[1]:
+        raise FitError(f"unbalanced steering: share {share:.3g} lies outside {TAIL_FIT_SHARES[0]} to "
+                       f"{TAIL_FIT_SHARES[1]}")
+    if not (0 < drive_full and TAIL_FIT_SPAN * drive_full < drive[-1]):
+        raise FitError(f"full-scale drive {drive_full:.3g} V leaves no switched quad within the sweep")
+    used = (drive > 0) & (drive <= TAIL_FIT_SPAN * drive_full)
+    if np.count_nonzero(used) < MIN_POINTS:
+        raise FitError(f"unbalanced steering: {np.count_nonzero(used)} points within range, at least {MIN_POINTS} needed")
+    if np.any(balanced[used] <= 0) or np.any(unbalanced[used] <= 0) or balanced[-1] <= 0 or unbalanced[-1] <= 0:
+        raise FitError("unbalanced steering: a gain is not positive")
+    measured = (unbalanced[used] / unbalanced[-1]) / (balanced[used] / balanced[-1])
+    ends = np.array([drive[-1]])
+    law = (steering["v_quad"], steering["v_cubic"], steering["steering_top"])
+
+    def ratio(values, at):
+        pairs = quad_steering(at, *law, 1 + share, *values) + quad_steering(at, *law, 1 - share, *values)
+        return pairs / (2 * quad_steering(at, *law))
+
+    def residual(values):
+        model = ratio(values, drive[used]) / ratio(values, ends)
+        return 2 * (model - measured) / share ** 2
+
+    result = least_squares(residual, [0.5, 0.0], max_nfev=400)
+    if not result.success:
+        raise FitError(f"quad tail fit did not converge: {result.message}")
+    exponent, curvature = (float(value) for value in result.x)
+    if not curvature > -1:
+        raise FitError(f"quad tail fit: curvature {curvature:.3g} turns the steering over before a tail runs dry")
+    return {"quad_exponent": exponent, "quad_curvature": curvature,
+            "rms": float(np.sqrt(np.mean(result.fun ** 2)))}
+
+
+def fit_common_time(drive, share, frequency, response_ratio, steering, tail_fit):
+    """First estimate of tau_common, the time constant of the quad tails' common-mode part.
+
+    response_ratio is the core's response at frequency over that at a low frequency, with
+    the gm pair unbalanced to share, over the same ratio at balance, all at one drive.
+    steering and tail_fit hold the fitted quad. At balance the common-mode part does not
+    reach the output, while at share it moves both tails by -2 share tau_common times the
+    share's slope, so the imaginary part of the ratio gives tau_common. The real part,
+    which the model leaves out, is returned as residual_real.
+    """
+    values = [drive, share, frequency, response_ratio.real, response_ratio.imag]
+    if not all(np.isfinite(value) for value in values):
+        raise FitError(f"common-mode response: {values} are not all finite")
+    if not (0 < share < 1 and frequency > 0 and drive > 0):
+        raise FitError(f"common-mode response: drive {drive:.3g} V, share {share:.3g} or "
+                       f"frequency {frequency:.3g} Hz out of range")
+    law = (steering["v_quad"], steering["v_cubic"], steering["steering_top"],
+           tail_fit["quad_exponent"], tail_fit["quad_curvature"])
+    step = 1e-5
+
+    # slopes of the output in share and in the common-mode part
+    share_slope = (quad_output(drive, share + step, *law) - quad_output(drive, share - step, *law)) / (2 * step)
+    common_slope = (quad_output(drive, share, *law, common=step)
+                    - quad_output(drive, share, *law, common=-step)) / (2 * step)
+    gain = -2 * share * float(common_slope / share_slope)
+    if not abs(gain) > 1e-6:
+        raise FitError("common-mode response: the fitted quad does not depend on its tails' common mode")
+    return {"tau_common": float(response_ratio.imag / (2 * np.pi * frequency * gain)),
+            "residual_real": float(response_ratio.real - 1)}
+
+
+def common_tones(tau_common, drive, tone, low_tone, high_tone, time, tail, gm_law, quad_law):
+    """The model core's output over 2 tail with two tones, on a uniform grid of whole periods.
+
+    The input is the two tones alone, the gm pair and quad follow their fitted laws, and
+    the common-mode part of the quad tails is -tau_common times the slope of the share's
+    square, taken in the frequency domain since the record is periodic.
+    """
+    voltage = tone * (np.sin(2 * np.pi * low_tone * time) + np.sin(2 * np.pi * high_tone * time))
+    share = pair_steering(voltage, tail, *gm_law)
+    frequency = np.fft.rfftfreq(len(time), time[1] - time[0])
+    slope = np.fft.irfft(2j * np.pi * frequency * np.fft.rfft(share ** 2), len(time))
+    return time, quad_output(drive, share, *quad_law, common=-tau_common * slope)
+
+
+def fit_common_tones(time, load, tone, low_tone, high_tone, drive, tail, gm_law, quad_law, estimate):
+    """Fit tau_common so that the model core's IM3 meets the core's own with two tones.
+
+    time and load are the last period of the core's two-tone run at the drive, and
+    estimate is tau_common from the response with the gm pair unbalanced, which sets the
+    sign. The IM3 grows with the magnitude of tau_common either way, so it is solved on the
+    estimate's side. Where the model core already reads no better than the core, no
+    common-mode part is given.
+    """
+    measured = two_tone_im3(time, load, low_tone, high_tone)
+    if not np.isfinite(estimate) or estimate == 0:
+        raise FitError(f"common-mode estimate {estimate} gives no sign")
+    side = np.sign(estimate)
+
+    def excess(tau_common):
+        model_time, output = common_tones(tau_common, drive, tone, low_tone, high_tone, time, tail, gm_law, quad_law)
+        return two_tone_im3(model_time, output, low_tone, high_tone) - measured
+
+    if excess(0.0) >= 0:
+        return {"tau_common": 0.0, "core_im3": measured, "static_im3": excess(0.0) + measured}
+    if excess(side * COMMON_TIME_LIMIT) < 0:
+        raise FitError(f"common-mode fit: no tau_common within {COMMON_TIME_LIMIT * 1e12:.0f} ps gives the core's "
+                       f"{measured:.2f} dBc")
+    tau_common = brentq(excess, 0.0, side * COMMON_TIME_LIMIT, xtol=1e-15)
+    return {"tau_common": float(tau_common), "core_im3": measured, "static_im3": excess(0.0) + measured}
 
 
 def corner_frequency(frequency, magnitude):

@@ -153,6 +153,118 @@ def test_steering_fit_refuses_drive_outside_sweep():
         fit.fit_steering(drive, fit.quad_steering(drive, 0.2, 0.3, 1.0), 0.3)
 
 
+# Quad tails
+
+QUAD = {"v_quad": 0.28, "v_cubic": 0.28, "steering_top": 1.0}
+QUAD_LAW = (0.28, 0.28, 1.0)
+
+
+def unbalanced_curves(exponent, curvature, share=0.49, full=0.245):
+    """Small-signal gains against drive at balance and unbalanced, each in its own scale."""
+    drive = np.linspace(0, 2 * full, 41)
+    balanced = 2.3 * fit.quad_steering(drive, *QUAD_LAW)
+    pairs = fit.quad_steering(drive, *QUAD_LAW, 1 + share, exponent, curvature) + fit.quad_steering(
+        drive, *QUAD_LAW, 1 - share, exponent, curvature)
+    return drive, balanced, 1.7 * pairs / 2
+
+
+def test_quad_steering_scales_its_argument_with_the_tail():
+    print("checking the quad pair's argument at half the tail current")
+    steering = fit.quad_steering(0.1, 0.25, 1e6, 1.0, ratio=0.5, exponent=0.5, curvature=0.2)
+    assert np.arctanh(steering) == pytest.approx(0.4 * 0.5 ** -0.5 * (1 + 0.2 * 0.25), rel=1e-6)
+
+
+def test_quad_output_without_tail_dependence_is_the_steering():
+    print("checking that a quad without tail dependence passes share times its steering")
+    share = np.linspace(-0.9, 0.9, 7)
+    assert fit.quad_output(0.15, share, *QUAD_LAW) == pytest.approx(share * fit.quad_steering(0.15, *QUAD_LAW))
+
+
+def test_quad_output_integrates_the_steering_between_the_tails():
+    print("checking Simpson's rule against the integral of the steering from one tail to the other")
+    from scipy.integrate import quad as integral
+    for share in (0.25, 0.5, 0.7):
+        exact = integral(lambda step: fit.quad_steering(0.08, *QUAD_LAW, 1 + step, 0.8, -0.3), -share, share)[0] / 2
+        assert fit.quad_output(0.08, share, *QUAD_LAW, 0.8, -0.3) == pytest.approx(exact, rel=3e-3)
+        assert fit.quad_output(0.08, -share, *QUAD_LAW, 0.8, -0.3) == pytest.approx(-exact, rel=3e-3)
+
+
+@pytest.mark.parametrize("exponent, curvature", [(0.8, -0.3), (0.5, 0.1)])
+def test_tail_fit_recovers_known_quad(exponent, curvature):
+    print(f"fitting a quad of tail exponent {exponent} and curvature {curvature}")
+    drive, balanced, unbalanced = unbalanced_curves(exponent, curvature)
+    result = fit.fit_tail_dependence(drive, balanced, unbalanced, 0.49, QUAD, 0.245)
+    assert result["quad_exponent"] == pytest.approx(exponent, abs=1e-3)
+    assert result["quad_curvature"] == pytest.approx(curvature, abs=1e-3)
+    assert result["rms"] < 1e-4
+
+
+def test_tail_fit_refuses_a_share_near_balance():
+    print("refusing an unbalanced sweep whose share is too small to show the tails")
+    drive, balanced, unbalanced = unbalanced_curves(0.8, -0.3)
+    with pytest.raises(fit.FitError, match="share"):
+        fit.fit_tail_dependence(drive, balanced, unbalanced, 0.01, QUAD, 0.245)
+
+
+def test_tail_fit_refuses_a_sweep_short_of_switching():
+    print("refusing an unbalanced sweep that ends before the quad switches through")
+    drive, balanced, unbalanced = unbalanced_curves(0.8, -0.3)
+    with pytest.raises(fit.FitError, match="switched"):
+        fit.fit_tail_dependence(drive[:20], balanced[:20], unbalanced[:20], 0.49, QUAD, 0.245)
+
+
+def test_common_time_estimate_recovers_a_known_term():
+    print("estimating tau_common from a small signal of the quad at an unbalanced share")
+    tau, share, drive, frequency, step = -1.5e-10, 0.5, 0.08, 100e6, 1e-4
+    law = (*QUAD_LAW, 0.8, -0.3)
+    time = np.arange(1000) * 1e-11
+    wave = np.exp(2j * np.pi * frequency * time)
+
+    # fundamental of the output over that of the share, with and without the term
+    def response(tau_common):
+        moving = share + step * np.sin(2 * np.pi * frequency * time)
+        slope = 2 * moving * step * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * time)
+        output = fit.quad_output(drive, moving, *law, common=-tau_common * slope)
+        return np.sum(output * np.conj(wave)) / np.sum(np.sin(2 * np.pi * frequency * time) * np.conj(wave))
+
+    ratio = response(tau) / response(0.0)
+    result = fit.fit_common_time(drive, share, frequency, ratio, QUAD, {"quad_exponent": 0.8, "quad_curvature": -0.3})
+    assert result["tau_common"] == pytest.approx(tau, rel=1e-3)
+
+
+def tones_record(tau_common, scale=1.3):
+    time = np.arange(10000) * 20e-12
+    gm_law = (GM_LAW["i_specific"], GM_LAW["v_slope"], GM_LAW["r"])
+    _, output = fit.common_tones(tau_common, 0.08, 0.05, 95e6, 105e6, time, TAIL_GM, gm_law, (*QUAD_LAW, 0.8, -0.3))
+    return time, scale * output, gm_law
+
+
+@pytest.mark.parametrize("tau_common", [-2e-10, 1e-10])
+def test_common_tones_fit_recovers_a_known_term(tau_common):
+    print(f"fitting tau_common to a two-tone record made with {tau_common * 1e12:.0f} ps")
+    time, load, gm_law = tones_record(tau_common)
+    result = fit.fit_common_tones(time, load, 0.05, 95e6, 105e6, 0.08, TAIL_GM, gm_law, (*QUAD_LAW, 0.8, -0.3),
+                                  np.sign(tau_common) * 5e-11)
+    assert result["tau_common"] == pytest.approx(tau_common, rel=1e-4)
+    assert result["static_im3"] < result["core_im3"] - 1
+
+
+def test_common_tones_fit_leaves_out_the_term_for_a_quieter_core():
+    print("leaving tau_common at zero where the core reads no worse than the static model")
+    time, _, gm_law = tones_record(0.0)
+    linear = 0.1 * (np.sin(2 * np.pi * 95e6 * time) + np.sin(2 * np.pi * 105e6 * time))
+    result = fit.fit_common_tones(time, linear, 0.05, 95e6, 105e6, 0.08, TAIL_GM, gm_law, (*QUAD_LAW, 0.8, -0.3),
+                                  -5e-11)
+    assert result["tau_common"] == 0.0
+
+
+def test_common_tones_fit_refuses_an_estimate_without_sign():
+    print("refusing a common-mode estimate of zero, which gives no side to solve on")
+    time, load, gm_law = tones_record(-2e-10)
+    with pytest.raises(fit.FitError, match="sign"):
+        fit.fit_common_tones(time, load, 0.05, 95e6, 105e6, 0.08, TAIL_GM, gm_law, (*QUAD_LAW, 0.8, -0.3), 0.0)
+
+
 # Follower and sink
 
 def test_sink_carries_its_current_at_rest_and_its_slope():
