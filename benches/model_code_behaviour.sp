@@ -28,7 +28,8 @@ ndut in_p in_n control_p control_n out_p out_n iref vdd 0 coeva_fitted
 + tail_gm={tail_gm} i_specific_gm={i_specific_gm} v_slope_gm={v_slope_gm} r_degeneration={r_degeneration}
 + tail_control={tail_control} i_specific_control={i_specific_control} v_slope_control={v_slope_control}
 + r_control_degeneration={r_control_degeneration} r_drive={r_drive}
-+ v_quad={v_quad} v_cubic={v_cubic} steering_top={steering_top} r_load={r_load} c_load={c_load}
++ v_quad={v_quad} v_cubic={v_cubic} steering_top={steering_top} quad_exponent={quad_exponent}
++ quad_curvature={quad_curvature} tau_common={tau_common} r_load={r_load} c_load={c_load}
 + gain_follower={gain_follower} v_follower={v_follower} r_follower={r_follower} c_follower={c_follower}
 + v_output={v_output} i_follower={i_follower} v_knee={v_knee} r_iref={r_iref} i_quiescent={i_quiescent}
 

@@ -9,7 +9,8 @@ from model.bench import BenchError
 PARAMETERS = {
     "tail_gm": 550e-6, "i_specific_gm": 300e-6, "v_slope_gm": 0.045, "r_degeneration": 400.0,
     "tail_control": 145e-6, "i_specific_control": 1.0, "v_slope_control": 0.047, "r_control_degeneration": 3300.0,
-    "r_drive": 1900.0, "v_quad": 0.27, "v_cubic": 0.28, "steering_top": 0.99, "r_load": 770.0, "c_load": 120e-15,
+    "r_drive": 1900.0, "v_quad": 0.27, "v_cubic": 0.28, "steering_top": 0.99, "quad_exponent": 0.82,
+    "quad_curvature": -0.33, "tau_common": -2.1e-10, "r_load": 770.0, "c_load": 120e-15,
     "gain_follower": 0.96, "v_follower": 0.8, "v_output": 0.55, "r_follower": 290.0, "c_follower": 175e-15,
     "i_follower": 250e-6, "v_knee": 0.06, "r_iref": 39e3, "i_quiescent": 240e-6,
 }

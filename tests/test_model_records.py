@@ -13,7 +13,8 @@ from tools.records import RecordError
 FITTED = {
     "tail_control": 145e-6, "i_specific_control": 1.0, "v_slope_control": 0.0473, "r_control_degeneration": 3346.0,
     "r_drive": 1871.0, "tail_gm": 558e-6, "i_specific_gm": 215e-6, "v_slope_gm": 0.0466, "r_degeneration": 345.0,
-    "r_load": 769.7, "v_quad": 0.265, "v_cubic": 0.270, "steering_top": 0.990, "c_load": 118e-15,
+    "r_load": 769.7, "v_quad": 0.265, "v_cubic": 0.270, "steering_top": 0.990, "quad_exponent": 0.82,
+    "quad_curvature": -0.33, "tau_common": -2.1e-10, "c_load": 118e-15,
     "gain_follower": 0.967, "v_follower": 0.809, "v_output": 0.576, "r_follower": 288.4, "c_follower": 174e-15,
     "i_follower": 252e-6, "v_knee": 0.0671, "r_iref": 39.06e3, "i_quiescent": 242e-6,
 }
