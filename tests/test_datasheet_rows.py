@@ -55,7 +55,7 @@ def test_missing_file_fails(tmp_path):
     ("logic_setup_slack", "gain logic routed on sky130hd, flow's slow and fast corners"),
     ("code_readback", "coeva_coded driven by the gain logic in Icarus, all five cells extracted"),
     ("code_step", "coeva_coded, all five cells extracted"),
-    ("model_code_gain", "whole VGA, all cells extracted"),
+    ("model_code_gain", "model at the DAC's block-run outputs against coeva_coded, all five cells extracted"),
     ("gain_full", "whole VGA, all cells extracted"),
 ])
 def test_source_follows_the_first_prefix(name, words):
