@@ -447,7 +447,7 @@ At ss_hot the load-node pole at full gain is 1.25 GHz, not far above the output 
 Linearity
 ---------
 
-The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differential at tt and 359 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which gives the same points within 1 mV. On the extracted cells, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.9 to 57.2 dB below each tone over the corners. The model gives 55.0 to 57.4 dB, within 0.95 dB of the transistors at every corner (``make model-records`` on 2026-12-24).
+The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differential at tt and 359 mV at ff_cold, the lowest of the corners (input_p1db in the table above). The plot below comes from a finer amplitude sweep, which gives the same points within 1 mV. On the extracted cells, two tones of 50 mV peak each (95 and 105 MHz) at full gain give third-order products 54.9 to 57.2 dB below each tone over the corners. At the control setting 10 dB below full gain the products fall to 57.9 to 62.0 dB below each tone, because the quad's expansion there partly cancels the gm pair's compression. With 150 mV per tone they are 41.8 to 44.9 dB below each tone there. The model gives 54.5 to 56.5 dB at full gain, within 1 dB of the transistors at every corner but ss_hot (1.12 dB), and 57.0 to 61.1 dB at 10 dB below full gain, within 0.98 dB at every corner. At 150 mV per tone below full gain the model reads 2.7 to 4.4 dB worse than the transistors (``make model-records`` on 2026-12-25).
 
 .. figure:: compression.png
 
@@ -455,7 +455,7 @@ The input 1 dB compression point at 100 MHz and full gain is 400 mV peak differe
 
 .. figure:: model_im3.png
 
-   IM3 at full gain against the level of each tone, at the five corners, extracted cells (solid) and model (dashed). Made by ``make model-records`` on 2026-12-24.
+   IM3 at full gain against the level of each tone, at the five corners, extracted cells (solid) and model (dashed). Made by ``make model-records`` on 2026-12-25.
 
 Output level, swing and noise
 -----------------------------
@@ -521,11 +521,16 @@ The model holds these equations:
 
 - the gm pair and the control pair as degenerated pairs of EKV devices, which run from the tanh of weak inversion to the square law;
 - the control interface's drive as its steered current times a drive resistance;
-- the quad's small-signal steering as tanh of the drive over one voltage plus the cube of the drive over another;
+- the quad's small-signal steering as tanh of the drive over one voltage plus the cube of the drive over another, scaled for each quad pair by a fitted function of its own tail current, and integrated from one tail to the other;
+- a common part of the two quad tails that follows the rate of change of the gm pair's steered share squared, through one fitted time constant that stands for the core's capacitances and bias lines;
 - the fixed loads with one pole;
 - the followers as square-law devices above sinks that leave saturation at low output, each carrying its sink current and the current of its output capacitance, into your load.
 
-From 10 mV to 0.6 V of control the model is within 0.079 dB of the extracted cells at every corner, and within 0.034 dB at the control setting 10 dB below full gain, which is what the model_gain row holds (``make model-records`` on 2026-12-24). The gm pair's law is fitted at full control, so it carries the quad's own compression there. Below full gain the quad adds more intermodulation than the model shows, so use the transistors for linearity at reduced gain. The model also has no offset, no mismatch and no noise, and gives the inputs no capacitance. Its control interface is fitted to the odd part of the block run, so an input offset of the control pair is not carried into it.
+From 10 mV to 0.6 V of control the model is within 0.079 dB of the extracted cells at every corner, and within 0.034 dB at the control setting 10 dB below full gain, which is what the model_gain row holds (``make model-records`` on 2026-12-25).
+
+In the gain-code mode you drive the model's control pins with each code's differential output from the DAC's block run (``benches/dac.sp``). The model bench does this at every corner, and the model_code_gain row holds its gain within 0.5 dB of ``coeva_coded`` on transistors at codes 1, 13 and 33. At every code from 1 to 33 the model reads 0.01 to 0.14 dB below the transistors, the most at code 1 at ss_hot (``make model-records`` on 2026-12-25). About half of that comes from the DAC's common mode of 0.94 to 0.98 V, which raises the transistors' gain slightly, while the model reads only the difference of its control pins. At code 0 the model's null is exact.
+
+The model's two-tone IM3 with 50 mV per tone is within 1 dB of the transistors at full gain and at 10 dB below it at every corner, except at full gain at ss_hot, where it reads 1.12 dB worse (section Linearity). The quad's dependence on its own tail current is fitted from block runs, but its time constant is sized on the core's own two-tone run at 0.3 of the full drive, close to the control setting 10 dB below full gain, so the agreement there is partly by construction. With 150 mV per tone below full gain the model reads 2.7 to 4.4 dB worse than the transistors, so use the transistors for large signals at reduced gain. The model also has no offset, no mismatch and no noise, and gives the inputs no capacitance. Its control interface is fitted to the odd part of the block run, so an input offset of the control pair is not carried into it.
 
 Layout
 ------
@@ -602,3 +607,5 @@ Open items
 Three planted faults patch a schematic that the whole VGA's rows no longer simulate, because the rows run on the extracted cells: a quad drain labelled with the wrong load in the quad schematic, a control degeneration resistor drawn short in the control schematic, and two DAC switches given each other's taps in the DAC schematic. LVS in each block's configuration refuses the patched schematic, and the same slips drawn in the layouts are caught by the rows (function_typical, model_gain and code_monotonic). The three cases are listed in ``signoff/pending``, so ``signoff run signoff/coeva.toml`` ends in SIGNOFF OPEN rather than SIGNOFF PASS.
 
 The null under mismatch that the mode needs (at least 42 dB below full gain in the worst of 30 samples) is met with 44.5 dB, but the quad sets the worst samples, so the margin rests partly on the fixed draw. A larger quad is the lasting fix.
+
+The model's two-tone IM3 at full gain at ss_hot reads 1.12 dB worse than the transistors with 50 mV per tone, against the model's aim of 1 dB, after three recorded attempts (section Behavioural model). Below full gain its agreement at 50 mV per tone rests on a time constant sized near that control setting, and at 150 mV per tone it reads up to 4.4 dB worse than the transistors.

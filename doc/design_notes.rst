@@ -162,10 +162,14 @@ Block               Law in ``model/coeva.va``                                   
 ==================  ==============================================================  ==============================================================
 Control interface   degenerated pair of EKV devices, drive = r_drive times the      drive against control, relative error, 6 mV to 0.6 V
                     steered tail
-gm pair             degenerated pair of EKV devices                                 core's DC transfer at the drive of full control, below 60 % of
-                                                                                    full steering, scaled to the gain at twice that drive
-Quad                steering_top tanh(D / v_quad + (D / v_cubic)^3)                 small-signal steering against drive D in dB, up to 1.05 times
-                                                                                    the drive of full control
+gm pair             degenerated pair of EKV devices                                 core's DC transfer at twice the drive of full control, below
+                                                                                    60 % of full steering
+Quad                steering_top tanh(A), A = (D / v_quad + (D / v_cubic)^3)        small-signal steering against drive D in dB, up to 1.05 times
+                    r^-quad_exponent (1 + quad_curvature (r - 1)^2) for a pair      the drive of full control, then the same with the gm pair
+                    whose tail is r times tail_gm, integrated between the two       unbalanced by 0.2 V of input
+                    tails by Simpson's rule
+Quad tails          a common part of both tails that follows the slope of the       the core's own two-tone IM3 at 0.3 of the full drive
+                    share's square through tau_common
 Loads               resistor with one pole                                          core's load level and its response at twice the full drive
 Followers           square-law follower above a sink that leaves saturation as      output level, poles at 0.5 and 1 pF, DC sweep of one follower
                     1 - exp(-V / v_knee)
@@ -190,22 +194,60 @@ The records run the whole VGA on transistors (``benches/two_tone.sp``, extracted
 =========  ================  =====================  ============  ========================
 Corner     Transistors       Transistors, loads     Model         Model - transistors
 =========  ================  =====================  ============  ========================
-tt         -55.69 dBc        -56.20 dBc             -55.90 dBc    -0.21 dB
-ss_cold    -56.41 dBc        -57.05 dBc             -56.81 dBc    -0.41 dB
-ss_hot     -56.25 dBc        -57.21 dBc             -56.08 dBc    +0.17 dB
-ff_hot     -54.11 dBc        -54.59 dBc             -54.21 dBc    -0.10 dB
-ff_cold    -53.99 dBc        -54.25 dBc             -54.11 dBc    -0.12 dB
+tt         -56.50 dBc        -56.86 dBc             -56.11 dBc    +0.39 dB
+ss_cold    -57.15 dBc        -57.84 dBc             -56.46 dBc    +0.69 dB
+ss_hot     -56.74 dBc        -57.76 dBc             -55.62 dBc    +1.12 dB
+ff_hot     -54.91 dBc        -55.30 dBc             -54.98 dBc    -0.07 dB
+ff_cold    -54.90 dBc        -55.10 dBc             -54.53 dBc    +0.37 dB
 =========  ================  =====================  ============  ========================
 
-The aim of 1 dB is met at every corner (records of 2026-12-24 on the tracking control law). On the earlier control law, with the fixed control tail, the same model read 1.12 dB better than the transistors at ss_cold and missed the aim by 0.12 dB, while the other corners were within 0.42 dB.
+These are the records of 2026-12-25, with the quad's own term of section Two-tone IM3 below full gain. The aim of 1 dB is met at every corner but ss_hot, where the model reads 1.12 dB worse than the transistors. Before the quad's term it read 0.95 dB worse there, and the other corners were within 0.23 dB (records of 2026-12-24 and a model run of 2026-12-25). Three attempts were made, and the miss is recorded.
+
+Before the quad's term, the aim of 1 dB was met at every corner (records of 2026-12-24 on the tracking control law). On the earlier control law, with the fixed control tail, the same model read 1.12 dB better than the transistors at ss_cold and missed the aim by 0.12 dB, while the other corners were within 0.42 dB.
 
 Before this change the model read 0.4 to 1.9 dB better than the transistors at 50 mV per tone (-57.4, -58.0, -58.8, -55.6 and -54.5 dBc at tt, ss_cold, ss_hot, ff_hot and ff_cold). That closeness came partly from two errors of opposite sign (scratch, from the DC transfers). The square-law gm fit overstated the gm pair's own IM3 by 1.9 to 3.0 dB (-57.4 dBc at tt against -59.6 dBc from the core's transfer at twice the full-scale drive), while the model left out the quad, which is not fully switched at full control and adds IM3 there (-57.0 dBc at tt from the whole VGA's DC transfer at the load nodes).
 
-The gm pair is now fitted on the core's transfer at the drive of full control, so its law carries the quad's compression at full gain, where the records are made. Below full gain the quad is further from full switching, so the model's IM3 there will read better than the transistors'. That case is not recorded. With the points up to 90 % of full steering, the gm fit at ss_hot stopped at the weak-inversion bound and missed the static IM3 by 2.6 dB, because the top of the curve is compressed more than any pair law allows. Up to 60 % every corner's static IM3 is within 0.3 dB of the transistors' DC transfer (scratch). A model of the quad as a square-law pair whose switching voltage follows the square root of its own tail current, averaged over the two tails by Simpson's rule with a fitted exponent, was tried and dropped. Its static IM3 was 1.0 dB better to 1.6 dB worse than the transistors', and the fitted exponent (0.42 to 0.66) moved with the fit range.
+The gm pair was then fitted on the core's transfer at the drive of full control, so that its law carried the quad's compression at full gain, where the records were made. These notes then said that below full gain the model's IM3 would read better than the transistors'. The records below full gain showed the opposite (section Two-tone IM3 below full gain), and the quad now has a term of its own. With the points up to 90 % of full steering, the gm fit at ss_hot stopped at the weak-inversion bound and missed the static IM3 by 2.6 dB, because the top of the curve is compressed more than any pair law allows. Up to 60 % every corner's static IM3 is within 0.3 dB of the transistors' DC transfer (scratch). A model of the quad as a square-law pair whose switching voltage follows the square root of its own tail current, averaged over the two tails by Simpson's rule with a fitted exponent, was tried and dropped. Its static IM3 was 1.0 dB better to 1.6 dB worse than the transistors', and the fitted exponent (0.42 to 0.66) moved with the fit range.
 
 A square-law follower that carries its sink current plus the output capacitors' current added only 0.1 to 0.15 dB of IM3 at tt, ss_cold and ss_hot (scratch, against a follower made linear by a 1000 times larger sink current). The transistors' followers add 0.3 to 1.35 dB (output against load nodes, records). The buffer's DC sweep shows the main cause. The sink sits only 0.43 V above ground at the ss corners, and at ss_hot the follower's gain falls from 0.958 to 0.934 as its input drops by 0.2 V. The sink now leaves saturation as 1 - exp(-V / v_knee), with v_knee fitted to one follower's DC transfer within 0.15 V of rest (55.6 to 67.1 mV, with the load level fitted within 0.06 mV). At ff_cold the follower's gain instead falls slightly as the output rises (from 0.9650 at 0.1 V below rest to 0.9637 at 0.2 V above), which no sink knee gives, so the fit leaves the knee at 2.5 mV, where it has no effect, and fits the load level within 0.16 mV.
 
 The earlier miss at ss_cold was in the core. Its IM3 at the load nodes grows with frequency there, from -59.40 dBc in the DC transfer to -58.97 dBc with tones at 9.5 and 10.5 MHz and -58.21 dBc at 95 and 105 MHz (scratch and records). It stayed at -58.07 dBc with 20 pF on each drive node, at -58.23 dBc with the 100 ohm sources cut to 0.01 ohm, and at -58.18 dBc with the 60 extracted capacitors of the core removed (scratch). It therefore lies in the devices' own capacitances, which the model's static pair laws leave out. The same growth is 0.5 dB at ss_hot and 0.2 dB at tt.
+
+Two-tone IM3 below full gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model was first recorded below full gain with two tones at the transistors' control point 10 dB below full gain, at 50 and 150 mV per tone, in scratch reruns in the run folders of a model run of 2026-12-25. The sentence in these notes that its IM3 there would read better than the transistors' did not hold. The model read 2.9 to 6.9 dB worse than the transistors at 50 mV per tone at four corners, and 0.42 dB better at ss_cold. At 150 mV it read 4.3 to 9.9 dB worse. Its gm law carried the quad's compression at full gain, while below full gain the transistors' quad expands instead. A MOS pair at a fixed drive steers a larger part of a smaller tail, so the two quad pairs steer different shares as the signal moves their tails. The core's steering with its gm pair unbalanced by 0.2 V of input puts the third-order coefficient of that term at +0.86 to +1.05 at small drive, through zero near 0.65 to 0.7 of the full drive, and at about -0.3 at full drive. Below that zero the quad's expansion nearly cancels the gm pair's compression.
+
+The gm pair is now fitted at twice the full drive, where the quad is switched through, and each quad pair's tanh argument scales with its tail as r^-quad_exponent (1 + quad_curvature (r - 1)^2), both fitted from the unbalanced steering. The quad's output is the small-signal steering integrated from one tail to the other by Simpson's rule on five points. The earlier trial that was dropped had a single exponent, which cannot place the sign change, and was fitted on the same transfer as the gm law. With the new term the static IM3 at full drive is within 0.8 dB of the core's DC transfer at 50 mV per tone (attempt 1). Below full gain, however, the model then read 7 to 15 dB better than the transistors.
+
+Near that cancellation the transistors are set by dynamics. At the control point the core's IM3 at 100 MHz is 3.0 to 4.2 dB worse than its own DC transfer. At tt the core alone gives -63.17 dBc from its DC transfer, -62.52 dBc with tones at 9.5 and 10.5 MHz and -60.00 dBc at 95 and 105 MHz. A stiff tail bias line recovers 1.05 dB of this, an ideal drive 0.78 dB, and extra capacitance on the gm or quad sources moves it by only 0.19 dB (scratch runs). The model carries these paths as one lumped time constant, tau_common, through which the slope of the share's square moves both quad tails alike. It does not separate them. Sized from the imaginary part of the unbalanced response at 100 MHz it came out at -81 to -98 ps, too small, and the model still read 4.0 to 5.7 dB better than the transistors (attempt 2). It is now sized so that the model core meets the core's own two-tone run at 0.3 of the full drive and 50 mV per tone (-164 to -277 ps, attempt 3). The block run adds about 4 s of CPU per corner to the model bench, and the core's DC transfer at full drive, which the gm law no longer needs, was removed from it.
+
+The table gives the model minus the transistors at 50 mV per tone. The first four columns come from scratch reruns in the run folders of model runs of 2026-12-25, and the last two are attempt 3 as ``make model-records`` recorded it the same day (``doc/model_records.txt``).
+
+=========  ==========  ==========  ==========  ==========  ===========  ===========
+Corner     Before,     Before,     Attempt 1,  Attempt 2,  Attempt 3,   Attempt 3,
+           full gain   10 dB       10 dB       10 dB       full gain    10 dB
+                       below       below       below                    below
+=========  ==========  ==========  ==========  ==========  ===========  ===========
+tt         -0.08 dB    +3.24 dB    -7.18 dB    -4.67 dB    +0.39 dB     +0.85 dB
+ss_cold    -0.23 dB    -0.42 dB    -8.22 dB    -5.70 dB    +0.69 dB     +0.80 dB
+ss_hot     +0.95 dB    +2.89 dB    -9.03 dB    -5.35 dB    +1.12 dB     +0.98 dB
+ff_hot     -0.03 dB    +6.90 dB    -10.70 dB   -4.04 dB    -0.07 dB     +0.89 dB
+ff_cold    -0.12 dB    +5.90 dB    -14.77 dB   -5.14 dB    +0.37 dB     +0.38 dB
+=========  ==========  ==========  ==========  ==========  ===========  ===========
+
+At 50 mV per tone the model now follows the transistors within 1 dB 10 dB below full gain at every corner (+0.38 to +0.98 dB), and within 1 dB at full gain at every corner but ss_hot (+1.12 dB). The three attempts are used, and the ss_hot miss at full gain is recorded. Because the fit drive of 0.3 of the full drive lies within 0.04 of it from every corner's control point, the figure 10 dB below full gain is not an independent check of tau_common. The full-gain figures and those at 150 mV per tone are. At 150 mV per tone below full gain the model reads 2.7 to 4.4 dB worse than the transistors, so for large signals below full gain the transistors remain the reference. The gain at the control point and the whole control curve are unchanged, because none of the new terms reaches the small-signal gain at balance. The control curve's largest difference is still -0.0788 dB (ss_hot, 10 mV), and the model_gain row reads the same 0.0089 to 0.0336 dB.
+
+Failures met on the way:
+
+- The model bench reads each deck from ``benches/`` as it runs it, so an edit to ``benches/model_behaviour.sp`` made during a five-corner run could have reached its later corners. The deck was put back until the run had ended, and the tt deck of that run was the old one.
+- ngspice takes the last ``.param`` of a name, so a deck cannot give a default for a parameter that the bench writes ahead of it. The two-tone decks therefore take their control from every caller, the model records included.
+- A tanh argument scaled by one power of the tail, on the whole argument or on its linear and cubic terms apart, left the static IM3 at full drive 3 to 6 dB too good, because one exponent cannot place the coefficient's zero. The curvature term fixed it, with a residual of 0.03 to 0.05 in that coefficient.
+- A signal-dependent quad source pole, tried with values set by hand, raised the IM3 at full control as much as below it, and was dropped.
+- The fit's two-tone reading first took 1 / (f2 - f1), 100 ns, as its window, which the IM3 reader refuses. It now uses the 5 MHz grid of the record.
+- The tail fit divided 0 by 0 at zero drive. It now takes the ratio on the fitted points only.
+- The equations test first made the followers linear with a 1 A follower current, which put the follower's overdrive at 604 V and magnified the sink knee's curvature (-60.4 against -76.3 dBc). A sharp knee of 1 mV with a follower gain of 0.999 fixed it.
+- The core's two-tone block run at a 40 ps step gives IM3 within 0.04 dB of a 20 ps step and cuts that run from 37.6 to 29.4 s, so 40 ps is taken.
 
 Failures met
 ~~~~~~~~~~~~
@@ -276,6 +318,17 @@ Records of the mode
 ``make crossings`` was rerun with the mode's rows and the model bench (2026-12-24). Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.118 dB (fs, 1.71 V, -40 C), inside the 0.152 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.59 dB (fs, 1.71 V, -40 C). The crossings record labels every figure of the whole VGA's configuration "on the configured" netlists, because signoff names them so for a hand-written top level. The VGA's four cells are still simulated from their extractions there.
 
 ``make model-records`` and ``make datasheet-figures`` were also rerun on the control interface built from units (2026-12-24). The model records moved by at most 0.01 dB, and the IM3 gap at ss_hot is now 0.95 dB (-55.79 against -56.74 dBc). The datasheet's offset record is a new draw of the 30 samples, with the worst change 9.59 mV in sample 5.
+
+Model per gain code
+~~~~~~~~~~~~~~~~~~~
+
+The model bench takes each code's control from the DAC's block run (``benches/dac.sp``) and runs the model at all 34 codes in one deck (``benches/model_code_behaviour.sp``). It holds the model to ``coeva_coded`` on transistors at codes 1, 13 and 33 (``benches/model_code.sp``, the code bench's circuit), and the model_code_gain row allows 0.5 dB. The DAC's block run gives the coded VGA's control pins to within 1e-11 V at tt (13.145324221 against 13.145324223 mV at code 1). In the first model run at the five corners (2026-12-25) the worst difference was 0.142 dB, at code 1 at ss_hot, and 0.044 to 0.142 dB over the corners.
+
+The code error is larger than the model's 0.08 dB on the analog curve because the DAC holds the control pins at 0.94 to 0.98 V, while the model was fitted at 0.9 V and reads only their difference. The whole VGA at the DAC's common mode gives the coded VGA's gain exactly, and at 0.9 V it gives 0.064 dB less at ss_hot and 0.038 dB less at tt (scratch runs). Of the 0.142 dB at code 1 at ss_hot, 0.064 dB is this common mode and 0.078 dB the model's own error near 15 mV of control. A common-mode term in the model would recover the first part and was not added.
+
+The transistor deck leaves out the code bench's separate operating point, which only reads the control pins, and its gains equal the code bench's in every digit at tt. The three new decks add 5.6 to 10.1 s of CPU per corner, the most at ff_cold, where the DAC deck's direct Newton iteration fails at every code. The whole-VGA sweep of the model bench (``benches/model_vga.sp``) needed gmin stepping at every one of its 48 operating points, so it now sets ``option noopiter``, which saved 2.3 to 2.6 s per corner with every printed figure unchanged at the five corners. The same option on the control and core block decks saved more, but moved their tables by about 3e-8 relative, and the fits turned that into changes in printed figures (steering_top 1.00006 to 0.998434 at tt), so those decks keep direct Newton.
+
+The first five-corner run of the new bench stopped at ff_cold with "unknown subckt: xdac". The bench's source was edited two seconds before signoff started that corner, which then ran the new code on a configuration whose model bench did not yet list the DAC. The fix was to finish edits before a run starts. It also showed that a missing DAC netlist fails the bench rather than passing.
 
 Gain logic
 ----------
@@ -425,3 +478,13 @@ Records on the drawn DAC
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` was rerun on 2026-12-25 with every cell drawn, the DAC's included, and its own configuration added to the record. Every row is met at the eight crossings. The mode's largest departure of a step from 1 dB there is 0.130 dB (fs, 1.71 V, -40 C), inside the 0.163 dB of ss_cold, and its smallest range from code 1 to code 33 is 31.57 dB (fs, 1.71 V, -40 C). The DAC alone settles out of code 0 in 38.1 ns at slow devices with fast passives and -40 C, the most of its eleven corners, against 50 ns. The whole record took 155 CPU minutes. ``make code-records`` and ``make datasheet-figures`` were rerun on the drawn DAC the same day. The datasheet's figures came out unchanged in every digit, because none of their benches holds the DAC.
+
+Record tools
+------------
+
+The record scripts in ``tools/`` had grown to 2495 lines against the 2100 set for them when the DAC was added, more than any circuit of the project. Each script ran ``signoff sim`` in its own way, and kept its own text tables, readers and figure saving. The runs, checks, tables, readers and the small PNG writer now live once in ``tools/records.py``. The operating-point record wrote its decks and a kit header in Python and ran ngspice itself, and the DAC tap fit wrote its resistor deck, so both are now plain decks in ``benches/`` (``operating_point.sp``, ``operating_point_code.sp`` and ``resistor_law.sp``), run through ``signoff sim`` like every other record. ``tools/`` now holds 2098 lines with the model records' new tables. Every text record came out the same from the rewritten scripts (reruns of 2026-12-25), except for those below. The datasheet's figures and the gain-curve plot are now written with 64 colours and the corner colours of the other figures, which makes them three to four times smaller.
+
+Operating point without the kit's compatibility mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The operating-point record, run through ``signoff sim`` for the first time, changed in 200 of its 224 device rows, mostly in the last printed digit. The old script ran ngspice on its own deck without the kit's ``set ngbehavior=hsa``, which every signoff run sets, and a rerun of the old deck with that setting gave the new record exactly. The control tail's least margin with the DAC on the pins is now 102 mV (ff_hot, code 0) instead of 103 mV. The smallest margin of all, the control tail at ss_hot at the null, stays at 56 mV. In the new decks ngspice read ``$device[vgs]`` as an index into a list variable, so they write ``@m.xdut.{$device}[vgs]``. ``make operating-point`` then exited 2, because the Makefile still passed the ``--output`` option that the shorter script no longer takes, and the Makefile was changed with it.

@@ -86,7 +86,7 @@ The gain at 100 MHz against code above, and the step from each code to the next,
 
 ![Gain against control, transistors and model](doc/model_gain_control.png)
 
-The curves above were made by `make model-records` at the five corners. The solid lines are the whole VGA with all four cells extracted and the dashed lines the behavioural model. `doc/model_records.txt` gives the largest difference between the two from 10 mV to 0.6 V of control at each corner, and the two-tone IM3 of both.
+The curves above were made by `make model-records` at the five corners on 2026-12-25. The solid lines are the whole VGA with all four cells extracted and the dashed lines the behavioural model. `doc/model_records.txt` gives the largest difference between the two from 10 mV to 0.6 V of control at each corner, the model against `coeva_coded` at every gain code, and the two-tone IM3 of both at full gain and 10 dB below it.
 
 | Core | Control interface | Bias | Buffers |
 |---|---|---|---|
@@ -125,8 +125,8 @@ make test
 | `make layout-plot` | draws each GDS into `doc/CELL_layout.png` with the klayout module of `$PYTHON_EXE` |
 | `make crossings` | runs `signoff run` on every configuration at the crossings that the five corners leave out, on the extracted cells, into `doc/crossings.txt` (not part of CI) |
 | `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
-| `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does |
-| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, and the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 9 minutes) |
+| `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does, and to `coeva_coded` at codes 1, 13 and 33 with each code's control from the DAC's block run, as the model_code_gain row does |
+| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) and at the control point 10 dB below full gain (50 and 150 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, and `coeva_coded` on transistors at every code against the model at each code's DAC output, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 19 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make dac-taps` | runs the gain law (`benches/gain_law.sp`) and the DAC's block run at the five corners and one res_high_po at tt (at most 3 at once), copies them into `doc/dac_taps/`, and fits the DAC's taps, segment resistors and predicted steps into `doc/dac_taps.txt` (not part of CI). `make dac-taps-table` refits from the committed inputs alone |
 | `make code-records` | runs the code bench on `coeva_coded` at the five corners and writes the gain and control at every code into `doc/code_records.txt` and the plot `doc/code_gain.png` (not part of CI, about a minute) |
@@ -145,7 +145,7 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 | `rtl/` | the gain logic in SystemVerilog |
 | `tb/` | the gain logic's self-checking testbench |
 | `flow/` | the gain logic's OpenROAD flow configuration, constraints and timing script |
-| `benches/` | one ngspice testbench for each bench (with the mixed-signal bench's d_cosim wrapper), the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`) and the datasheet's records |
+| `benches/` | one ngspice testbench for each bench (with the mixed-signal bench's d_cosim wrapper), the model bench's block and model decks (`model_*.sp`), the transistors' two-tone deck of the model records (`two_tone.sp`), and the decks of the datasheet's, operating-point and DAC tap records |
 | `model/` | the Verilog-A model, its fit and the model bench |
 | `measure/` | measurements that the transient benches, the flow bench and the datasheet's records run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -155,7 +155,7 @@ The xschem schematics in `cells/` are the design source. You change a size by ed
 
 ## Behavioural model
 
-`model/coeva.va` models the whole VGA in Verilog-A, with the degenerated-pair law (EKV devices) for the gm pair and the control interface, tanh steering for the quad whose argument is the drive plus its cube, the loads with their pole, and square-law followers above sinks that leave saturation, driving your load. The `model` bench (`python3 -m model.bench`, run by signoff at every corner) simulates the control interface, the core and the buffers alone through the same netlists as the rows, fits every parameter from those runs, and holds the model to the whole VGA at the control setting 10 dB below full gain. It prints each fitted parameter with the two figures. `doc/datasheet.rst` says how to use the model and where it departs from the transistors.
+`model/coeva.va` models the whole VGA in Verilog-A, with the degenerated-pair law (EKV devices) for the gm pair and the control interface, tanh steering for the quad whose argument is the drive plus its cube and follows each quad pair's own tail current, the loads with their pole, and square-law followers above sinks that leave saturation, driving your load. The `model` bench (`python3 -m model.bench`, run by signoff at every corner) simulates the control interface, the core and the buffers alone through the same netlists as the rows, fits every parameter from those runs, and holds the model to the whole VGA at the control setting 10 dB below full gain. In the gain-code mode it runs the DAC's block deck, drives the model's control pins with each code's differential output, and holds the model's gain at codes 1, 13 and 33 to `coeva_coded` on transistors. It prints each fitted parameter with the three figures, and writes the model's gain at every code to `model_code_gain.txt` in its run folder. `doc/datasheet.rst` says how to use the model and where it departs from the transistors.
 
 ## Logic
 
