@@ -482,7 +482,7 @@ Records on the drawn DAC
 Record tools
 ------------
 
-The record scripts in ``tools/`` had grown to 2495 lines against the 2100 set for them when the DAC was added, more than any circuit of the project. Each script ran ``signoff sim`` in its own way, and kept its own text tables, readers and figure saving. The runs, checks, tables, readers and the small PNG writer now live once in ``tools/records.py``. The operating-point record wrote its decks and a kit header in Python and ran ngspice itself, and the DAC tap fit wrote its resistor deck, so both are now plain decks in ``benches/`` (``operating_point.sp``, ``operating_point_code.sp`` and ``resistor_law.sp``), run through ``signoff sim`` like every other record. ``tools/`` now holds 2098 lines with the model records' new tables. Every text record came out the same from the rewritten scripts (reruns of 2026-12-25), except for those below. The datasheet's figures and the gain-curve plot are now written with 64 colours and the corner colours of the other figures, which makes them three to four times smaller.
+The record scripts in ``tools/`` had grown to 2495 lines against the 2100 set for them when the DAC was added, more than any circuit of the project. Each script ran ``signoff sim`` in its own way, and kept its own text tables, readers and figure saving. The runs, checks, tables, readers and the small PNG writer now live once in ``tools/records.py``. The operating-point record wrote its decks and a kit header in Python and ran ngspice itself, and the DAC tap fit wrote its resistor deck, so both are now plain decks in ``benches/`` (``operating_point.sp``, ``operating_point_code.sp`` and ``resistor_law.sp``), run through ``signoff sim`` like every other record. ``tools/`` now holds 2098 lines with the model records' new tables. Every text record came out the same from the rewritten scripts (reruns of 2026-12-25), except for those below. The datasheet's figures and the gain-curve plot are now written with 64 colours and the corner colours of the other figures, which makes them three to four times smaller. The committed code records had been made before the code bench went straight to gmin stepping, and their rerun moved two figures at ss_hot in the last digit (the null from -85.169 to -85.168 dB), so ``make code-records`` was run again on 2026-12-25.
 
 Operating point without the kit's compatibility mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
