@@ -33,6 +33,10 @@ cln out_n 0 0.5p
 
 .control
 set num_threads=1
+
+* Go straight to gmin stepping, since direct Newton fails at this deck's operating points.
+* Its tables move by at most 2e-7 relative, which the fits pass on to the fourth digit.
+option noopiter
 set wr_singlescale
 set wr_vecnames
 

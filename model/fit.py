@@ -346,17 +346,24 @@ def fit_common_time(drive, share, frequency, response_ratio, steering, tail_fit)
             "residual_real": float(response_ratio.real - 1)}
 
 
-def common_tones(tau_common, drive, tone, low_tone, high_tone, time, tail, gm_law, quad_law):
-    """The model core's output over 2 tail with two tones, on a uniform grid of whole periods.
+def tone_share(time, tone, low_tone, high_tone, tail, gm_law):
+    """The gm pair's share with two tones at its input, and the slope of the share's square.
 
-    The input is the two tones alone, the gm pair and quad follow their fitted laws, and
-    the common-mode part of the quad tails is -tau_common times the slope of the share's
-    square, taken in the frequency domain since the record is periodic.
+    The record is a uniform grid of whole periods, so the slope is taken in the frequency domain.
     """
     voltage = tone * (np.sin(2 * np.pi * low_tone * time) + np.sin(2 * np.pi * high_tone * time))
     share = pair_steering(voltage, tail, *gm_law)
     frequency = np.fft.rfftfreq(len(time), time[1] - time[0])
-    slope = np.fft.irfft(2j * np.pi * frequency * np.fft.rfft(share ** 2), len(time))
+    return share, np.fft.irfft(2j * np.pi * frequency * np.fft.rfft(share ** 2), len(time))
+
+
+def common_tones(tau_common, drive, tone, low_tone, high_tone, time, tail, gm_law, quad_law):
+    """The model core's output over 2 tail with two tones, on a uniform grid of whole periods.
+
+    The input is the two tones alone, the gm pair and quad follow their fitted laws, and
+    the common-mode part of the quad tails is -tau_common times the slope of the share's square.
+    """
+    share, slope = tone_share(time, tone, low_tone, high_tone, tail, gm_law)
     return time, quad_output(drive, share, *quad_law, common=-tau_common * slope)
 
 
@@ -374,17 +381,21 @@ def fit_common_tones(time, load, tone, low_tone, high_tone, drive, tail, gm_law,
         raise FitError(f"common-mode estimate {estimate} gives no sign")
     side = np.sign(estimate)
 
-    def excess(tau_common):
-        model_time, output = common_tones(tau_common, drive, tone, low_tone, high_tone, time, tail, gm_law, quad_law)
-        return two_tone_im3(model_time, output, low_tone, high_tone) - measured
+    # solve the gm pair once, since only the quad tails' common part moves with tau_common
+    share, slope = tone_share(time, tone, low_tone, high_tone, tail, gm_law)
 
-    if excess(0.0) >= 0:
-        return {"tau_common": 0.0, "core_im3": measured, "static_im3": excess(0.0) + measured}
+    def excess(tau_common):
+        output = quad_output(drive, share, *quad_law, common=-tau_common * slope)
+        return two_tone_im3(time, output, low_tone, high_tone) - measured
+
+    static = excess(0.0)
+    if static >= 0:
+        return {"tau_common": 0.0, "core_im3": measured, "static_im3": static + measured}
     if excess(side * COMMON_TIME_LIMIT) < 0:
         raise FitError(f"common-mode fit: no tau_common within {COMMON_TIME_LIMIT * 1e12:.0f} ps gives the core's "
                        f"{measured:.2f} dBc")
     tau_common = brentq(excess, 0.0, side * COMMON_TIME_LIMIT, xtol=1e-15)
-    return {"tau_common": float(tau_common), "core_im3": measured, "static_im3": excess(0.0) + measured}
+    return {"tau_common": float(tau_common), "core_im3": measured, "static_im3": static + measured}
 
 
 def corner_frequency(frequency, magnitude):
