@@ -326,9 +326,14 @@ The model bench takes each code's control from the DAC's block run (``benches/da
 
 The code error is larger than the model's 0.08 dB on the analog curve because the DAC holds the control pins at 0.94 to 0.98 V, while the model was fitted at 0.9 V and reads only their difference. The whole VGA at the DAC's common mode gives the coded VGA's gain exactly, and at 0.9 V it gives 0.064 dB less at ss_hot and 0.038 dB less at tt (scratch runs). Of the 0.142 dB at code 1 at ss_hot, 0.064 dB is this common mode and 0.078 dB the model's own error near 15 mV of control. A common-mode term in the model would recover the first part and was not added.
 
-The transistor deck leaves out the code bench's separate operating point, which only reads the control pins, and its gains equal the code bench's in every digit at tt. The three new decks add 5.6 to 10.1 s of CPU per corner, the most at ff_cold, where the DAC deck's direct Newton iteration fails at every code. The whole-VGA sweep of the model bench (``benches/model_vga.sp``) needed gmin stepping at every one of its 48 operating points, so it now sets ``option noopiter``, which saved 2.3 to 2.6 s per corner with every printed figure unchanged at the five corners. The same option on the control and core block decks saved more, but moved their tables by about 3e-8 relative, and the fits turned that into changes in printed figures (steering_top 1.00006 to 0.998434 at tt), so those decks keep direct Newton.
+The transistor deck leaves out the code bench's separate operating point, which only reads the control pins, and its gains equal the code bench's in every digit at tt. The three new decks add 5.6 to 10.1 s of CPU per corner, the most at ff_cold, where the DAC deck's direct Newton iteration fails at every code. The whole-VGA sweep of the model bench (``benches/model_vga.sp``) needed gmin stepping at every one of its 48 operating points, so it now sets ``option noopiter``, which saved 2.3 to 2.6 s per corner with every printed figure unchanged at the five corners. The same option on the control and core block decks saved more, but moved their tables by about 3e-8 relative, and the fits turned that into changes in printed figures (steering_top 1.00006 to 0.998434 at tt), so those decks kept direct Newton at first (section Simulation time of the model bench).
 
 The first five-corner run of the new bench stopped at ff_cold with "unknown subckt: xdac". The bench's source was edited two seconds before signoff started that corner, which then ran the new code on a configuration whose model bench did not yet list the DAC. The fix was to finish edits before a run starts. It also showed that a missing DAC netlist fails the bench rather than passing.
+
+Simulation time of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the code decks and the quad's tail term, the model bench took 114 s of CPU at tt against 78 s before the tail term (runs of 2026-12-25), and the first CI run with both printed 5580 s of CPU, over the 75-minute budget. The model bench runs 15 times in CI, at five corners in the rows and again in two planted faults. Part of the rise was the host: the control interface's block deck, which did not change, took 34 to 36 s in the later runs against 28 s in the morning. The rest was the core's two-tone block run (about 11 s), the gm pair's fit on the transfer at twice the full drive, whose first two starts now take 480 to 660 evaluations (about 12 s), and the code decks (about 8 s). Every operating point of the control and core block decks also needed gmin stepping (320 and 414 notes of it in one run's logs). Both decks now set ``option noopiter``, which cut the bench at tt from 109 to 92 s of CPU. Their tables moved by at most 2e-7 relative, but the steering fit is poorly conditioned between v_quad, v_cubic and steering_top, so printed figures moved in the fourth digit: at tt steering_top went from 0.999922 to 0.998293 and v_quad from 282.95 to 282.53 mV, while model_gain went from 0.0134 to 0.0130 dB, model_code_gain from 0.0977 to 0.0990 dB and im3_stretch from -56.11 to -56.12 dBc. The time-constant fit also solved the gm pair for each trial value, which it now does once. The model records below were made after this change.
 
 Gain logic
 ----------
