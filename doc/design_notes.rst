@@ -194,7 +194,7 @@ The records run the whole VGA on transistors (``benches/two_tone.sp``, extracted
 =========  ================  =====================  ============  ========================
 Corner     Transistors       Transistors, loads     Model         Model - transistors
 =========  ================  =====================  ============  ========================
-tt         -56.50 dBc        -56.86 dBc             -56.11 dBc    +0.39 dB
+tt         -56.50 dBc        -56.86 dBc             -56.12 dBc    +0.38 dB
 ss_cold    -57.15 dBc        -57.84 dBc             -56.46 dBc    +0.69 dB
 ss_hot     -56.74 dBc        -57.76 dBc             -55.62 dBc    +1.12 dB
 ff_hot     -54.91 dBc        -55.30 dBc             -54.98 dBc    -0.07 dB
@@ -229,7 +229,7 @@ Corner     Before,     Before,     Attempt 1,  Attempt 2,  Attempt 3,   Attempt 
            full gain   10 dB       10 dB       10 dB       full gain    10 dB
                        below       below       below                    below
 =========  ==========  ==========  ==========  ==========  ===========  ===========
-tt         -0.08 dB    +3.24 dB    -7.18 dB    -4.67 dB    +0.39 dB     +0.85 dB
+tt         -0.08 dB    +3.24 dB    -7.18 dB    -4.67 dB    +0.38 dB     +0.85 dB
 ss_cold    -0.23 dB    -0.42 dB    -8.22 dB    -5.70 dB    +0.69 dB     +0.80 dB
 ss_hot     +0.95 dB    +2.89 dB    -9.03 dB    -5.35 dB    +1.12 dB     +0.98 dB
 ff_hot     -0.03 dB    +6.90 dB    -10.70 dB   -4.04 dB    -0.07 dB     +0.89 dB
@@ -333,7 +333,7 @@ The first five-corner run of the new bench stopped at ff_cold with "unknown subc
 Simulation time of the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the code decks and the quad's tail term, the model bench took 114 s of CPU at tt against 78 s before the tail term (runs of 2026-12-25), and the first CI run with both printed 5580 s of CPU, over the 75-minute budget. The model bench runs 15 times in CI, at five corners in the rows and again in two planted faults. Part of the rise was the host: the control interface's block deck, which did not change, took 34 to 36 s in the later runs against 28 s in the morning. The rest was the core's two-tone block run (about 11 s), the gm pair's fit on the transfer at twice the full drive, whose first two starts now take 480 to 660 evaluations (about 12 s), and the code decks (about 8 s). Every operating point of the control and core block decks also needed gmin stepping (320 and 414 notes of it in one run's logs). Both decks now set ``option noopiter``, which cut the bench at tt from 109 to 92 s of CPU. Their tables moved by at most 2e-7 relative, but the steering fit is poorly conditioned between v_quad, v_cubic and steering_top, so printed figures moved in the fourth digit: at tt steering_top went from 0.999922 to 0.998293 and v_quad from 282.95 to 282.53 mV, while model_gain went from 0.0134 to 0.0130 dB, model_code_gain from 0.0977 to 0.0990 dB and im3_stretch from -56.11 to -56.12 dBc. The time-constant fit also solved the gm pair for each trial value, which it now does once. The model records below were made after this change.
+With the code decks and the quad's tail term, the model bench took 114 s of CPU at tt against 78 s before the tail term (runs of 2026-12-25), and the first CI run with both printed 5580 s of CPU, over the 75-minute budget. The model bench runs 15 times in CI, at five corners in the rows and again in two planted faults. Part of the rise was the host: the control interface's block deck, which did not change, took 34 to 36 s in the later runs against 28 s in the morning. The rest was the core's two-tone block run (about 11 s), the gm pair's fit on the transfer at twice the full drive, whose first two starts now take 480 to 660 evaluations (about 12 s), and the code decks (about 8 s). Every operating point of the control and core block decks also needed gmin stepping (320 and 414 notes of it in one run's logs). Both decks now set ``option noopiter``, which cut the bench at tt from 109 to 92 s of CPU. Their tables moved by at most 2e-7 relative, but the steering fit is poorly conditioned between v_quad, v_cubic and steering_top, so printed figures moved in the fourth digit: at tt steering_top went from 0.999922 to 0.998293 and v_quad from 282.95 to 282.53 mV, while model_gain went from 0.0134 to 0.0130 dB, model_code_gain from 0.0977 to 0.0990 dB and im3_stretch from -56.11 to -56.12 dBc. The time-constant fit also solved the gm pair for each trial value, which it now does once. The next CI run printed 5293 s of CPU (1215 s on eight cores). The model bench of the commit before the tail term, rerun at tt straight after it, took 106 s of CPU against 75 s that morning, so the host then ran about 41 % slower than when the last release's 3937 s was measured. Scaled by that, the run comes to about 3750 s, but the printed figure is the one that counts, and it is over the budget. The model records cited in these notes were made after this change (``make model-records`` of 2026-12-25, 1016 s), and only the figures at tt moved, in the last printed digit.
 
 Gain logic
 ----------

@@ -50,7 +50,8 @@ The figures below come from `signoff run` on `signoff/coeva.toml` and on the fiv
 | offset_shift, worst of 30 samples | at most 15 mV | 9.59 mV | 9.59 mV | tt sample 5 | whole VGA, all four cells extracted | met |
 | power, tt only | at most 14 mW | 3.59 mW | 3.59 mW | tt | whole VGA, all four cells extracted | met |
 | model_gain, model against the transistors 10 dB below full | at most 0.5 dB | 0.013 dB | 0.034 dB | ss_cold | model against the whole VGA, all four cells extracted | met |
-| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -56.6 dBc | -55.0 dBc | ff_hot | model | met (stretch) |
+| im3_stretch, on the model, 50 mV per tone | at most -40 dBc | -56.1 dBc | -54.5 dBc | ff_cold | model | met (stretch) |
+| model_code_gain, model against the transistors at codes 1, 13 and 33, controls from the DAC's block run | at most 0.5 dB | 0.099 dB | 0.142 dB | ss_hot | model at the DAC's outputs against coeva_coded, all five cells extracted | met |
 | bias_ratio, worst output current off its budgeted ratio (the bias network's own row) | at most 10 % | 2.03 % | 5.90 % | ss_cold | bias alone, extracted | met |
 | drive_margin, full-scale drive over the quad's need (the control interface's own row) | at least 1.0 | 1.24 | 1.02 | ff_hot | control interface alone, extracted | met |
 | core_bandwidth, core alone at full drive (the core's own row) | at least 1200 MHz | 1818 MHz | 1650 MHz | ff_hot | core alone, extracted | met |
@@ -112,7 +113,7 @@ Run the tests, which build the netlists from the schematics, draw every cell, ru
 make test
 ```
 
-`bash .ci/run` does both the installation and the tests, as CI does, and prints its wall time and its CPU time (user plus system). On a fresh clone of this release on 2026-12-25 it took 919 s on eight cores and 3937 s of CPU time.
+`bash .ci/run` does both the installation and the tests, as CI does, and prints its wall time and its CPU time (user plus system). On a fresh clone of this release on 2026-12-25 it took 1215 s on eight cores and 5293 s of CPU time, on a host that ran the same model bench at tt 41 % slower than it had that morning (106 s of CPU against 75 s), when the last release's run took 3937 s.
 
 ## Working on the design
 
