@@ -127,7 +127,7 @@ make test
 | `make crossings` | runs `signoff run` on every configuration at the crossings that the five corners leave out, on the extracted cells, into `doc/crossings.txt` (not part of CI) |
 | `make model` | compiles the behavioural model `model/coeva.va` with OpenVAF into `build/model/coeva.osdi` |
 | `make model-bench` | fits the model from the block runs at `CORNER` and holds it to the whole VGA, as the model_gain row does, and to `coeva_coded` at codes 1, 13 and 33 with each code's control from the DAC's block run, as the model_code_gain row does |
-| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) and at the control point 10 dB below full gain (50 and 150 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, and `coeva_coded` on transistors at every code against the model at each code's DAC output, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 19 minutes) |
+| `make model-records` | runs the model bench at the five corners, then in each corner's run folder the gain at 100 MHz of the whole VGA (all cells extracted) and of the fitted model at 61 control points, the two-tone IM3 at full control (95 and 105 MHz, 10 to 200 mV per tone) and at the control point 10 dB below full gain (50 and 150 mV per tone) of the whole VGA on transistors (`benches/two_tone.sp`, at most 3 at once) and of the model, and `coeva_coded` on transistors at every code against the model at each code's DAC output, into `doc/model_records.txt`, `doc/model_gain_control.png` and `doc/model_im3.png` (not part of CI, about 17 minutes) |
 | `make datasheet-figures` | runs the noise, swing, frequency-response, compression, offset and load-node records of the datasheet into `doc/datasheet_figures.txt` and its plots (not part of CI) |
 | `make dac-taps` | runs the gain law (`benches/gain_law.sp`) and the DAC's block run at the five corners and one res_high_po at tt (at most 3 at once), copies them into `doc/dac_taps/`, and fits the DAC's taps, segment resistors and predicted steps into `doc/dac_taps.txt` (not part of CI). `make dac-taps-table` refits from the committed inputs alone |
 | `make code-records` | runs the code bench on `coeva_coded` at the five corners and writes the gain and control at every code into `doc/code_records.txt` and the plot `doc/code_gain.png` (not part of CI, about a minute) |
