@@ -174,7 +174,7 @@ def fit_blocks(folder, includes, vdd):
 
     # and its size from the core's two tones at the same drive
     tones = columns(folder, "core_tones.txt", ["time", "load"])
-    kept = tones["time"] > tones["time"][-1] - 1 / TONE_GRID + 1e-13
+    kept = last_period(tones["time"])
     quad_law = [steering_fit[name] for name in ("v_quad", "v_cubic", "steering_top")]
     quad_law += [tail_fit[name] for name in ("quad_exponent", "quad_curvature")]
     tones_fit = fit.fit_common_tones(tones["time"][kept], tones["load"][kept], TONE, LOW_TONE, HIGH_TONE,
@@ -265,21 +265,27 @@ def code_table(codes, values, name):
     return np.asarray(values, dtype=float)
 
 
-def write_controls(folder, controls):
-    """Write each code's control as a parameter that the model deck's control section reads."""
-    lines = [f".csparam codes = {len(controls)}"]
-    lines += [f".csparam code_control_{code} = {value:.9g}" for code, value in enumerate(controls)]
-    path = folder / "code_controls.sp"
+def write_list(path, count_name, prefix, values):
+    """Write a list as control-section parameters, its length first, for a deck to read by index."""
+    lines = [f".csparam {count_name} = {len(values)}"]
+    lines += [f".csparam {prefix}_{index} = {value:.9g}" for index, value in enumerate(values)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
+def write_controls(folder, controls):
+    """Write each code's control as a parameter that the model deck's control section reads."""
+    return write_list(folder / "code_controls.sp", "codes", "code_control", controls)
+
+
+def last_period(times):
+    """Mask of the last period of the tones' grid, without its first point, so it holds whole periods."""
+    return times > times[-1] - 1 / TONE_GRID + 1e-13
+
+
 def run_code_transistors(folder, includes, codes=HELD_CODES):
     """Gain at 100 MHz of the coded VGA on transistors at the codes given."""
-    lines = [f".csparam held_count = {len(codes)}"]
-    lines += [f".csparam held_code_{index} = {code}" for index, code in enumerate(codes)]
-    path = folder / "held_codes.sp"
-    path.write_text("\n".join(lines) + "\n")
+    path = write_list(folder / "held_codes.sp", "held_count", "held_code", codes)
     run_deck("model_code", folder, includes + [CODED_TOP_LEVEL, path])
     table = columns(folder, "code_transistor_gain.txt", ["code", "gain"])
     if not np.array_equal(table["code"], codes):
@@ -337,7 +343,7 @@ def main():
             raise BenchError(f"the model's output is {phase_difference:.0f} degrees from the transistors', "
                              "so its sign is wrong")
         tones = columns(folder, "model_tones.txt", ["time", "output"])
-        kept = tones["time"] > tones["time"][-1] - 1 / TONE_GRID + 1e-13
+        kept = last_period(tones["time"])
         im3 = fit.two_tone_im3(tones["time"][kept], tones["output"][kept], LOW_TONE, HIGH_TONE)
 
         # hold the model to the coded VGA, with each code's control from the DAC alone
